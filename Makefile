@@ -1,0 +1,60 @@
+PYTHON ?= python3
+PDK ?= sky130A
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds $(PDK))
+endif
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/schematic/%.spice,$(SCHEMATICS))
+SIGNOFF_CONFIGS := signoff/primitives.toml signoff/ldo.toml
+DEVICE_FREE := guard_ring_nwell_small guard_ring_nwell_large guard_ring_ptap_small guard_ring_ptap_large
+
+.PHONY: all netlists layouts signoff device-free test pytest lock clean
+
+all: netlists layouts
+	signoff run signoff/ldo.toml
+
+# SCHEMATICS
+# xschem wants a $HOME/.xschem folder, and runs started together need undo in memory.
+build/schematic/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+netlists: $(NETLISTS)
+
+# LAYOUTS
+layouts:
+	$(PYTHON) -m sickle_probe layout --build build
+
+# TESTS AND SIGN-OFF
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists layouts
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config; status=$$?; \
+	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# signoff refuses a schematic without devices, so the lone guard rings'
+# extracted netlists are held to their schematics here.
+device-free: netlists layouts
+	signoff extract signoff/primitives.toml $(DEVICE_FREE)
+	$(PYTHON) -m sickle_probe.device_free $(foreach cell,$(DEVICE_FREE),build/extracted/$(cell).spice build/schematic/$(cell).spice)
+
+test: pytest signoff device-free
+
+# LOCK
+# Copies the specification's locked files; the project's own pending list is kept.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

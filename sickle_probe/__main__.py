@@ -1,0 +1,34 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import library
+from .geometry import LayoutError
+from .magic import MagicError, write_views
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sickle-probe")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("layout", help="draw cells and write .mag and .gds with Magic")
+    build.add_argument("cells", nargs="*", help="default: every cell of the library")
+    build.add_argument("--build", default="build", type=Path)
+    commands.add_parser("cells", help="list the library's cells")
+    args = parser.parse_args(argv)
+
+    if args.command == "cells":
+        print("\n".join(library.CELLS))
+        return 0
+
+    try:
+        for name in args.cells or list(library.CELLS):
+            targets = write_views(library.draw(name), args.build)
+            print(f"{name}: {targets['.gds']}")
+    except (KeyError, LayoutError, MagicError) as error:
+        print(f"sickle-probe: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+** ring schematic, as xschem writes it
+.subckt ring NW
+*.PININFO NW:B
+.ends

@@ -1,0 +1,53 @@
+# sickle-probe
+
+sickle-probe is a Python library of layout primitives for the SKY130 1.8 V
+devices. Every device is drawn by our own generators, which emit Magic Tcl; no
+kit cell or kit generator is used. The library is proved by one block drawn
+only from it: a capless 1.2 V LDO that carries the noninvasive internal-voltage
+probe of "Noninvasive Voltage Measurement Through an On-chip Test Structure",
+with Python that turns the test pin's decay back into node voltages.
+
+The specification is signoff/ldo.limits.toml and signoff/primitives.limits.toml,
+copied unchanged from the project's lock. What is not met or not built yet is
+listed in signoff/pending.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | benches, on the kit's libs.tech/combined/sky130.lib.spice |
+| xschem | schematics and testbenches, netlisted in batch with the kit's xschemrc |
+| Magic | writes .mag and .gds from the generators' Tcl; the kit's full DRC rules |
+| netgen | LVS |
+| KLayout | the kit's DRC deck |
+| signoff | the sign-off: DRC, LVS, extraction and the specification table |
+| Python 3.11 | the generators and the tests (pytest) |
+
+The kit is found through PDK_ROOT (and PDK, default sky130A).
+
+Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything which failed is listed in signoff/pending.
+
+## Commands
+
+```
+make        # netlists every schematic, builds every layout, runs signoff on the LDO
+make test   # pytest, then signoff on signoff/primitives.toml and signoff/ldo.toml
+```
+
+`make test` runs each signoff configuration once and prints how long it took.
+CI runs `.ci/run`, which installs what it uses, runs `make test` and prints
+signoff/pending.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| sickle_probe/ | rules, Magic Tcl emitter, finger-row drawer and one module per primitive |
+| xschem/ | schematics of every cell |
+| benches/ | testbench decks that signoff runs |
+| signoff/ | sign-off configurations, locked limits and the open items |
+| tests/ | pytest, with our own inputs in tests/cases/ |
+| doc/ | design notes and run times |
+
+Build output goes under build/ and is never committed.
