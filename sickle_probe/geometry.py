@@ -59,6 +59,10 @@ class Layout:
     name: str
     shapes: list = field(default_factory=list)   # (layer, Rect) in paint order
     ports: list = field(default_factory=list)
+    sections: list = field(default_factory=list)  # (index of first shape, title)
+
+    def section(self, title):
+        self.sections.append((len(self.shapes), title))
 
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
@@ -77,5 +81,7 @@ class Layout:
 
     def place(self, other, dx=0, dy=0):
         """Copy another layout's shapes in, shifted; its labels are dropped."""
+        offset = len(self.shapes)
+        self.sections += [(offset + index, title) for index, title in other.sections]
         for layer, rect in other.shapes:
             self.shapes.append((layer, rect.moved(dx, dy)))

@@ -35,9 +35,13 @@ def draw_ring(layout, kind, inner, width=TAP_WIDTH):
     if kind not in ("nwell", "ptap"):
         raise LayoutError(f"guard ring kind must be nwell or ptap, got {kind!r}")
     channel = "p" if kind == "nwell" else "n"
-    metal = [tap_strip(layout, channel, side) for side in ring_sides(inner, width)]
+    metal = []
+    for side, strip in zip(("bottom", "top", "left", "right"), ring_sides(inner, width)):
+        layout.section(f"{kind} ring, {side}")
+        metal.append(tap_strip(layout, channel, strip))
     if kind == "nwell":
         outer = inner.grown(width)
+        layout.section("n-well under the ring and inside it")
         layout.paint("nwell", outer.grown(rules.NWELL_ENCLOSE_NTAP))
     return metal
 

@@ -22,11 +22,13 @@ def box(rect):
 
 
 def emit_tcl(layout: Layout):
-    lines = ["drc off", "snap internal", f"load {layout.name}", ""]
-    for layer, rect in layout.shapes:
+    lines = ["drc off", "snap internal", f"load {layout.name}"]
+    titles = dict(layout.sections)
+    for index, (layer, rect) in enumerate(layout.shapes):
+        if index in titles:
+            lines += ["", f"# {titles[index]}"]
         lines += [box(rect), f"paint {layer}"]
-    lines.append("")
-    lines.append("# PORTS")
+    lines += ["", "# ports"]
     for index, port in enumerate(layout.ports, start=1):
         lines += [box(port.rect), f"label {port.text} c {port.layer}", f"port make {index}"]
     lines.append("")

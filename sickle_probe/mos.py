@@ -104,6 +104,7 @@ def finger_row(name, device, width_um, length_um, fingers):
     # DIFFUSION
     left = gate_x[0] - end_overhang
     right = gate_x[-1] + length + end_overhang
+    layout.section(f"{device} row, {fingers} fingers of {width_um} / {length_um} um")
     diffusion = layout.paint(kinds["diff"], Rect(left, 0, right, width))
 
     # GATES AND HEAD BAR
@@ -113,6 +114,7 @@ def finger_row(name, device, width_um, length_um, fingers):
         bar_gap = max(bar_gap, rules.POLY_LICON_TO_PSDM + rules.PSDM_ENCLOSE_DIFF)
     bar_contact = Rect(gate_x[0], -bar_gap - contact, gate_x[-1] + length, -bar_gap)
     bar_poly = bar_contact.grown(rules.POLY_ENCLOSE_LICON_ONE_SIDE, rules.POLY_ENCLOSE_LICON)
+    layout.section("gates and head bar")
     layout.paint("poly", bar_poly)
     for x in gate_x:
         layout.paint("poly", Rect(x, bar_poly.y1 - rules.POLY_WIDTH, x + length,
@@ -130,6 +132,7 @@ def finger_row(name, device, width_um, length_um, fingers):
                     bar_contact.y0, pad_m1_x1 - rules.MET1_ENCLOSE_MCON_ONE_SIDE, bar_contact.y1)
     gate_bar = Rect(pad_mcon.x0, bar_contact.y0,
                     bar_contact.x1 + rules.LI_ENCLOSE_LICON_ONE_SIDE, bar_contact.y1)
+    layout.section("gate pad")
     layout.paint("li", gate_bar)
     layout.paint("mcon", pad_mcon)
     gate_pad = layout.paint("m1", square_pad(pad_mcon))
@@ -137,6 +140,7 @@ def finger_row(name, device, width_um, length_um, fingers):
     # SOURCE AND DRAIN COLUMNS
     columns = []
     for x in column_x:
+        layout.section("source column" if len(columns) % 2 == 0 else "drain column")
         cut = Rect(x, rules.DIFF_ENCLOSE_LICON_ONE_SIDE, x + contact,
                    width - rules.DIFF_ENCLOSE_LICON_ONE_SIDE)
         layout.paint(kinds["contact"], cut)

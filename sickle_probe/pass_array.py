@@ -30,17 +30,20 @@ def draw_pass_array(name, fingers, width_um, length_um=0.15, rail_um=0.5, device
                  row.gate_bar.y0 - max(rules.POLY_LICON_TO_DIFF, rules.LI_SPACING),
                  row.gate_pad.y0 - rules.MET1_SPACING)
     tap = Rect(row.diffusion.x0, tap_y1 - max(TAP_WIDTH, rail), row.diffusion.x1, tap_y1)
+    layout.section("source rail on the well tap")
     source_rail = tap_strip(layout, "p", tap)
     for column in sources:
         layout.paint("m1", Rect(column.x0, tap.y1 - rules.MET1_WIDTH, column.x1, column.y1))
 
     # DRAIN RAIL
+    layout.section("drain rail")
     rail_y0 = max(c.y1 for c in row.columns) + rules.MET1_SPACING
     drain_rail = layout.paint("m1", Rect(x0, rail_y0, x1, rail_y0 + rail))
     for column in drains:
         layout.paint("m1", Rect(column.x0, column.y0, column.x1, rail_y0 + rules.MET1_WIDTH))
 
     # WELL
+    layout.section("n-well")
     wells = layout.on("pdiff", "nsubdiff")
     layout.paint("nwell", Rect(min(r.x0 for r in wells), min(r.y0 for r in wells),
                                max(r.x1 for r in wells), max(r.y1 for r in wells))
@@ -63,6 +66,7 @@ def pass_array_in_ring(name, fingers, width_um, length_um=0.15, rail_um=0.5):
     inner = Rect(min(r.x0 for r in parts), min(r.y0 for r in parts),
                  max(r.x1 for r in parts), max(r.y1 for r in parts)).grown(rules.DIFFTAP_SPACING)
     ring = draw_ring(layout, "nwell", inner)
+    layout.section("ring to source rail")
     layout.paint("m1", Rect(source.x0, ring[0].y1 - rules.MET1_WIDTH, source.x1, source.y0 + rules.MET1_WIDTH))
     layout.port("D", "m1", drain)
     layout.port("G", "m1", gate)

@@ -3,12 +3,14 @@
 
 xpass drain gate source source sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
 vsource source 0 1.6
-vdrop source target 0.4
-idrain drain 0 2e-3
+vdrop source drain 0.4
 
 * GATE SERVO
-* A high-gain source drives the gate so that the drain sits 0.4 V below the source at the forced current.
-egate gate 0 drain target 1e4
+* The gate node integrates the difference between the drain current and iforce into 100 MOhm, which has one solution.
+* A servo on the drain voltage instead can settle with the device off and its drain junction forward biased.
+fcopy 0 gate vdrop -1
+iforce gate 0 2e-3
+rservo gate 0 1e8
 
 .control
 * Work vectors are made in the const plot first, because a vector made after an op lives only in that op's plot.
@@ -38,16 +40,16 @@ foreach point 1p6v_50ua 1p6v_200ua 1p6v_500ua 1p6v_1000ua 1p6v_2000ua 1p8v_50ua 
   alter vsource dc = $&source_volt
 
   let forced_amp = drain_amp*(1 - step)
-  alter idrain dc = $&forced_amp
+  alter iforce dc = $&forced_amp
   op
   let gate_low = v(gate)
 
   let forced_amp = drain_amp*(1 + step)
-  alter idrain dc = $&forced_amp
+  alter iforce dc = $&forced_amp
   op
   let gate_high = v(gate)
 
-  alter idrain dc = $&drain_amp
+  alter iforce dc = $&drain_amp
   op
   let gate_volt = v(gate)
 
