@@ -6,8 +6,8 @@ vsource source 0 1.6
 vdrop source drain 0.4
 
 * GATE SERVO
-* The gate node integrates the difference between the drain current and iforce into 100 MOhm, which has one solution.
-* A servo on the drain voltage instead can settle with the device off and its drain junction forward biased.
+* The difference between the drain current and iforce flows into 100 MOhm at the gate, so the gate settles where they match within a few nA.
+* This loop has one solution. A servo on the drain voltage instead can settle with the device off and its drain junction forward biased.
 fcopy 0 gate vdrop -1
 iforce gate 0 2e-3
 rservo gate 0 1e8
