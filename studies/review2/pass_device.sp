@@ -19,6 +19,7 @@ compose source_volts values 1.6 1.6 1.6 1.6 1.6 1.8 1.8 1.8 1.8 1.8
 compose drain_amps values 50e-6 200e-6 500e-6 1e-3 2e-3 50e-6 200e-6 500e-6 1e-3 2e-3
 let step = 0.01
 let driver_standing_amp = 8e-6
+let full_amp = 2e-3
 let source_volt = 0
 let drain_amp = 0
 let forced_amp = 0
@@ -29,7 +30,10 @@ let gm_siemens = 0
 let gm_over_id = 0
 let gm_all = vector(10)
 let gm_ratio = 0
-let driver_ratio = 0
+let driver_ratio_n10 = 0
+let driver_ratio_n20 = 0
+let driver_over_gm_n10 = 0
+let driver_over_gm_n20 = 0
 let index = 0
 
 * GATE VOLTAGE AND GM
@@ -62,21 +66,23 @@ foreach point 1p6v_50ua 1p6v_200ua 1p6v_500ua 1p6v_1000ua 1p6v_2000ua 1p8v_50ua 
   let index = index + 1
 end
 
-* RATIOS AGAINST 2 MA
+* RATIOS AGAINST FULL LOAD
 let index = 0
 foreach point 1p6v_50ua 1p6v_200ua 1p6v_500ua 1p6v_1000ua 1p6v_2000ua 1p8v_50ua 1p8v_200ua 1p8v_500ua 1p8v_1000ua 1p8v_2000ua
-  let gm_ratio = gm_all[index]/gm_all[4 + 5*floor(index/5)]
-  echo "gm_ratio_$point = $&gm_ratio"
-  let index = index + 1
-end
-
-let index = 0
-foreach load 50ua 200ua 500ua 1000ua 2000ua
   let drain_amp = drain_amps[index]
-  let driver_ratio = (driver_standing_amp + drain_amp/10)/(driver_standing_amp + 2e-3/10)
-  echo "driver_ratio_n10_$load = $&driver_ratio"
-  let driver_ratio = (driver_standing_amp + drain_amp/20)/(driver_standing_amp + 2e-3/20)
-  echo "driver_ratio_n20_$load = $&driver_ratio"
+
+  * full-load point of the same source
+  let gm_ratio = gm_all[index]/gm_all[4 + 5*floor(index/5)]
+  let driver_ratio_n10 = (driver_standing_amp + drain_amp/10)/(driver_standing_amp + full_amp/10)
+  let driver_ratio_n20 = (driver_standing_amp + drain_amp/20)/(driver_standing_amp + full_amp/20)
+  let driver_over_gm_n10 = driver_ratio_n10/gm_ratio
+  let driver_over_gm_n20 = driver_ratio_n20/gm_ratio
+
+  echo "gm_ratio_$point = $&gm_ratio"
+  echo "driver_ratio_n10_$point = $&driver_ratio_n10"
+  echo "driver_ratio_n20_$point = $&driver_ratio_n20"
+  echo "driver_over_gm_n10_$point = $&driver_over_gm_n10"
+  echo "driver_over_gm_n20_$point = $&driver_over_gm_n20"
   let index = index + 1
 end
 .endc

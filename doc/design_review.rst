@@ -1,0 +1,87 @@
+Design review
+=============
+
+Second review of the plan
+-------------------------
+
+Three cases were raised against parts that are not built yet: the probe, the driver and the start-up circuit. For the first two we ran the shortest single-device ngspice simulation that decides the premise on the kit's models. The third needs a circuit, so it has a bench rule and no simulation. Every case stays open until its part is built and keeps the rule given below.
+
+Every figure in this section is printed by ``studies/review2/run.sh`` (with ``PDK_ROOT`` set), which runs each deck at tt, 27 C and at ss and sf, -40 C with one ngspice thread and keeps the logs under ``build/review2/``. The table names the deck behind each case.
+
+====  ==========  ========  ==========================================  ==================  ======
+Case  Part        Severity  Premise on the kit                          Deck                Status
+====  ==========  ========  ==========================================  ==================  ======
+1     probe       blocker   holds                                       ``m1_current.sp``,  open
+                                                                        ``pass_device.sp``
+2     driver      major     holds, with the pass device's gm/Id wrong   ``pass_device.sp``  open
+3     start-up    major     not simulated (no circuit)                  none                open
+====  ==========  ========  ==========================================  ==================  ======
+
+Case 1: pass gate left out of probe_ldo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** The plan lets probe_ldo count only nodes between 0.5 and 1.6 V (the architecture note, Probe). At full load the pass gate sits below that range, so a row that names all four nodes would be signed off without the pass gate. M1 could not read the gate there anyway, because its current is so small that a 20 mV decay on the 100 pF of Cex takes seconds.
+
+**Severity.** Blocker. The locked probe_ldo row cannot be met by the probe as planned.
+
+**Simulation.** ``pass_device.sp`` solves the gate of a single pfet_01v8 (W = 50 um as 10 fingers of 5 um, L = 0.15 um, source and body at 1.6 V, drain at 1.2 V) for 2 mA:
+
+==============  =================
+Corner          Gate at 2 mA (V)
+==============  =================
+tt, 27 C        0.326
+ss, -40 C       0.178
+sf, -40 C       0.154
+==============  =================
+
+``m1_current.sp`` holds M1 (nfet_01v8_lvt, W = 1 um, L = 4 um) at a drain of 1.5 V with source and body at 0 V. The decay time is C dV / I for 20 mV on 100 pF. The current is the channel current read from the model, because at 0.15 V the terminal current is below the leakage that ngspice's gmin adds across the drain junction.
+
+==========  ==================  ===============  ==================  ===============  ==================  ===============
+Corner      Id at 0.15 V        20 mV at 0.15 V  Id at 0.3 V         20 mV at 0.3 V   Id at 0.5 V         20 mV at 0.5 V
+==========  ==================  ===============  ==================  ===============  ==================  ===============
+tt, 27 C    22.6 pA             88 ms            1.82 nA             1.10 ms          192 nA              10.4 us
+ss, -40 C   0.199 pA            10.1 s           66.5 pA             30.1 ms          46.3 nA             43.2 us
+sf, -40 C   1.58 pA             1.27 s           488 pA              4.10 ms          164 nA              12.2 us
+==========  ==================  ===============  ==================  ===============  ==================  ===============
+
+The premise holds. The gate at 2 mA is 0.33 V at tt, 27 C and 0.15 to 0.18 V cold. M1's current falls by 5.4 decades (ss) and 5.0 decades (sf) from 0.5 to 0.15 V. At 0.15 V the 20 mV drop takes 1.3 s (sf) and 10 s (ss). At tt, 27 C, where the gate sits near 0.3 V, it takes 1.1 ms. The case quotes 39 nA at 0.5 V for the cold slow corner, against 46 nA here at ss.
+
+**Rule.** probe_ldo counts all four nodes at every point of the row, and the bench prints each node's voltage beside its error. A pass gate below 0.5 V needs a sense branch that can read it, such as a PMOS-input branch whose current is mirrored into the decay path.
+
+Case 2: adaptive driver sized at 2 mA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** The driver's bias is 8 uA plus a 1:N copy of the pass current, and it is sized against the inner-loop rule at 2 mA only (the architecture note, LDO core). If the driver's conductance falls with load faster than the pass device's gm, the gate pole moves towards the inner loop's crossover at middle loads. The loop and small_step benches run at 0 and 2 mA only, so they would not see it.
+
+**Severity.** Major. A block can meet every locked row and ring at a middle load.
+
+**Simulation.** ``pass_device.sp`` forces each drain current into the same pfet_01v8 with VSD = 0.4 V and takes gm from the gate shift over a +/-1 % current step, at tt, 27 C. The driver ratio is (8 uA + Iload/N) / (8 uA + 2 mA/N), and the last two columns divide it by the gm ratio, which is the change of the gate pole against the inner loop's crossover when the driver's gain and the gate capacitance are held fixed.
+
+=======  ========  =======  ===========  =============  ============  ============  =================  =================
+Id (mA)  Gate (V)  gm (mS)  gm/Id (1/V)  gm / gm(2 mA)  Driver, N=10  Driver, N=20  Driver / gm, N=10  Driver / gm, N=20
+=======  ========  =======  ===========  =============  ============  ============  =================  =================
+0.05     0.835     0.72     14.4         0.12           0.063         0.097         0.51               0.80
+0.2      0.724     2.11     10.5         0.36           0.135         0.167         0.38               0.47
+0.5      0.620     3.63     7.3          0.61           0.279         0.306         0.46               0.50
+1        0.505     4.98     5.0          0.84           0.519         0.537         0.62               0.64
+2        0.326     5.93     3.0          1              1             1             1                  1
+=======  ========  =======  ===========  =============  ============  ============  =================  =================
+
+The gate voltages are for a source at 1.6 V. With the source at 1.8 V the gate moves up by 0.200 V and every gm agrees with the 1.6 V figure to better than 0.01 %.
+
+The gm/Id figures of the case are wrong on this kit, which gives 3.0 /V at 2 mA and 7.3 /V at 0.5 mA rather than 10 and 16 /V. gm therefore falls to 61 % at 0.5 mA, not to 40 %. The driver current does fall to 31 % (N = 20) and 28 % (N = 10) as the case states. The conclusion holds and is stronger than the case puts it. The gate pole against the crossover drops to 0.38 to 0.50 of its 2 mA value at 0.2 and 0.5 mA, where the case's figures gave 0.77. The same deck at ss and sf, -40 C gives 0.44 to 0.49 (N = 20) and 0.35 to 0.44 (N = 10) at those loads.
+
+Note that the plan takes gm_pass as 20 mS at 2 mA for the inner loop (the architecture note, Compensation) and for the load-step estimate (the architecture note, Budgets). This 50 um device gives 5.9 mS at tt, 27 C and 6.6 to 6.7 mS at ss and sf, -40 C. Both estimates must be redone with the kit figure for the real array width when the driver is sized.
+
+**Rule.** The driver is sized at the worst load between 0 and 2 mA, not at 2 mA. The loop and small_step benches also run at 0.05, 0.2, 0.5 and 1 mA, as the project rows phase_margin_midload and ringing_midload held to the locked limits of phase_margin and ringing at every corner. These add 240 runs, about 720 core-seconds at the 3 s target, to the CI budget.
+
+Case 3: start-up passing with a dead start-up branch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** The start-up row starts from all nodes at 0 V and reads VOUT 20 us after EN rises. If the bench brings VIN up with a step, or together with EN, the edges couple charge into the bias through device capacitance and can start the current reference with its start-up branch dead. The row then passes on a block that would not start from a slow supply or after a short disable.
+
+**Severity.** Major.
+
+**Simulation.** None. No start-up circuit exists yet.
+
+**Rule.** The start-up bench (startup_en) ramps VIN from 0 V over 1 ms with EN low and waits 100 us for every node to settle. EN then rises and VOUT is read 20 us later (row startup_en_late). With VIN held up, EN is pulled low for 100 us and raised again, and VOUT is read 20 us after the second rising edge (row startup_en_repeat). Both rows are project rows held to the limits of the locked start-up row at every corner. The ramp and the waits are starting values and must be lengthened if the bias nodes settle more slowly.
