@@ -8,24 +8,47 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/schematic/%.spice,$(SCHEMATICS))
+BENCH_SCHEMATICS := $(wildcard xschem/benches/*.sch)
+BENCH_NETLISTS := $(patsubst xschem/benches/%.sch,build/benches/%.spice,$(BENCH_SCHEMATICS))
+DESIGN_SOURCES := $(wildcard design/*.spice)
+BENCH_SOURCES := $(wildcard benches/*.spice)
+XSCHEM_SYMBOLS := append XSCHEM_LIBRARY_PATH :$(abspath xschem)
 SIGNOFF_CONFIGS := signoff/primitives.toml signoff/ldo.toml
 DEVICE_FREE := guard_ring_nwell_small guard_ring_nwell_large guard_ring_ptap_small guard_ring_ptap_large
 
-.PHONY: all netlists layouts signoff device-free test pytest lock clean
+.PHONY: all schematics netlists layouts signoff device-free test pytest lock clean
 
 all: netlists layouts
 	signoff run signoff/ldo.toml
 
 # SCHEMATICS
+# The LDO's schematics are drawn from design/ and benches/ and committed. The
+# pytest run fails when they no longer match those sources.
+schematics:
+	$(PYTHON) tools/spice2sch.py subckt --folder xschem $(DESIGN_SOURCES)
+	$(PYTHON) tools/spice2sch.py bench --folder xschem/benches --symbols xschem $(BENCH_SOURCES)
+
 # xschem wants a $HOME/.xschem folder, and runs started together need undo in memory.
 build/schematic/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1' \
+	  --tcl 'set undo_type memory; $(XSCHEM_SYMBOLS); set lvs_netlist 1; set top_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
-netlists: $(NETLISTS)
+# Benches netlist as top-level decks, with the subcircuits that they use after them.
+build/benches/%.spice: xschem/benches/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; $(XSCHEM_SYMBOLS)' \
+	  -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; exit 1; }
+	@grep -q '^\.end$$' $@ || { echo "xschem wrote no .end into $@"; rm -f $@; exit 1; }
+
+# xschem writes every subcircuit below the top into the netlist, so ldo's holds ldo_core too.
+build/schematic/ldo.spice: xschem/ldo_core.sch xschem/ldo_core.sym
+
+netlists: $(NETLISTS) $(BENCH_NETLISTS)
 
 # LAYOUTS
 layouts:

@@ -1,0 +1,40 @@
+* loop gain at the LDO output, Tian probe between VOUT and SENSE
+.param iload=0
+xdut vin 0 vref en vout sense 0 0 0 tp mon_n mon_p mon_vt ldo
+vin vin 0 {vdd}
+vref vref 0 0.6
+ven en 0 {vdd}
+bload vout 0 i={iload}*tanh(max(v(vout),0)/50m)
+cload vout 0 100p
+
+* TIAN PROBE
+vprobe vout sense dc 0 ac 0
+iprobe 0 sense dc 0 ac 0
+
+* SOLVER
+* The clamp acts only below ground and the node sets are starting guesses. At
+* some corners and samples gmin stepping still ends far outside the rails (VOUT
+* at -4 to -11 V), so such a point is solved again by source stepping, which
+* alone fails at others (125 C, no load).
+bclamp 0 vout i=1m*max(-v(vout),0)
+.nodeset v(vout)=1.2 v(xdut.xcore.fb)=0.6
+
+.control
+op
+if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.xcore.fb) < -0.1 | v(xdut.xcore.fb) > v(vin) + 0.1
+  option gminsteps=0
+  op
+end
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 10 1g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10 1g
+let v1 = ac1.v(vout)
+let i1 = ac1.i(vprobe)
+let v2 = ac2.v(vout)
+let i2 = ac2.i(vprobe)
+wrdata loop.txt v1 i1 v2 i2
+.endc
+.end

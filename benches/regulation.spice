@@ -1,0 +1,25 @@
+* output voltage at the operating point
+.param iload=0
+xdut vin 0 vref en vout vout 0 0 0 tp mon_n mon_p mon_vt ldo
+vin vin 0 {vdd}
+vref vref 0 0.6
+ven en 0 {vdd}
+bload vout 0 i={iload}*tanh(max(v(vout),0)/50m)
+
+* SOLVER
+* The clamp acts only below ground and the node sets are starting guesses. At
+* some corners and samples gmin stepping still ends far outside the rails (VOUT
+* at -4 to -11 V), so such a point is solved again by source stepping, which
+* alone fails at others (125 C, no load).
+bclamp 0 vout i=1m*max(-v(vout),0)
+.nodeset v(vout)=1.2 v(xdut.xcore.fb)=0.6
+
+.control
+op
+if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.xcore.fb) < -0.1 | v(xdut.xcore.fb) > v(vin) + 0.1
+  option gminsteps=0
+  op
+end
+echo "vout = $&v(vout)"
+.endc
+.end

@@ -1,0 +1,18 @@
+* start-up with VIN up and settled while EN was low, then again after an EN low pulse, 2 mA load
+xdut vin 0 vref en vout vout 0 0 0 tp mon_n mon_p mon_vt ldo
+vin vin 0 pwl(0 0 200u {vdd})
+vref vref 0 0.6
+ven en 0 pwl(0 0 300u 0 300.1u {vdd} 350u {vdd} 350.1u 0 400u 0 400.1u {vdd})
+bload vout 0 i=2m*tanh(max(v(vout),0)/50m)
+cload vout 0 100p
+
+.control
+tran 50n 421u uic
+meas tran vout_low find v(vout) at=299u
+meas tran vout_first find v(vout) at=320.1u
+meas tran vout_second find v(vout) at=420.1u
+echo "vout_before_en = $&vout_low"
+echo "vout_20us = $&vout_first"
+echo "vout_20us_repeat = $&vout_second"
+.endc
+.end

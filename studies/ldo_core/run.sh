@@ -1,0 +1,140 @@
+#!/usr/bin/env bash
+# Design runs behind the LDO core notes. Each deck runs once per listed point.
+set -euo pipefail
+
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
+combined="$PDK_ROOT/sky130A/libs.tech/combined"
+[ -d "$combined" ] || { echo "no combined model library under $PDK_ROOT" >&2; exit 1; }
+
+studies=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$studies/../.." && pwd)
+build="$root/build/ldo_core_study"
+mkdir -p "$build"
+
+# CELLS
+# The quarter-size compensation capacitor keeps Cc's aspect and a quarter of its area.
+cat "$root/design/ldo_core.spice" "$root/design/ldo.spice" > "$build/cells.spice"
+sed -E 's/^(XCC .* W=)35 L=35 /\117.5 L=17.5 /' "$root/design/ldo_core.spice" > "$build/quarter_cc.spice"
+grep -q 'W=17.5 L=17.5' "$build/quarter_cc.spice" || { echo "quarter-size Cc not written" >&2; exit 1; }
+cat "$root/design/ldo.spice" >> "$build/quarter_cc.spice"
+
+corner_file() {
+  local fet=$1 res=$2 cap=$3 temp=$4 file=$5
+  {
+    echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+    for part in "parameters_fet_$fet" "parameters_res_$res" "parameters_cap_$cap" models_global models_fet \
+                models_bjt models_diodes models_resistors models_capacitors; do
+      echo ".include $combined/continuous/$part.spice"
+    done
+    local rescap="res_${res/nom/typical}__cap_${cap/nom/typical}"
+    echo ".include $combined/corners/$fet.spice"
+    echo ".include $combined/corners/$fet/specialized_cells.spice"
+    echo ".include $combined/rescap/$rescap.spice"
+    echo ".include $combined/rescap/${rescap}__lin.spice"
+    echo ".temp $temp"
+  } > "$file"
+}
+
+run_deck() {
+  local deck=$1 cells=$2 fet=$3 res=$4 cap=$5 temp=$6 vdd=$7 iload=$8
+  local folder="$build/${deck}_$(basename "$cells" .spice)_${fet}_${temp/-/m}_${vdd}_${iload}"
+  mkdir -p "$folder"
+  corner_file "$fet" "$res" "$cap" "$temp" "$folder/corner.spice"
+  printf '.param vdd=%s iload=%s\n' "$vdd" "$iload" > "$folder/params.spice"
+  cp "$cells" "$folder/cells.spice"
+  printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
+  (cd "$folder" && ngspice -b "$studies/$deck.sp" > ngspice.log 2>&1) || true
+  local figures
+  figures=$(grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$' "$folder/ngspice.log" || true)
+  if [ -z "$figures" ]; then
+    echo "$deck $fet $temp C $vdd V $iload failed, see $folder/ngspice.log" >&2
+    return 1
+  fi
+  printf '%s\n' "$figures" | sed "s/^/$deck $(basename "$cells" .spice) $fet $temp C $vdd V $iload A: /"
+}
+
+# INNER LOOP AT FULL LOAD
+for point in "tt nom nom 27 1.8" "ss high high -40 1.6" "sf nom nom -40 1.6" "ff low low 125 1.95" "fs nom nom 125 1.95"; do
+  set -- $point
+  run_deck driver_poles "$build/cells.spice" $1 $2 $3 $4 $5 2m
+done
+
+# DRIVER TOP AND PASS LEAKAGE, HOT AND NO LOAD
+for point in "ff low low 125 1.95" "fs nom nom 125 1.95"; do
+  set -- $point
+  run_deck driver_top "$build/cells.spice" $1 $2 $3 $4 $5 0
+done
+
+# DRIVER TOP WITH THE AMPLIFIER AT ITS LIMIT
+for point in "ff low low 125 1.95" "fs nom nom 125 1.95"; do
+  set -- $point
+  run_deck driver_off "$build/cells.spice" $1 $2 $3 $4 $5 0
+done
+
+# QUIESCENT CURRENT BY BRANCH
+for point in "tt nom nom 27 1.8" "ff low low 125 1.95" "fs nom nom 125 1.95" "ss high high -40 1.6"; do
+  set -- $point
+  run_deck iq_branches "$build/cells.spice" $1 $2 $3 $4 $5 0
+done
+
+# QUARTER-SIZE CC THROUGH THE LOOP BENCH
+for point in "ff low low 125 1.95" "fs nom nom -40 1.6" "ff low low -40 1.6" "tt nom nom 27 1.8"; do
+  set -- $point
+  run_deck quarter_loop "$build/quarter_cc.spice" $1 $2 $3 $4 $5 0
+done
+
+# SECOND COMPUTATION OF THE PHASE MARGIN
+# The loop bench's post script reads the same data that ngspice's own measure used above.
+run_deck quarter_loop "$build/cells.spice" tt nom nom 27 1.8 0
+python3 "$root/benches/measure.py" loop "$build/quarter_loop_cells_tt_27_1.8_0/loop.txt" | sed 's/^/measure.py on quarter_loop cells tt 27 C 1.8 V 0 A: /'
+
+# DIVIDER MISMATCH
+# The divider's own units from the core, with the kit's mismatch and a fixed seed for each
+# sample. The seed goes in as an option of the deck, because rndseed in .spiceinit did not
+# give repeatable samples.
+{
+  echo ".subckt divider_only SENSE fb VSS"
+  grep -E '^XR[12]' "$root/design/ldo_core.spice"
+  echo ".ends"
+  echo "xdiv sense fb 0 divider_only"
+} > "$build/divider.spice"
+for seed in $(seq 1 200); do
+  folder="$build/divider_mc_$seed"
+  mkdir -p "$folder"
+  printf '.lib %s tt_mm\n.option seed=%s\n.temp 27\n' "$combined/sky130.lib.spice" "$seed" > "$folder/corner.spice"
+  cp "$build/divider.spice" "$folder/divider.spice"
+  printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
+  (cd "$folder" && ngspice -b "$studies/divider_mc.sp" > ngspice.log 2>&1) || true
+  grep -E '^vout_equivalent = ' "$folder/ngspice.log" || { echo "divider sample $seed failed" >&2; exit 1; }
+done | python3 -c '
+import statistics, sys
+values = [float(line.split("=")[1]) for line in sys.stdin]
+if len(values) != 200:
+    sys.exit("divider Monte Carlo: %d of 200 samples" % len(values))
+print("divider_mc tt 27 C 200 samples: mean = %.5f" % statistics.mean(values))
+print("divider_mc tt 27 C 200 samples: sigma_mv = %.3f" % (1000 * statistics.stdev(values)))
+'
+
+# START-UP BENCHES AGAINST A DEAD START-UP BRANCH
+# Both start-up benches of the sign-off, with MS3 removed so the reference can stay off.
+grep -v '^XMS3 ' "$build/cells.spice" > "$build/dead_startup.spice"
+grep -q '^XMS3 ' "$build/cells.spice" || { echo "no MS3 in the core" >&2; exit 1; }
+for bench in startup startup_en; do
+  for cells in cells dead_startup; do
+    folder="$build/${bench}_$cells"
+    mkdir -p "$folder"
+    corner_file tt nom nom 27 "$folder/corner.spice"
+    {
+      echo "* $bench bench on $cells"
+      echo ".include corner.spice"
+      echo ".param vdd=1.8"
+      echo ".include $build/$cells.spice"
+      sed -n '/^xdut/,$p' "$root/benches/$bench.spice"
+    } > "$folder/deck.sp"
+    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
+    (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || true
+    grep -E '^vout_20us(_repeat)? = ' "$folder/ngspice.log" | sed "s/^/$bench $cells tt 27 C 1.8 V: /" ||
+      grep -E '^vout_20us +=' "$folder/ngspice.log" | sed "s/^/$bench $cells tt 27 C 1.8 V: /" ||
+      { echo "$bench on $cells failed, see $folder/ngspice.log" >&2; exit 1; }
+  done
+done

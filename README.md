@@ -35,6 +35,9 @@ make        # netlists every schematic, builds every layout, runs signoff on the
 make test   # pytest, then signoff on signoff/primitives.toml and signoff/ldo.toml
 ```
 
+After editing a source in design/ or benches/, `make schematics` redraws the
+xschem views; pytest fails while they differ.
+
 `make test` runs each signoff configuration once and prints how long it took.
 CI runs `.ci/run`, which installs what it uses, runs `make test` and prints
 signoff/pending.
@@ -44,8 +47,10 @@ signoff/pending.
 | Path | Contents |
 |---|---|
 | sickle_probe/ | rules, Magic Tcl emitter, finger-row drawer and one module per primitive |
-| xschem/ | schematics of every cell |
-| benches/ | testbench decks that signoff runs |
+| design/ | SPICE sources of the LDO's cells |
+| xschem/ | schematics of every cell; the LDO's and its testbenches' are drawn from design/ and benches/ by tools/spice2sch.py |
+| benches/ | testbench sources and the post-processing script (measure.py) |
+| studies/ | design runs behind the notes in doc/, each with its run script |
 | signoff/ | sign-off configurations, locked limits and the open items |
 | tests/ | pytest, with our own inputs in tests/cases/ |
 | doc/ | design notes and run times |
