@@ -25,7 +25,7 @@ XMB ea VREF tail VIN sky130_fd_pr__pfet_01v8_lvt W=6.5 L=4 nf=1 m=1
 XMLA da da VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 m=1
 XMLB ea da VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 m=1
 * DRIVER: lvt pair steered by ea against VREF, ea side mirrored into the gate diode
-XMDT dtail pb VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 m=14
+XMDT dtail pb VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 m=20
 XMD1 db ea dtail VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 m=1
 XMD2 VSS VREF dtail VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 m=1
 XMNB db db VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1
@@ -33,7 +33,7 @@ XMND gate db VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=24
 XMGG gate pb VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 m=10
 XMPD gate gate VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 * PASS
-XMP VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 W=60 L=0.15 nf=12 m=1
+XMP VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 W=45 L=0.15 nf=9 m=1
 * COMPENSATION
 XCC VOUT ea sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=1
 * DIVIDER: five strings of five units per half

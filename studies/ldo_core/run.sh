@@ -18,22 +18,7 @@ sed -E 's/^(XCC .* W=)35 L=35 /\117.5 L=17.5 /' "$root/design/ldo_core.spice" > 
 grep -q 'W=17.5 L=17.5' "$build/quarter_cc.spice" || { echo "quarter-size Cc not written" >&2; exit 1; }
 cat "$root/design/ldo.spice" >> "$build/quarter_cc.spice"
 
-corner_file() {
-  local fet=$1 res=$2 cap=$3 temp=$4 file=$5
-  {
-    echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
-    for part in "parameters_fet_$fet" "parameters_res_$res" "parameters_cap_$cap" models_global models_fet \
-                models_bjt models_diodes models_resistors models_capacitors; do
-      echo ".include $combined/continuous/$part.spice"
-    done
-    local rescap="res_${res/nom/typical}__cap_${cap/nom/typical}"
-    echo ".include $combined/corners/$fet.spice"
-    echo ".include $combined/corners/$fet/specialized_cells.spice"
-    echo ".include $combined/rescap/$rescap.spice"
-    echo ".include $combined/rescap/${rescap}__lin.spice"
-    echo ".temp $temp"
-  } > "$file"
-}
+source "$studies/../corner.sh"
 
 run_deck() {
   local deck=$1 cells=$2 fet=$3 res=$4 cap=$5 temp=$6 vdd=$7 iload=$8
@@ -136,5 +121,38 @@ for bench in startup startup_en; do
     grep -E '^vout_20us(_repeat)? = ' "$folder/ngspice.log" | sed "s/^/$bench $cells tt 27 C 1.8 V: /" ||
       grep -E '^vout_20us +=' "$folder/ngspice.log" | sed "s/^/$bench $cells tt 27 C 1.8 V: /" ||
       { echo "$bench on $cells failed, see $folder/ngspice.log" >&2; exit 1; }
+  done
+done
+
+# PASS ARRAY AGAINST THE DRIVER'S FLOOR
+# The halved array keeps the finger width and has half the fingers, rounded up (5 of 9).
+sed -E 's/^(XMP VOUT gate VIN VIN sky130_fd_pr__pfet_01v8) W=45 L=0.15 nf=9 /\1 W=25 L=0.15 nf=5 /' \
+  "$build/cells.spice" > "$build/halved_pass.spice"
+grep -q 'W=25 L=0.15 nf=5' "$build/halved_pass.spice" || { echo "halved array not written" >&2; exit 1; }
+for cells in cells halved_pass; do
+  for point in "ss high high -40 1.6" "sf nom nom -40 1.6"; do
+    set -- $point
+    run_deck pass_floor "$build/$cells.spice" $1 $2 $3 $4 $5 0
+  done
+done
+
+# HALVED ARRAY THROUGH THE LOAD STEP
+for cells in cells halved_pass; do
+  for point in "ss high high -40 1.6" "sf nom nom -40 1.6"; do
+    set -- $point
+    folder="$build/load_step_${cells}_$1"
+    mkdir -p "$folder"
+    corner_file $1 $2 $3 $4 "$folder/corner.spice"
+    {
+      echo "* load_step bench on $cells"
+      echo ".include corner.spice"
+      echo ".param vdd=$5"
+      echo ".include $build/$cells.spice"
+      sed -n '/^xdut/,$p' "$root/benches/load_step.spice"
+    } > "$folder/deck.sp"
+    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
+    (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || true
+    grep -E '^(undershoot_mv = |vout_least +=|vout_after +=)' "$folder/ngspice.log" | sed "s/^/load_step $cells $1 $4 C $5 V: /" |
+      grep . || { echo "load_step on $cells failed, see $folder/ngspice.log" >&2; exit 1; }
   done
 done

@@ -1,0 +1,30 @@
+* dropout at 2 mA, VIN - VOUT where VOUT has fallen 1 % below its value at VIN = 1.8 V
+xdut vin 0 vref en vout vout 0 0 0 tp mon_n mon_p mon_vt ldo
+vin vin 0 {vdd}
+vref vref 0 0.6
+ven en vin 0
+bload vout 0 i=2m*tanh(max(v(vout),0)/50m)
+
+* SOLVER
+* The operating point is solved at the corner's supply, then VIN is swept.
+* The same clamp, starting guesses and source-stepping fallback as the
+* regulation bench.
+bclamp 0 vout i=1m*max(-v(vout),0)
+.nodeset v(vout)=1.2 v(xdut.xcore.fb)=0.6
+
+.control
+op
+if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.xcore.fb) < -0.1 | v(xdut.xcore.fb) > v(vin) + 0.1
+  option gminsteps=0
+  op
+end
+echo "vout_at_corner = $&v(vout)"
+dc vin 1.8 1.3 -0.005
+meas dc vout_nominal find v(vout) at=1.8
+let edge = 0.99 * vout_nominal
+meas dc vin_edge find v(vin) when v(vout)=edge fall=1
+meas dc vout_edge find v(vout) when v(vout)=edge fall=1
+let dropout = (vin_edge - vout_edge) * 1000
+echo "dropout_mv = $&dropout"
+.endc
+.end

@@ -1,0 +1,103 @@
+"""Crossings of process, passives, temperature and supply outside the locked corners.
+
+Each LDO bench runs once per crossing and load on the schematic netlists in
+build/schematic, and the script prints a Markdown table for doc/corners.md.
+"""
+
+import itertools
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "corners"
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+# Passives against transistors, which the locked corners pair the other way round
+CROSSINGS = [("ff", "high", "high"), ("ss", "low", "low")]
+TEMPS = [-40, 125]
+SUPPLIES = [1.6, 1.95]
+RUNS = [
+    ("regulation", {"iload": "0"}, "vout"),
+    ("regulation", {"iload": "2m"}, "vout"),
+    ("quiescent", {}, "iq_ua"),
+    ("loop", {"iload": "0"}, "pm_deg"),
+    ("loop", {"iload": "2m"}, "pm_deg"),
+    ("small_step", {"iload": "0"}, "decay_ratio"),
+    ("small_step", {"iload": "2m"}, "decay_ratio"),
+    ("load_step", {}, "undershoot_mv"),
+    ("startup", {}, "vout_20us"),
+    ("startup_en", {}, "vout_20us"),
+]
+LIMITS = {"vout": (1.164, 1.236), "iq_ua": (None, 60), "pm_deg": (45, None),
+          "decay_ratio": (None, 0.3), "undershoot_mv": (None, 150), "vout_20us": (1.164, 1.236)}
+
+
+def corner_text(fet, res, cap, temp):
+    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    rescap = f"res_{res}__cap_{cap}"
+    parts = [f"parameters_fet_{fet}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
+             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {combined}/continuous/{part}.spice" for part in parts]
+    lines += [f".include {combined}/corners/{fet}.spice", f".include {combined}/corners/{fet}/specialized_cells.spice",
+              f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice",
+              f".temp {temp}"]
+    return "\n".join(lines) + "\n"
+
+
+def figure(bench, folder, log, name):
+    if bench == "loop":
+        return measure.loop_figures(folder / "loop.txt")[0]
+    if bench == "small_step":
+        return measure.decay_ratio(*measure.step_record(folder / "step.txt", 5e-6))
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not match:
+        raise measure.MeasureError(f"{folder}: no {name} printed")
+    return float(match.group(1))
+
+
+def run(point):
+    (fet, res, cap), temp, vdd, (bench, params, name) = point
+    tag = "_".join([bench, fet, res, str(temp), str(vdd)] + [f"{k}{v}" for k, v in params.items()])
+    folder = BUILD / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(corner_text(fet, res, cap, temp))
+    source = (ROOT / "benches" / f"{bench}.spice").read_text().splitlines()
+    body = [line for line in source[1:] if not line.startswith(".param iload")]
+    values = {"vdd": vdd, "iload": params.get("iload", "0")}
+    deck = [f"* {bench} at {fet}, res and cap {res}, {temp} C, {vdd} V", ".include corner.spice",
+            ".param " + " ".join(f"{k}={v}" for k, v in values.items()),
+            f".include {ROOT}/build/schematic/ldo_core.spice", f".include {ROOT}/design/ldo.spice"] + body
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        value = figure(bench, folder, result.stdout, name)
+    except measure.MeasureError as error:
+        return point, None, str(error)
+    low, high = LIMITS[name]
+    met = (low is None or value >= low) and (high is None or value <= high)
+    return point, value, "met" if met else "missed"
+
+
+def main():
+    points = list(itertools.product(CROSSINGS, TEMPS, SUPPLIES, RUNS))
+    with ThreadPoolExecutor(int(os.environ.get("WORKERS", "2"))) as pool:
+        results = list(pool.map(run, points))
+    print("| Process | Res, cap | Temp | VIN | Bench | Load | Figure | Value | Status |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    failed = 0
+    for ((fet, res, cap), temp, vdd, (bench, params, name)), value, status in results:
+        shown = "none" if value is None else f"{value:.4g}"
+        print(f"| {fet} | {res} | {temp} C | {vdd} V | {bench} | {params.get('iload', '')} | {name} | {shown} | {status} |")
+        failed += status != "met"
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,23 +20,29 @@ empty HOME.
 ## LDO benches
 
 One run of each bench was timed on its own (one ngspice thread, tt, -40 C,
-1.6 V), from the run folders of the schematic-level sign-off run. The count
-is the number of runs that `signoff run signoff/ldo.toml` makes for the
-locked and project rows of this bench, Monte Carlo samples included.
+1.6 V, or 27 C for dropout) from the run folders of the schematic-level
+sign-off run of the final LDO core (50 um array). The count is the number of
+runs that `signoff run signoff/ldo.toml` makes for the locked and project
+rows of the bench, Monte Carlo samples included.
 
 | Bench | Runs | Time each | Target | Core-seconds |
 |---|---|---|---|---|
-| regulation (operating point, 40-sample Monte Carlo) | 540 | 0.46 s | 1 s | 248 |
-| quiescent | 30 | 0.25 s | 3 s | 8 |
-| loop (with the post script) | 180 | 0.3 s | 3 s | 54 |
-| small_step | 180 | 5.7 s | 3 s | 1,020 |
-| startup | 30 | 2.7 s | 3 s | 82 |
-| startup_en | 30 | 10.2 s | 3 s | 305 |
-| Total | 990 | | | 1,717 |
+| regulation (operating point, 40-sample Monte Carlo) | 540 | 0.40 s | 1 s | 216 |
+| quiescent | 30 | 0.26 s | 3 s | 8 |
+| loop (post script not timed) | 180 | 0.29 s | 3 s | 52 |
+| small_step (post script not timed) | 180 | 5.9 s | 3 s | 1,060 |
+| load_step | 30 | 4.0 s | 5 s | 120 |
+| startup | 30 | 3.6 s | 3 s | 109 |
+| startup_en | 30 | 10.9 s | 3 s | 328 |
+| dropout | 15 | 1.1 s | 3 s | 17 |
+| line_regulation | 15 | 0.72 s | 3 s | 11 |
+| psrr | 30 | 0.55 s | 3 s | 17 |
+| Total | 1,080 | | | 1,938 |
 
-The whole schematic-level `signoff run signoff/ldo.toml` took 4 min 16 s on
-8 cores and 31.8 core-minutes (1,908 core-seconds, the benches plus
-netlisting and start-up of each run). On two cores that is about 16 minutes.
+`.ci/run` on a clean clone, pinned to two cores with an empty HOME, took
+16 min 40 s at the first landing of the LDO core (60 um array, before
+load_step and the stretch benches), of which `signoff run signoff/ldo.toml`
+took 973 s. The figure for the final core is in the closing section below.
 
 small_step is over its target. It has no samples to cut, and its 10 ns
 time step must stay fine enough to resolve ringing of the inner loop near
@@ -47,8 +53,8 @@ VIN ramps for 200 us before EN rises.
 
 The architecture note (Build and CI) plans 3,470 core-seconds of bench runs
 within the 7,200 core-seconds of a 60-minute run on two cores. The benches
-that exist take 1,717 core-seconds. Still to come are load_step (30 runs),
-the probe benches (110 runs at up to 10 s), the stretch rows and the fault
-reruns, about 2,000 core-seconds at their targets, which brings the benches
-to about 3,700 core-seconds. That leaves roughly 3,500 core-seconds for the
-build, both DRC decks, LVS, extraction and pytest.
+that exist take 1,938 core-seconds. Still to come are the probe benches
+(110 runs at up to 10 s) and the fault reruns (120 runs at 5 s), about
+1,700 core-seconds at their targets, which brings the benches to about
+3,600 core-seconds. That leaves roughly 3,600 core-seconds for the build,
+both DRC decks, LVS, extraction and pytest.

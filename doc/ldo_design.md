@@ -25,10 +25,10 @@ Figures below come from two runs on this machine:
 | Enable | MI1, MI2; ME1 to ME3 | minimum devices; ME3 pfet 1/0.15 | EN low clears nb, lifts pb and pulls the pass gate to VIN |
 | EA | MT (x2); MA, MB; MLA, MLB | pfet 1/2; pfet_01v8_lvt 6.5/4; nfet_01v8 4/4 | five-transistor OTA, FB on the diode side |
 | EA speed-up | MSE | pfet 0.42/0.5, gate at the pass gate | adds a copy of the pass current to the EA tail |
-| Driver | MDT (x14); MD1, MD2 | pfet 1/2; pfet_01v8_lvt 8/1 and 32/1 | pair steered by ea against VREF |
+| Driver | MDT (x20); MD1, MD2 | pfet 1/2; pfet_01v8_lvt 8/1 and 32/1 | pair steered by ea against VREF |
 | Driver mirror | MNB; MND (x24) | nfet_01v8 1/0.5 | MD1's current, times 24, sunk from the gate node |
-| Gate node | MPD; MGG (x10) | pfet 1/0.15 diode; pfet 1/2 | 1:60 copy of the pass array; standing pull-up |
-| Pass | MP | pfet_01v8 60/0.15, 12 fingers | pass array |
+| Gate node | MPD; MGG (x10) | pfet 1/0.15 diode; pfet 1/2 | 1:45 copy of the pass array; standing pull-up |
+| Pass | MP | pfet_01v8 45/0.15, 9 fingers | pass array |
 | Compensation | XCC | cap_mim_m3_1 35 x 35 um, 2.45 pF | VOUT to ea |
 | Divider | XR1xx, XR2xx | res_xhigh_po_0p35, 17 um units | five strings of five units per half, 125 kOhm and 149 um2 of body per half |
 
@@ -42,7 +42,7 @@ gate rises, so the stage is non-inverting and the Miller capacitor from VOUT
 to ea sees an inverting driver plus pass device.
 
 The gate node is loaded by MPD, a diode-connected pfet of the pass array's
-length and 1/60 of its width. The gate conductance is therefore a 1:60 copy of
+length and 1/45 of its width. The gate conductance is therefore a 1:45 copy of
 the pass device's gm, and the gate pole follows the load. MGG adds a standing
 pull-up of about 5 uA. It keeps current in MNB and MD1 at no load, and it
 lifts the gate to VIN when the driver is off, so hot leakage cannot build up
@@ -68,20 +68,36 @@ schematic at every corner and condition.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| vout | 1.164 to 1.236 V | 1.2066 V | fs, 125 C, 1.6 V, 0 mA | 1.1952 to 1.2066 V |
-| vout_mismatch | 1.164 to 1.236 V | 1.1800 V | tt, -40 C, 1.6 V, 2 mA, sample 16 | 1.1800 to 1.2176 V |
-| phase_margin | at least 45 deg | 66.1 deg | ff, 125 C, 1.95 V, 0 mA | 66.1 to 87.8 deg |
-| phase_margin_midload | at least 45 deg | 85.6 deg | ff, 27 C, 1.6 V, 0.05 mA | 85.6 to 88.1 deg |
+| vout | 1.164 to 1.236 V | 1.2092 V | fs, 125 C, 1.6 V, 0 mA | 1.1946 to 1.2092 V |
+| vout_mismatch | 1.164 to 1.236 V | 1.1799 V | tt, -40 C, 1.6 V, 2 mA, sample 16 | 1.1799 to 1.2185 V |
+| undershoot | at most 150 mV | 97.9 mV | ss, 125 C, 1.6 V | 63.8 to 97.9 mV |
+| phase_margin | at least 45 deg | 72.3 deg | ff, 125 C, 1.95 V, 0 mA | 72.3 to 87.6 deg |
+| phase_margin_midload | at least 45 deg | 85.3 deg | ff, 27 C, 1.6 V, 0.05 mA | 85.3 to 87.9 deg |
 | ringing | at most 0.3 | 0 | every point | 0 |
 | ringing_midload | at most 0.3 | 0 | every point | 0 |
-| quiescent | at most 60 uA | 28.8 uA | ff, 125 C, 1.95 V | 14.6 to 28.8 uA |
-| startup | 1.164 to 1.236 V | 1.1952 V | fs, -40 C, 1.6 V | 1.1952 to 1.2003 V |
-| startup_en_late | 1.164 to 1.236 V | 1.1952 V | fs, -40 C, 1.6 V | 1.1952 to 1.2003 V |
-| startup_en_repeat | 1.164 to 1.236 V | 1.1952 V | fs, -40 C, 1.6 V | 1.1952 to 1.2003 V |
+| quiescent | at most 60 uA | 33.8 uA | ff, 125 C, 1.95 V | 16.6 to 33.8 uA |
+| startup | 1.164 to 1.236 V | 1.1945 V | fs, 125 C, 1.6 V | 1.1945 to 1.1999 V |
+| startup_en_late | 1.164 to 1.236 V | 1.1945 V | fs, 125 C, 1.6 V | 1.1945 to 1.1999 V |
+| startup_en_repeat | 1.164 to 1.236 V | 1.1945 V | fs, 125 C, 1.6 V | 1.1945 to 1.1999 V |
 
 A decay ratio of 0 means that no second extremum larger than 1 % of the
 first (and 20 uV) was found after the 200 uA step: the output returns without
 overshoot at every corner and load.
+
+## Stretch rows
+
+The stretch rows gate nothing; their misses stand here for the datasheet
+notes (sign-off run).
+
+| Row | Limit | Result | Where it misses |
+|---|---|---|---|
+| dropout | at most 200 mV | 235 to 353 mV | every corner and temperature; worst sf, -40 C |
+| line_regulation | at most 5 mV/V | 1.2 to 8.4 mV/V | fs, 125 C and one other point |
+| psrr_10k | at least 40 dB | 34.9 to 54.2 dB | fs, 125 C, 1.6 V and one other point |
+
+Dropout is set by the array size, which the planted fault and the 25 to
+35 % rule hold at 45 um. The worst line-regulation and PSRR figures are both
+at fs, 125 C. Neither has been worked on yet.
 
 ## Inner loop at 2 mA
 
@@ -94,57 +110,79 @@ closed-loop AC run at 2 mA.
 
 | Corner | gm_pass | A_driver | Inner crossover | Driver -3 dB | Ratio |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 8.11 mS | 2.97 | 38.3 MHz | 50.8 MHz | 1.33 |
-| ss, -40 C, 1.6 V | 8.12 mS | 2.14 | 27.7 MHz | 48.9 MHz | 1.77 |
-| sf, -40 C, 1.6 V | 8.22 mS | 2.34 | 30.6 MHz | 48.4 MHz | 1.58 |
-| ff, 125 C, 1.95 V | 7.02 mS | 3.39 | 37.9 MHz | 38.6 MHz | 1.02 |
-| fs, 125 C, 1.95 V | 7.12 mS | 3.16 | 35.9 MHz | 40.3 MHz | 1.12 |
+| tt, 27 C, 1.8 V | 7.22 mS | 3.32 | 38.2 MHz | 56.7 MHz | 1.49 |
+| ss, -40 C, 1.6 V | 6.97 mS | 2.49 | 27.7 MHz | 50.2 MHz | 1.82 |
+| sf, -40 C, 1.6 V | 7.06 mS | 2.55 | 28.6 MHz | 46.7 MHz | 1.63 |
+| ff, 125 C, 1.95 V | 6.35 mS | 3.61 | 36.5 MHz | 43.7 MHz | 1.20 |
+| fs, 125 C, 1.95 V | 6.44 mS | 3.39 | 34.7 MHz | 45.4 MHz | 1.31 |
 
 The rule of the architecture note (driver poles well above the crossover) is
-only just met hot: the ratio is 1.0 to 1.1 at ff and fs, 125 C. The small-step
+only just met hot: the ratio is 1.2 to 1.3 at ff and fs, 125 C. The small-step
 bench nevertheless shows no second extremum at any corner, so the inner loop
 does not ring at the 100 ns edge. We keep this as a known weak point. The
-driver mirror was widened from 16 to 24 units to hold VOUT at 2 mA in the
-Monte Carlo at -40 C and 1.6 V (two samples fell to 0.66 and 1.05 V with 16
-units), and that raised A_driver and the mirror's capacitance. A smaller MND
-unit or a larger MPD ratio are the next steps if the extracted layout loses
-margin here.
+driver mirror was widened from 16 to 24 units and the driver tail from 14 to
+20 units to hold VOUT at 2 mA in the Monte Carlo at -40 C and 1.6 V, where
+single samples fell to 0.66, 1.05 and 1.11 V before, and that raised A_driver
+and the mirror's capacitance. A smaller MND unit or a larger MPD ratio are the
+next steps if the extracted layout loses margin here.
 
 The plan's figure of 20 mS for gm_pass at 2 mA is too high for this kit:
-the 60 um array gives 7.0 to 8.2 mS, because at 2 mA it runs at gm/Id of 3 to
-4 /V.
+the 45 um array gives 6.4 to 7.2 mS, because at 2 mA it runs at gm/Id of
+about 3.5 /V.
+
+## Pass array and the driver's floor
+
+The array is sized at the worst corners for drive, sf and ss at -40 C and
+VIN = 1.6 V, with VOUT held at 1.164 V (the bottom of row 1) and the
+amplifier driven fully on, so that the gate sits at the driver's real floor
+(study run, pass_floor):
+
+| Corner | Gate floor | 45 um array | Margin over 2 mA | Halved array (5 of 9 fingers) |
+|---|---|---|---|---|
+| ss, -40 C, 1.6 V | 0.062 V | 2.59 mA | 29 % | 1.44 mA |
+| sf, -40 C, 1.6 V | 0.053 V | 2.54 mA | 27 % | 1.41 mA |
+
+The floor is that low because MND can pull the gate node almost to ground.
+With 50 um the margin would have been 41 to 44 %, past the 25 to 35 % that the
+plan allows, so the array has 9 fingers of 5 um. The halved array cannot
+carry the load. Through the load_step bench at the same corners it lets VOUT
+fall by 793 mV (ss) and 695 mV (sf) and stay there, against 90 and 84 mV
+for the full array (study run), so the planted fault fails row 2. Its
+[[fault]] entry comes with the layout.
 
 ## No-load phase margin and quiescent current
 
 The lowest phase margin is at no load, where the pass device carries only the
-divider current. It is 66.1 deg at ff, 125 C, 1.95 V and at least 74 deg at
-every other corner and supply (sign-off run; 74.9 deg at ff, -40 C, 1.6 V is the next). No bleeder is used. The margin comes from
+divider current. It is 72.3 deg at ff, 125 C, 1.95 V and at least 72.8 deg at
+every other corner and supply (sign-off run). No bleeder is used. The margin comes from
 the gate pull-up, which keeps MD1 and the mirror biased at no load, and from
-the crossover of 161 to 290 kHz at no load set by the 2.45 pF Cc.
+the crossover of 160 to 288 kHz at no load set by the 2.45 pF Cc.
 
 Quiescent current by branch at no load (study run, iq_branches):
 
 | Branch | Budget typ / worst | tt, 27 C, 1.8 V | ff, 125 C, 1.95 V | fs, 125 C, 1.95 V | ss, -40 C, 1.6 V |
 |---|---|---|---|---|---|
 | EA tail | 4 / 6 uA | 0.97 uA | 1.54 uA | 1.27 uA | 0.64 uA |
-| Driver tail | 8 / 14 uA | 6.78 uA | 10.81 uA | 8.88 uA | 4.50 uA |
-| Gate pull-up (returns through MND) | none | 4.85 uA | 6.81 uA | 5.93 uA | 3.27 uA |
+| Driver tail | 8 / 14 uA | 9.69 uA | 15.44 uA | 12.68 uA | 6.42 uA |
+| Gate pull-up (returns through MND) | none | 4.85 uA | 7.04 uA | 6.02 uA | 3.27 uA |
 | Bias | 3 / 5 uA (with start-up) | 1.95 uA | 3.10 uA | 2.54 uA | 1.31 uA |
 | Start-up pull-up | | 0.54 uA | 0.80 uA | 0.76 uA | 0.29 uA |
-| Pass (divider and feedback) | 5 / 7 uA | 4.81 uA | 5.67 uA | 4.85 uA | 4.23 uA |
-| Total VIN current | 25 / 39.5 uA | 20.1 uA | 28.8 uA | 24.3 uA | 14.6 uA |
+| Pass (divider and feedback) | 5 / 7 uA | 4.81 uA | 5.73 uA | 4.85 uA | 4.18 uA |
+| Total VIN current | 25 / 39.5 uA | 23.0 uA | 33.7 uA | 28.3 uA | 16.6 uA |
 
-The gate pull-up is a line that the plan's budget does not have. It replaces
-the bleeder line, and the total stays under the planned worst case.
+The gate pull-up is a line that the plan's budget does not have, and the
+driver tail is over its budget at the hot corners because it was widened for
+the cold Monte Carlo. No bleeder is used, and the total stays under the
+planned worst case of 39.5 uA and the 60 uA limit.
 
 ## Driver top and hot leakage
 
-At ff and fs, 125 C, 1.95 V and no load the loop holds the gate 0.18 and
-0.20 V below VIN, where the pass array carries 5.7 and 4.8 uA, the divider's
-current, and VOUT is 1.205 V (study run, driver_top). The gate sits there
+At ff and fs, 125 C, 1.95 V and no load the loop holds the gate 0.19 and
+0.22 V below VIN, where the pass array carries 5.7 and 4.8 uA, the divider's
+current, and VOUT is 1.206 V (study run, driver_top). The gate sits there
 because the loop puts it there, not because the driver runs out. With SENSE
 tied to VIN, so that the EA drives the driver fully off, the gate rises to
-within 13 uV of VIN and the array leaks 0.92 uA (ff) and 0.71 uA (fs)
+within 13 uV of VIN and the array leaks 0.87 uA (ff) and 0.66 uA (fs)
 (study run, driver_off). That is less than the divider draws, so VOUT cannot
 drift up at no load.
 
@@ -174,29 +212,29 @@ bench at no load (study run, quarter_loop):
 
 | Corner | Phase margin |
 |---|---|
-| ff, 125 C, 1.95 V | 32.3 deg |
-| ff, -40 C, 1.6 V | 43.8 deg |
-| fs, -40 C, 1.6 V | 45.4 deg |
-| tt, 27 C, 1.8 V | 60.9 deg |
+| ff, 125 C, 1.95 V | 36.3 deg |
+| ff, -40 C, 1.6 V | 42.4 deg |
+| fs, -40 C, 1.6 V | 44.1 deg |
+| tt, 27 C, 1.8 V | 59.0 deg |
 
 The fault fails the phase_margin row at ff, 125 C, where the full-size design
-has 66.1 deg, and at ff, -40 C, 1.6 V. The [[fault]] entry comes with the
+has 72.3 deg, and at ff and fs, -40 C, 1.6 V. The [[fault]] entry comes with the
 layout, as the plan sets out.
 
 The phase margins in this note are computed by benches/measure.py from the
 two Tian injections. For the full-size core at tt, 27 C, 1.8 V and no load,
-ngspice's own measure on the same data gives 83.647 deg and measure.py gives
-83.647 deg (study run).
+ngspice's own measure on the same data gives 82.882 deg and measure.py gives
+82.882 deg (study run).
 
 ## Second review of the plan
 
 - The loop and small-step benches also run at 0.05, 0.2, 0.5 and 1 mA
   (rows phase_margin_midload and ringing_midload). The lowest mid-load margin
-  is 85.6 deg, higher than at no load, and no step rings.
+  is 85.3 deg, higher than at no load, and no step rings.
 - The startup_en bench ramps VIN over 200 us with EN low, raises EN at
   300 us and reads VOUT 20 us later, then pulls EN low for 50 us and reads
   VOUT 20 us after the second rising edge. Both readings are within
-  1.1952 to 1.2003 V at every corner.
+  1.1945 to 1.1999 V at every corner.
 - With MS3 deleted, so that the reference can stay off, both start-up
   benches fail at tt, 27 C, 1.8 V: VOUT reads 30 uV (startup) and 4.5 and
   4.4 uV (startup_en) (study run). The locked start-up bench catches a dead
