@@ -17,8 +17,8 @@ Nine findings came out of the first review of the plan. The table gives each fai
    * - 1
      - The driver, gate node, pass device and load form an inner loop that the Tian probe does not open, and it can ring while the phase margin reads well.
      - blocker
-     - The gate node is a diode-connected 1:45 copy of the pass device, so its conductance follows gm_pass. The driver's poles sit only 1.2 to 1.8 times above the inner crossover.
-     - ringing and ringing_midload rows (small_step bench, every corner, five loads): decay ratio 0 everywhere. Study run, driver_poles: ratio 1.20 at ff, 125 C, the weakest point.
+     - The gate node is a diode-connected 1:45 copy of the pass device, so its conductance follows gm_pass. The driver's poles sit only 1.35 to 2.2 times above the inner crossover.
+     - ringing and ringing_midload rows (small_step bench, every corner, five loads): decay ratio 0 everywhere. Study run, driver_poles: ratio 1.35 at ff, 125 C, the weakest point.
    * - 2
      - An NMOS M2 holds M1's drain down, so M1 is in triode at a 1.6 V node and the fit errs.
      - blocker
@@ -58,7 +58,7 @@ Nine findings came out of the first review of the plan. The table gives each fai
      - Hot and fast, a driver that stops 0.2 V short of VIN lets the array leak more than the divider draws, and VOUT rises.
      - major
      - The gate pull-up lifts the gate to VIN when the driver is off, and the array is 45 um rather than 80 um.
-     - vout row at 0 mA, ff and fs, 125 C, 1.95 V: 1.206 V. Study run, driver_off: gate 13 uV below VIN, array leaks 0.87 uA.
+     - vout row at 0 mA, ff and fs, 125 C, 1.95 V: 1.206 V. Study run, driver_off: gate 13 uV below VIN, array leaks 0.84 uA.
 
 Second review of the plan
 -------------------------
@@ -147,4 +147,4 @@ Case 3: start-up passing with a dead start-up branch
 
 **Rule.** The start-up bench (startup_en) ramps VIN from 0 V over 200 us with EN low and waits 100 us for every node to settle. EN then rises and VOUT is read 20 us later (row startup_en_late). With VIN held up, EN is pulled low for 50 us and raised again, and VOUT is read 20 us after the second rising edge (row startup_en_repeat). Both rows are project rows held to the limits of the locked start-up row at every corner.
 
-**Status.** Fixed at schematic level. The start-up branch pulls the PMOS bias line down whenever the reference's NMOS line is low, independent of any supply edge, and is held off only while EN is low. Both rows are met at every corner, with VOUT between 1.1945 and 1.1999 V (schematic-level ``signoff run signoff/ldo.toml``). With the start-up branch removed (MS3 deleted), both start-up benches fail at tt, 27 C, 1.8 V: VOUT is 30 uV 20 us after the joint VIN and EN ramp, and 4.5 and 4.4 uV after the two EN edges of startup_en (``studies/ldo_core/run.sh``). On this reference the joint ramp does not start a dead branch, so the premise that the locked bench would pass it does not hold here. The new rows are kept because they test the state the block is in when it is enabled in use. This is a study run, not a planted fault of the sign-off.
+**Status.** Fixed at schematic level. The start-up branch pulls the PMOS bias line down whenever the reference's NMOS line is low, independent of any supply edge, and is held off only while EN is low. Both rows are met at every corner, with VOUT between 1.1945 and 1.1999 V (schematic-level ``signoff run signoff/ldo.toml``). With the start-up branch removed (MS3 deleted), both start-up benches fail at tt, 27 C, 1.8 V: VOUT is 23 uV 20 us after the joint VIN and EN ramp, and 4.6 and 4.7 uV after the two EN edges of startup_en (``studies/ldo_core/run.sh``). On this reference the joint ramp does not start a dead branch, so the premise that the locked bench would pass it does not hold here. The new rows are kept because they test the state the block is in when it is enabled in use. This is a study run, not a planted fault of the sign-off.

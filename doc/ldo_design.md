@@ -110,14 +110,14 @@ closed-loop AC run at 2 mA.
 
 | Corner | gm_pass | A_driver | Inner crossover | Driver -3 dB | Ratio |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 7.22 mS | 3.32 | 38.2 MHz | 56.7 MHz | 1.49 |
-| ss, -40 C, 1.6 V | 6.97 mS | 2.49 | 27.7 MHz | 50.2 MHz | 1.82 |
-| sf, -40 C, 1.6 V | 7.06 mS | 2.55 | 28.6 MHz | 46.7 MHz | 1.63 |
-| ff, 125 C, 1.95 V | 6.35 mS | 3.61 | 36.5 MHz | 43.7 MHz | 1.20 |
-| fs, 125 C, 1.95 V | 6.44 mS | 3.39 | 34.7 MHz | 45.4 MHz | 1.31 |
+| tt, 27 C, 1.8 V | 6.73 mS | 3.32 | 35.5 MHz | 60.3 MHz | 1.70 |
+| ss, -40 C, 1.6 V | 6.32 mS | 2.05 | 20.6 MHz | 46.1 MHz | 2.24 |
+| sf, -40 C, 1.6 V | 6.41 mS | 1.94 | 19.8 MHz | 41.8 MHz | 2.11 |
+| ff, 125 C, 1.95 V | 5.98 mS | 3.64 | 34.6 MHz | 46.8 MHz | 1.35 |
+| fs, 125 C, 1.95 V | 6.06 mS | 3.38 | 32.6 MHz | 48.7 MHz | 1.49 |
 
 The rule of the architecture note (driver poles well above the crossover) is
-only just met hot: the ratio is 1.2 to 1.3 at ff and fs, 125 C. The small-step
+only just met hot: the ratio is 1.35 to 1.5 at ff and fs, 125 C. The small-step
 bench nevertheless shows no second extremum at any corner, so the inner loop
 does not ring at the 100 ns edge. We keep this as a known weak point. The
 driver mirror was widened from 16 to 24 units and the driver tail from 14 to
@@ -127,8 +127,8 @@ and the mirror's capacitance. A smaller MND unit or a larger MPD ratio are the
 next steps if the extracted layout loses margin here.
 
 The plan's figure of 20 mS for gm_pass at 2 mA is too high for this kit:
-the 45 um array gives 6.4 to 7.2 mS, because at 2 mA it runs at gm/Id of
-about 3.5 /V.
+the 45 um array gives 6.0 to 6.7 mS, because at 2 mA it runs at gm/Id of
+about 3 to 3.4 /V.
 
 ## Pass array and the driver's floor
 
@@ -164,11 +164,11 @@ Quiescent current by branch at no load (study run, iq_branches):
 |---|---|---|---|---|---|
 | EA tail | 4 / 6 uA | 0.97 uA | 1.54 uA | 1.27 uA | 0.64 uA |
 | Driver tail | 8 / 14 uA | 9.69 uA | 15.44 uA | 12.68 uA | 6.42 uA |
-| Gate pull-up (returns through MND) | none | 4.85 uA | 7.04 uA | 6.02 uA | 3.27 uA |
+| Gate pull-up (returns through MND) | none | 4.85 uA | 7.13 uA | 6.07 uA | 3.27 uA |
 | Bias | 3 / 5 uA (with start-up) | 1.95 uA | 3.10 uA | 2.54 uA | 1.31 uA |
 | Start-up pull-up | | 0.54 uA | 0.80 uA | 0.76 uA | 0.29 uA |
-| Pass (divider and feedback) | 5 / 7 uA | 4.81 uA | 5.73 uA | 4.85 uA | 4.18 uA |
-| Total VIN current | 25 / 39.5 uA | 23.0 uA | 33.7 uA | 28.3 uA | 16.6 uA |
+| Pass (divider and feedback) | 5 / 7 uA | 4.81 uA | 5.71 uA | 4.84 uA | 4.18 uA |
+| Total VIN current | 25 / 39.5 uA | 23.0 uA | 33.8 uA | 28.3 uA | 16.6 uA |
 
 The gate pull-up is a line that the plan's budget does not have, and the
 driver tail is over its budget at the hot corners because it was widened for
@@ -177,12 +177,12 @@ planned worst case of 39.5 uA and the 60 uA limit.
 
 ## Driver top and hot leakage
 
-At ff and fs, 125 C, 1.95 V and no load the loop holds the gate 0.19 and
-0.22 V below VIN, where the pass array carries 5.7 and 4.8 uA, the divider's
+At ff and fs, 125 C, 1.95 V and no load the loop holds the gate 0.20 and
+0.23 V below VIN, where the pass array carries 5.7 and 4.8 uA, the divider's
 current, and VOUT is 1.206 V (study run, driver_top). The gate sits there
 because the loop puts it there, not because the driver runs out. With SENSE
 tied to VIN, so that the EA drives the driver fully off, the gate rises to
-within 13 uV of VIN and the array leaks 0.87 uA (ff) and 0.66 uA (fs)
+within 13 uV of VIN and the array leaks 0.84 uA (ff) and 0.62 uA (fs)
 (study run, driver_off). That is less than the divider draws, so VOUT cannot
 drift up at no load.
 
@@ -212,10 +212,10 @@ bench at no load (study run, quarter_loop):
 
 | Corner | Phase margin |
 |---|---|
-| ff, 125 C, 1.95 V | 36.3 deg |
-| ff, -40 C, 1.6 V | 42.4 deg |
-| fs, -40 C, 1.6 V | 44.1 deg |
-| tt, 27 C, 1.8 V | 59.0 deg |
+| ff, 125 C, 1.95 V | 38.0 deg |
+| ff, -40 C, 1.6 V | 41.6 deg |
+| fs, -40 C, 1.6 V | 43.3 deg |
+| tt, 27 C, 1.8 V | 57.6 deg |
 
 The fault fails the phase_margin row at ff, 125 C, where the full-size design
 has 72.3 deg, and at ff and fs, -40 C, 1.6 V. The [[fault]] entry comes with the
@@ -223,8 +223,8 @@ layout, as the plan sets out.
 
 The phase margins in this note are computed by benches/measure.py from the
 two Tian injections. For the full-size core at tt, 27 C, 1.8 V and no load,
-ngspice's own measure on the same data gives 82.882 deg and measure.py gives
-82.882 deg (study run).
+ngspice's own measure on the same data gives 82.360 deg and measure.py gives
+82.360 deg (study run).
 
 ## Second review of the plan
 
@@ -236,8 +236,8 @@ ngspice's own measure on the same data gives 82.882 deg and measure.py gives
   VOUT 20 us after the second rising edge. Both readings are within
   1.1945 to 1.1999 V at every corner.
 - With MS3 deleted, so that the reference can stay off, both start-up
-  benches fail at tt, 27 C, 1.8 V: VOUT reads 30 uV (startup) and 4.5 and
-  4.4 uV (startup_en) (study run). The locked start-up bench catches a dead
+  benches fail at tt, 27 C, 1.8 V: VOUT reads 23 uV (startup) and 4.6 and
+  4.7 uV (startup_en) (study run). The locked start-up bench catches a dead
   branch on this circuit too.
 
 ## Operating-point convergence

@@ -34,7 +34,7 @@ gate.
 | Cell | Contents | Ports |
 |---|---|---|
 | pass_array_small | pfet_01v8, 4 fingers of 2 um, L = 0.15 um | D, G, S |
-| pass_array_ldo | pfet_01v8, 12 fingers of 5 um, L = 0.15 um | D, G, S |
+| pass_array_ldo | pfet_01v8, 9 fingers of 5 um, L = 0.15 um | D, G, S |
 | pass_array_ldo_ring | pass_array_ldo inside an n-well ring strapped to S | D, G, S |
 | guard_ring_nwell_small | n-tap ring in n-well around a 4 x 4 um box | NW |
 | guard_ring_nwell_large | the same around 20 x 12 um | NW |
@@ -43,8 +43,9 @@ gate.
 
 The pass array's source rail sits on an n-tap strip, so the well is tied to
 the source inside the cell and Magic's nwell.4 and LU.3 hold for a lone
-array. The drain rail runs above the row. The LDO size, 60 um, is the one
-that the LDO core's schematic uses (see the LDO core design note).
+array. The drain rail runs above the row. The LDO size, 45 um, is the one
+that the LDO core's schematic uses (see the LDO core design note). With an odd
+finger count the row ends on a drain column.
 
 An n-well ring paints its well over the whole enclosed box, so PMOS placed
 inside share it. A ring's inner edge is the given box, and the caller leaves
@@ -54,7 +55,7 @@ the clearance to what it encloses (pass_array_ldo_ring uses difftap.3,
 ## Sign-off
 
 `signoff run signoff/primitives.toml` runs both DRC decks, LVS and extraction
-on every cell. On the run of the LDO core's landing all seven cells
+on every cell. On the `.ci/run` of the final LDO core all seven cells
 were clean in DRC and extraction, and the three pass-array cells matched in
 LVS. signoff refuses LVS on a lone ring, because its schematic holds no
 device, so that item stands in signoff/pending as a tool row, and
@@ -63,7 +64,7 @@ instead: the same port, no device and no other net.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| pass_array_ldo drain current, gate at VSS, drain at 1.164 V | 7.70 mA | 3.95 mA | 11.13 mA | `signoff run signoff/primitives.toml`, extracted |
+| pass_array_ldo drain current, gate at VSS, drain at 1.164 V | 5.77 mA | 2.96 mA | 8.35 mA | `signoff run signoff/primitives.toml`, extracted |
 
 The row asks for 2.5 mA (the 2 mA load with 25 % margin) with the gate at
 VSS. It is only an upper bound on what the array gives in the LDO, where the
@@ -72,8 +73,8 @@ driver's floor sits above VSS.
 | Cell | Area (um2) |
 |---|---|
 | pass_array_small | 10.17 |
-| pass_array_ldo | 41.76 |
-| pass_array_ldo_ring | 64.08 |
+| pass_array_ldo | 32.83 |
+| pass_array_ldo_ring | 53.16 |
 | guard_ring_nwell_small | 26.83 |
 | guard_ring_nwell_large | 279.15 |
 | guard_ring_ptap_small | 25.71 |
