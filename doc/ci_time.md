@@ -44,8 +44,9 @@ rows of the bench, Monte Carlo samples included.
 load_step and the stretch benches), of which `signoff run signoff/ldo.toml`
 took 973 s. With the final core (45 um array, load_step and the three stretch
 benches added) the same run took 16 min 53 s, of which the pytest run took
-0.7 s, `signoff run signoff/primitives.toml` 5 s, `signoff run
-signoff/ldo.toml` 992 s and the ring stand-in about 10 s.
+0.7 s, `signoff run signoff/primitives.toml` 5 s and `signoff run
+signoff/ldo.toml` 992 s. The ring stand-in and the rest of `make test` took
+the remaining 6 s of its 1,003 s.
 
 small_step is over its target. It has no samples to cut, and its 10 ns
 time step must stay fine enough to resolve ringing of the inner loop near
