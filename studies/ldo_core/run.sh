@@ -100,27 +100,33 @@ print("divider_mc tt 27 C 200 samples: mean = %.5f" % statistics.mean(values))
 print("divider_mc tt 27 C 200 samples: sigma_mv = %.3f" % (1000 * statistics.stdev(values)))
 '
 
+# SIGN-OFF BENCHES ON ALTERED CELLS
+# Runs a bench of benches/ on a cell file of this study and prints the figures it names.
+run_bench() {
+  local bench=$1 cells=$2 fet=$3 res=$4 cap=$5 temp=$6 vdd=$7 figures=$8
+  local folder="$build/${bench}_${cells}_${fet}_${temp/-/m}"
+  mkdir -p "$folder"
+  corner_file "$fet" "$res" "$cap" "$temp" "$folder/corner.spice"
+  {
+    echo "* $bench bench on $cells"
+    echo ".include corner.spice"
+    echo ".param vdd=$vdd"
+    echo ".include $build/$cells.spice"
+    sed -n '/^xdut/,$p' "$root/benches/$bench.spice"
+  } > "$folder/deck.sp"
+  printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
+  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || true
+  grep -E "^($figures) +=" "$folder/ngspice.log" | sed "s/^/$bench $cells $fet $temp C $vdd V: /" | grep . ||
+    { echo "$bench on $cells failed, see $folder/ngspice.log" >&2; exit 1; }
+}
+
 # START-UP BENCHES AGAINST A DEAD START-UP BRANCH
 # Both start-up benches of the sign-off, with MS3 removed so the reference can stay off.
-grep -v '^XMS3 ' "$build/cells.spice" > "$build/dead_startup.spice"
 grep -q '^XMS3 ' "$build/cells.spice" || { echo "no MS3 in the core" >&2; exit 1; }
+grep -v '^XMS3 ' "$build/cells.spice" > "$build/dead_startup.spice"
 for bench in startup startup_en; do
   for cells in cells dead_startup; do
-    folder="$build/${bench}_$cells"
-    mkdir -p "$folder"
-    corner_file tt nom nom 27 "$folder/corner.spice"
-    {
-      echo "* $bench bench on $cells"
-      echo ".include corner.spice"
-      echo ".param vdd=1.8"
-      echo ".include $build/$cells.spice"
-      sed -n '/^xdut/,$p' "$root/benches/$bench.spice"
-    } > "$folder/deck.sp"
-    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
-    (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || true
-    grep -E '^vout_20us(_repeat)? = ' "$folder/ngspice.log" | sed "s/^/$bench $cells tt 27 C 1.8 V: /" ||
-      grep -E '^vout_20us +=' "$folder/ngspice.log" | sed "s/^/$bench $cells tt 27 C 1.8 V: /" ||
-      { echo "$bench on $cells failed, see $folder/ngspice.log" >&2; exit 1; }
+    run_bench $bench $cells tt nom nom 27 1.8 'vout_20us|vout_20us_repeat'
   done
 done
 
@@ -140,19 +146,6 @@ done
 for cells in cells halved_pass; do
   for point in "ss high high -40 1.6" "sf nom nom -40 1.6"; do
     set -- $point
-    folder="$build/load_step_${cells}_$1"
-    mkdir -p "$folder"
-    corner_file $1 $2 $3 $4 "$folder/corner.spice"
-    {
-      echo "* load_step bench on $cells"
-      echo ".include corner.spice"
-      echo ".param vdd=$5"
-      echo ".include $build/$cells.spice"
-      sed -n '/^xdut/,$p' "$root/benches/load_step.spice"
-    } > "$folder/deck.sp"
-    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
-    (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || true
-    grep -E '^(undershoot_mv = |vout_least +=|vout_after +=)' "$folder/ngspice.log" | sed "s/^/load_step $cells $1 $4 C $5 V: /" |
-      grep . || { echo "load_step on $cells failed, see $folder/ngspice.log" >&2; exit 1; }
+    run_bench load_step $cells $1 $2 $3 $4 $5 'undershoot_mv|vout_least|vout_after'
   done
 done
