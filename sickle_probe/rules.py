@@ -54,6 +54,54 @@ MET1_ENCLOSE_MCON = 30            # m1.4
 MET1_ENCLOSE_MCON_ONE_SIDE = 60   # m1.5
 MET1_AREA = 83000                 # m1.6, nm2
 
+# VIA1 AND METAL 2
+# Magic draws a via at its cut size plus the lower metal's enclosure on every
+# side, so these widths and spacings are of the drawn via, as Magic's rules are.
+VIA1_SIZE = 260                   # via.1a + 2 * via.4a
+VIA1_SPACING = 60                 # via.2 - 2 * via.4a
+MET1_ENCLOSE_VIA1_ONE_SIDE = 30   # via.5a - via.4a, past the drawn via
+MET2_ENCLOSE_VIA1_ONE_SIDE = 30   # m2.5 - m2.4, past the drawn via
+MET2_WIDTH = 140                  # m2.1
+MET2_SPACING = 140                # m2.2
+MET2_AREA = 67600                 # m2.6, nm2
+
+# VIA2 AND METAL 3
+VIA2_SIZE = 280                   # via2.1a + 2 * via2.4
+VIA2_SPACING = 120                # via2.2 - 2 * via2.4
+MET2_ENCLOSE_VIA2_ONE_SIDE = 45   # via2.4a - via2.4, past the drawn via
+MET3_ENCLOSE_VIA2 = 25            # m3.4, past the drawn via
+MET3_WIDTH = 300                  # m3.1
+MET3_SPACING = 300                # m3.2
+MET3_AREA = 240000                # m3.6, nm2
+
+# VIA3 AND METAL 4
+VIA3_SIZE = 320                   # via3.1 + 2 * via3.4
+VIA3_SPACING = 80                 # via3.2 - 2 * via3.4
+MET3_ENCLOSE_VIA3_ONE_SIDE = 30   # via3.5 - via3.4, past the drawn via
+MET4_ENCLOSE_VIA3 = 5             # m4.3 - via3.4, past the drawn via
+MET4_WIDTH = 300                  # m4.1
+MET4_SPACING = 300                # m4.2
+MET4_AREA = 240000                # m4.4a, nm2
+
+# MIM CAPACITOR (cap_mim_m3_1)
+# The contact from the top plate to metal 4 is Magic's mimcc, drawn like via3.
+MIMCAP_WIDTH = 1000               # capm.1
+MIMCAP_SPACING = 840              # capm.2a
+MET3_ENCLOSE_MIMCAP = 140         # capm.3
+MIMCAP_ENCLOSE_MIMCC = 80         # capm.4 - via3.4, past the drawn contact
+MIMCC_SIZE = 320                  # via3.1 + 2 * via3.4
+MIMCC_SPACING = 80                # via3.2 - 2 * via3.4
+MIMCAP_TO_VIA3 = 80               # capm.5 - via3.4
+VIA2_TO_MIMCAP = 100              # capm.8 - via2.4
+MET3_TO_MIMCAP = 1340             # capm.11, metal 3 not under the plate
+
+# PRECISION POLY RESISTOR (res_xhigh_po)
+XHRPOLY_WIDTH = 350               # the 0p35 model's body width
+XPC_LENGTH = 2160                 # licon.1c + li.5, contact head past the body
+PRES_SPACING = 210                # poly.2, between precision resistors
+PRES_TO_POLY = 480                # poly.9
+PRES_TO_DIFF = 480                # poly.9
+
 # NWELL
 NWELL_WIDTH = 840                 # nwell.1
 NWELL_SPACING = 1270              # nwell.2a
