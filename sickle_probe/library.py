@@ -1,6 +1,10 @@
 """The library's cells and sizes."""
 
+from .diff_pair import diff_pair
+from .divider import divider
 from .guard_ring import guard_ring
+from .mim_cap import mim_cap
+from .mirror import mirror
 from .pass_array import pass_array, pass_array_in_ring
 
 CELLS = {
@@ -14,7 +18,36 @@ CELLS = {
     "guard_ring_nwell_large": lambda name: guard_ring(name, "nwell", 20, 12),
     "guard_ring_ptap_small": lambda name: guard_ring(name, "ptap", 4, 4),
     "guard_ring_ptap_large": lambda name: guard_ring(name, "ptap", 20, 12),
+
+    # MIM CAPACITORS
+    "mim_cap_cc": lambda name: mim_cap(name, rows=2, columns=2, width_um=17.5, length_um=17.5),
+    "mim_cap_small": lambda name: mim_cap(name, rows=1, columns=2, width_um=8, length_um=8),
+
+    # DIFFERENTIAL PAIRS
+    "diff_pair_pfet_lvt_ea": lambda name: diff_pair(name, "pfet_01v8_lvt", "ABBA", 6.5, 6.5, 4),
+    "diff_pair_pfet_lvt_driver": lambda name: diff_pair(name, "pfet_01v8_lvt", "BBABBBBABB", 8, 32, 1),
+    "diff_pair_nfet_small": lambda name: diff_pair(name, "nfet_01v8", "ABBA", 2, 2, 0.5),
+    "diff_pair_nfet_large": lambda name: diff_pair(name, "nfet_01v8", ["ABBA", "BAAB"], 8, 8, 2),
+
+    # CURRENT MIRRORS
+    "mirror_nfet_ea_load": lambda name: mirror(name, "nfet_01v8", "ABBA", 2, 4),
+    "mirror_nfet_driver": lambda name: mirror(name, "nfet_01v8", "B" * 12 + "A" + "B" * 12, 1, 0.5),
+    "mirror_pfet_bias": lambda name: mirror(name, "pfet_01v8", "ABBA", 1, 2),
+    "mirror_pfet_tail": lambda name: mirror(name, "pfet_01v8", "BBBBBABBBBBBBBBBABBBBB", 1, 2),
 }
+
+# DIVIDERS
+# Per half (parallel strings, series units); L is the model's l of one unit.
+# The feedback rows carry a middle dummy, because 25 units per half can have
+# no common centroid on rows of an even number of bars.
+FEEDBACK_ROW = "ULULUDLULUL"
+DIVIDERS = {
+    "divider_feedback": dict(upper=(5, 5), lower=(5, 5), length_um=17,
+                             pattern=[FEEDBACK_ROW, FEEDBACK_ROW[::-1], "ULULLDULUUL",
+                                      FEEDBACK_ROW[::-1], FEEDBACK_ROW]),
+    "divider_small": dict(upper=(2, 2), lower=(2, 2), length_um=8, pattern=["ULLU", "LUUL"]),
+}
+CELLS.update({name: (lambda name: divider(name, **DIVIDERS[name])) for name in DIVIDERS})
 
 
 def draw(name):

@@ -102,6 +102,16 @@ PRES_SPACING = 210                # poly.2, between precision resistors
 PRES_TO_POLY = 480                # poly.9
 PRES_TO_DIFF = 480                # poly.9
 
+# RESISTOR ARRAY (res_xhigh_po_0p35 bars)
+# Magic cuts each contact head into one 0.19 x 2.0 um licon slot. The model's l
+# and Magic's extracted l both run 0.08 um into each head, past the drawn body.
+XPC_SLOT_WIDTH = 190              # licon.1b
+XPC_SLOT_SPACING = 510            # licon.2c, between slots on neighbouring bars
+XHRPOLY_MIN_LENGTH = 500          # lmin of the kit's Magic device for the 0p35 model
+XHRPOLY_L_PAST_BODY = 80          # per end, Magic's extraction rule l = l + 0.16
+URPM_ENCLOSE_PRES = 200           # rpm.3, as Magic grows urpm around the bars
+URPM_SPACING = 840                # urpm.2
+
 # NWELL
 NWELL_WIDTH = 840                 # nwell.1
 NWELL_SPACING = 1270              # nwell.2a
