@@ -33,7 +33,7 @@ Nine findings came out of the first review of the plan. The table gives each fai
      - A minimum-width divider gives 18 mV of VOUT sigma and fails the 40-sample Monte Carlo.
      - blocker
      - Five strings of five 17 um units per half, 149 um2 of body.
-     - vout_mismatch row (480 runs), worst 1.1799 V. Study run, divider_mc: 3.44 mV against 3.23 mV by hand.
+     - vout_mismatch row (480 runs), worst 1.1799 V. Study run, divider_mc: 3.44 mV against 3.23 mV by hand. On the extracted divider_feedback cell, the divider_ratio row (200 samples): 3.28 mV, held within a factor of 1.3 of the hand calculation.
    * - 5
      - The benches alone outrun 60 minutes on two cores.
      - blocker

@@ -48,8 +48,8 @@ signoff/pending.
 |---|---|
 | sickle_probe/ | rules, Magic Tcl emitter, finger-row drawer and one module per primitive |
 | design/ | SPICE sources of the LDO's cells |
-| xschem/ | schematics of every cell; the LDO's and its testbenches' are drawn from design/ and benches/ by tools/spice2sch.py |
-| benches/ | testbench sources and the post-processing script (measure.py) |
+| xschem/ | schematics of every cell; the LDO's and its testbenches' are drawn from design/ and benches/ by tools/spice2sch.py, the matched cells' by tools/draw_matched_sch.py and the dividers' by tools/divider_sch.py |
+| benches/ | testbench sources (the LDO's, and the library's drive, offset and ratio benches) and the post-processing script (measure.py) |
 | studies/ | design runs behind the notes in doc/, each with its run script |
 | signoff/ | sign-off configurations, locked limits and the open items |
 | tests/ | pytest, with our own inputs in tests/cases/ |

@@ -29,6 +29,84 @@ smallest model bin (0.15 um, or 0.35 um for pfet_01v8_lvt) and sizes off the
 The column pitch is L + 0.28 um: a 0.17 um contact with 0.055 um to each
 gate.
 
+## Matched devices
+
+`matched.matched_array` draws a matched array of one device kind from a
+pattern of capital letters, one letter per unit. The pattern is one row
+(ABBA) or several rows for a cross-coupled layout (ABBA over BAAB). A unit is
+two gate fingers on either side of its own drain column. Neighbouring units
+share their source columns, so each row is one diffusion on the common
+source. Every row ends in a dummy unit at each side, with its gates on the
+bulk and its drain on the source, so it is off and LVS drops it as shorted.
+
+Each unit's two gates meet in a contacted poly bar under the diffusion. Every
+net has its own metal-2 track in each row, the drain and source tracks above
+and the gate tracks below. A net that lands on more than one track (a net in
+several rows, or the mirror's input) is joined by a metal-3 strap past the
+right end. Tap strips run under, between and over the rows and close into a
+ring, and for PMOS one n-well covers the ring, so a lone cell is tied inside.
+
+A pattern whose devices' centroids differ in x or y is refused, compared
+exactly from unit positions, as are a letter with no size, an empty or
+garbled pattern, devices whose totals give different finger widths, and sizes
+off grid or under the kit minimum. `diff_pair` (ports DA, DB, GA, GB, S,
+BULK) and `mirror` (IN, OUT or OUT1 and on, S, BULK; A is the diode and the
+ratio is the ratio of unit counts) are thin layers over the array.
+
+## Resistor divider
+
+`divider.divider` draws a divider of res_xhigh_po_0p35 bars, each a uhrpoly
+body between two xpc contact heads. The upper half runs from TOP to TAP and
+the lower half from TAP to BOT, and each half is a number of parallel strings
+of a number of series units. The bars stand in rows at a 0.70 um pitch and
+are placed by a pattern of U (upper), L (lower) and D (dummy) units, with a
+dummy at both ends of every row. Strings take their half's units from the
+left of each row, so every row holds whole strings. The centroids of the two
+halves are computed from the placed bars, and a pattern whose centroids
+differ is refused.
+
+Series links alternate between the top and bottom heads. Every contacted
+head has a metal-1 stub to a metal-2 track beside its row. TOP and BOT leave
+on metal-1 spines at the left and TAP on one at the right. The p-tap ring
+around the array is SUB, the body terminal of every bar, and every dummy is
+tied to it.
+
+The unit length is the model's l. Magic extracts l as the drawn body plus
+0.08 um into each head, so the body is drawn 0.16 um shorter and the
+extracted resistor equals the schematic's. The shortest unit is 0.51 um,
+because Magic applies its 0.35 um width rule along the body too. The pitch is
+set by the 0.51 um spacing between head slots (licon.2c) rather than by
+poly.2. Neither deck that signoff runs checks licon.2c, so the pitch is
+conservative by about 0.14 um a bar.
+
+In divider_feedback every row of 13 bars carries a dummy in its middle,
+because 25 units per half can have no common centroid on rows of an even
+number of bars.
+
+## MIM capacitor
+
+`mim_cap.mim_cap` draws an array of cap_mim_m3_1 units in rows and columns,
+spaced by capm.2a (0.84 um), on one metal-3 bottom plate that encloses every
+unit by capm.3. Each top plate is filled with mimcc contacts at a 0.4 um
+pitch, kept 0.08 um inside its edge, and one metal-4 sheet over the whole
+array joins the top plates, because narrower straps across the gap break
+met4.5a. TOP is labelled on the metal-4 sheet and BOT on the bottom plate's
+left edge. Units under capm.1 (1 um), sizes off the grid and counts that are
+not whole numbers of at least one are refused. Magic takes the unit width
+along x as the device's w.
+
+Magic places the MIM plate after metal 4 in its plane order, so it counts the
+metal-4 sheet over metal 3 across every top plate as wiring capacitance. In
+mim_cap_cc that is about 103 fF of the 109 fF that signoff's extraction puts
+between TOP and BOT, and the extracted netlist reads Cc about 4 % high. This
+reading comes from the tech file and has not been checked against another
+extractor.
+
+The four-unit Cc is 2.492 pF against 2.471 pF for the single 35 x 35 um
+device of the LDO core's schematic, 0.86 % more, because the model widens
+every unit by 0.15 um in w and l (studies/mim_cap/run.sh, tt, 27 C, AC at
+1 MHz, schematic netlists).
+
 ## Cells
 
 | Cell | Contents | Ports |
@@ -40,6 +118,18 @@ gate.
 | guard_ring_nwell_large | the same around 20 x 12 um | NW |
 | guard_ring_ptap_small | p-tap ring around a 4 x 4 um box | SUB |
 | guard_ring_ptap_large | the same around 20 x 12 um | SUB |
+| diff_pair_pfet_lvt_ea | pfet_01v8_lvt, 6.5 / 4 um each, fingers of 1.625 um, ABBA (the EA pair) | DA, DB, GA, GB, S, BULK |
+| diff_pair_pfet_lvt_driver | pfet_01v8_lvt, 8 and 32 / 1 um, fingers of 2 um, BBABBBBABB (the driver pair) | DA, DB, GA, GB, S, BULK |
+| diff_pair_nfet_small | nfet_01v8, 2 / 0.5 um each, fingers of 0.5 um, ABBA | DA, DB, GA, GB, S, BULK |
+| diff_pair_nfet_large | nfet_01v8, 8 / 2 um each, fingers of 1 um, ABBA over BAAB | DA, DB, GA, GB, S, BULK |
+| mirror_nfet_ea_load | nfet_01v8 1:1, 4 / 4 um each, fingers of 1 um, ABBA (the EA load) | IN, OUT, S, BULK |
+| mirror_nfet_driver | nfet_01v8 1:24, units of 1 / 0.5 um, the diode unit in the middle (the driver mirror) | IN, OUT, S, BULK |
+| mirror_pfet_bias | pfet_01v8 1:1, 2 / 2 um each, fingers of 0.5 um, ABBA (the bias mirror) | IN, OUT, S, BULK |
+| mirror_pfet_tail | pfet_01v8 1:10, units of 1 / 2 um, 2 against 20 (bias diode into the driver tail) | IN, OUT, S, BULK |
+| divider_feedback | five strings of five 17 um units a half, 5 rows of 13 bars, 15 dummies (the feedback divider) | TOP, TAP, BOT, SUB |
+| divider_small | two strings of two 8 um units a half, ULLU over LUUL, 4 dummies | TOP, TAP, BOT, SUB |
+| mim_cap_cc | 2 x 2 units of 17.5 x 17.5 um (Cc) | TOP, BOT |
+| mim_cap_small | 1 x 2 units of 8 x 8 um | TOP, BOT |
 
 The pass array's source rail sits on an n-tap strip, so the well is tied to
 the source inside the cell and Magic's nwell.4 and LU.3 hold for a lone
@@ -52,15 +142,62 @@ inside share it. A ring's inner edge is the given box, and the caller leaves
 the clearance to what it encloses (pass_array_ldo_ring uses difftap.3,
 0.27 um, around everything but the well).
 
+## Schematics
+
+Each cell's schematic is an xschem drawing netlisted by xschem in the build.
+The matched cells' drawings are written by tools/draw_matched_sch.py from a
+table of their devices, kept apart from the layout generators so that LVS
+holds each layout to it. The dividers' drawings are written by
+tools/divider_sch.py from the sizes in the library. pytest fails when a
+committed drawing differs from its tool's output. Dummies are drawn as
+devices with their terminals shorted, as in the layout.
+
+## Matching
+
+The kit gives every MOS a threshold shift of A / sqrt(w l m) with a
+per-instance Gaussian draw, and every res_xhigh_po body a relative shift of
+4.64 % um / sqrt(w l). The extracted cells hold one instance per finger or
+bar, so the hand calculation works from the drawn finger. For the nfet_01v8
+the kit multiplies the shift by a geometry factor, (0.064 / l + 0.992)
+(0.245 / w + 0.965) (0.056 / (w l) + 0.999), which is 1.272 for a 1 x 2 um
+finger. The pfet_01v8_lvt term carries no such factor. A pair's offset with
+equal drain currents is the difference of its two devices' thresholds, so it
+is sqrt(2) times one device's sigma, and a device of n fingers has 1 / sqrt(n)
+of one finger's.
+
+| Figure | Hand calculation | Monte Carlo, 200 samples | Ratio |
+|---|---|---|---|
+| EA pair offset (pfet_01v8_lvt, 10.89 mV um, four 1.625 x 4 um fingers a device) | 10.89 / sqrt(6.5) / 2 x sqrt(2) = 3.02 mV | 2.84 mV | 0.94 |
+| Large nfet pair offset (nfet_01v8, 3.356 mV um, eight 1 x 2 um fingers a device) | 3.356 x 1.272 / sqrt(2) / sqrt(8) x sqrt(2) = 1.51 mV | 1.60 mV | 1.06 |
+| Feedback divider, VOUT shift with VREF at 0.6 V (25 units of 0.35 x 17 um a half) | 1.90 % a unit, 0.380 % a half, 0.5 x sqrt(2) x 0.380 % = 0.269 % of 1.2 V = 3.23 mV | 3.28 mV | 1.02 |
+
+The Monte Carlo figures are signoff's, from `signoff run
+signoff/primitives.toml` on the extracted cells at tt, 27 C, on the commit
+that added these cells. Each bench forces the figure exactly: the pair
+benches hold both drains at one voltage and search the gate difference that
+balances the drain currents to 1 pA (a search that does not settle prints
+nan, which fails), and the divider bench holds TOP at 1.2 V. A sigma from
+200 samples is good to about 5 %, and each row holds its figure within a
+factor of 1.3 of the hand calculation either way, so a factor of 2 in the
+cell, the bench or the kit's use fails the row. The benches themselves are
+tested in pytest against a planted gate source of either sign and a planted
+series resistance in the divider's upper half, and a pair that cannot
+balance must print nan.
+
+The kit's geometry factor falls with finger width. By hand, the same nfet
+pair drawn as one 8 x 2 um finger a device would have a factor of 1.022 and
+1.21 mV, so the 1 um fingers cost it a quarter more sigma, which a designer choosing the
+finger width should weigh.
+
 ## Sign-off
 
 `signoff run signoff/primitives.toml` runs both DRC decks, LVS and extraction
-on every cell. On the `.ci/run` of the final LDO core all seven cells
-were clean in DRC and extraction, and the three pass-array cells matched in
-LVS. signoff refuses LVS on a lone ring, because its schematic holds no
-device, so that item stands in signoff/pending as a tool row, and
-`make device-free` holds each ring's extracted netlist to its schematic
-instead: the same port, no device and no other net.
+on every cell. On the commit that added the matched cells, all 19 cells were
+clean in DRC and extraction, and the 15 cells with devices matched in LVS.
+signoff refuses LVS on a lone ring, because its schematic holds no device, so
+that item stands in signoff/pending as a tool row, and `make device-free`
+holds each ring's extracted netlist to its schematic instead: the same port,
+no device and no other net.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
@@ -70,14 +207,30 @@ The row asks for 2.5 mA (the 2 mA load with 25 % margin) with the gate at
 VSS. It is only an upper bound on what the array gives in the LDO, where the
 driver's floor sits above VSS.
 
-| Cell | Area (um2) |
-|---|---|
-| pass_array_small | 10.17 |
-| pass_array_ldo | 32.83 |
-| pass_array_ldo_ring | 53.16 |
-| guard_ring_nwell_small | 26.83 |
-| guard_ring_nwell_large | 279.15 |
-| guard_ring_ptap_small | 25.71 |
-| guard_ring_ptap_large | 275.38 |
+| Cell | Area (um2) | Wiring (fF) |
+|---|---|---|
+| pass_array_small | 10.17 | 4.2 |
+| pass_array_ldo | 32.83 | 15.4 |
+| pass_array_ldo_ring | 53.16 | 20.3 |
+| guard_ring_nwell_small | 26.83 | 4.7 |
+| guard_ring_nwell_large | 279.15 | 39.2 |
+| guard_ring_ptap_small | 25.71 | 0 |
+| guard_ring_ptap_large | 275.38 | 0 |
+| diff_pair_pfet_lvt_ea | 220.42 | 83.6 |
+| diff_pair_pfet_lvt_driver | 147.45 | 63.6 |
+| diff_pair_nfet_small | 38.17 | 12.0 |
+| diff_pair_nfet_large | 193.64 | 62.4 |
+| mirror_nfet_ea_load | 158.45 | 44.6 |
+| mirror_nfet_driver | 130.96 | 49.0 |
+| mirror_pfet_bias | 91.49 | 39.8 |
+| mirror_pfet_tail | 347.17 | 160.6 |
+| divider_feedback | 1385.5 | 144.1 |
+| divider_small | 185.41 | 19.3 |
+| mim_cap_cc | 1304.7 | 136.7 |
+| mim_cap_small | 141.75 | 17.5 |
 
-The areas are signoff's figures from the same run.
+The areas and wiring capacitances are signoff's figures from the same run.
+The single-row cells are long and thin (mirror_pfet_tail is about 111 x 3 um,
+diff_pair_pfet_lvt_ea about 53 x 4 um), and their metal-3 straps sit outside
+the tap ring on the right. The floorplan of the LDO core may fold them into
+two rows.
