@@ -7,7 +7,7 @@ from fractions import Fraction
 from . import rules
 from .geometry import Layout, LayoutError, Rect
 from .guard_ring import TAP_WIDTH, tap_strip
-from .mos import GATE_TYPES, MAGIC_TYPES, device_limits, square_pad, to_nm
+from .mos import GATE_TYPES, MAGIC_TYPES, check_size, device_limits, square_pad, to_nm
 
 UNIT_FINGERS = 2
 CONTACT = rules.LICON_SIZE
@@ -255,17 +255,12 @@ def matched_array(name, device, pattern, widths, length_um, drains, gates,
     gates map each letter to its nets. A net that lands on more than one
     metal-2 track is joined over them by a metal-3 strap past the right end.
     """
-    limits = device_limits(device)
+    device_limits(device)
     rows = pattern_rows(pattern)
     check_centroids(rows)
     width = finger_width(rows, widths)
     length = to_nm(length_um, "gate length")
-    if width < limits["min_width"]:
-        raise LayoutError(f"{device} finger width {width / 1000:g} um is below the kit minimum "
-                          f"{limits['min_width'] / 1000} um")
-    if length < limits["min_length"]:
-        raise LayoutError(f"{device} gate length {length_um} um is below the kit minimum "
-                          f"{limits['min_length'] / 1000} um")
+    limits = check_size(device, width, length)
     for role, table in (("drain", drains), ("gate", gates)):
         if not isinstance(table, dict):
             raise LayoutError(f"{role} nets must map each letter to a net, got {table!r}")

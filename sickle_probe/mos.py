@@ -45,6 +45,18 @@ def device_limits(device):
     return rules.DEVICES[device]
 
 
+def check_size(device, width, length):
+    """Refuse a finger width or gate length (nm) under the device's smallest model bin."""
+    limits = device_limits(device)
+    if width < limits["min_width"]:
+        raise LayoutError(f"{device} finger width {width / 1000:g} um is below the kit minimum "
+                          f"{limits['min_width'] / 1000} um")
+    if length < limits["min_length"]:
+        raise LayoutError(f"{device} gate length {length / 1000:g} um is below the kit minimum "
+                          f"{limits['min_length'] / 1000} um")
+    return limits
+
+
 def square_pad(cut):
     """Metal 1 over a contact, grown to a square that meets the minimum area."""
     side = cut.width + 2 * rules.MET1_ENCLOSE_MCON_ONE_SIDE
@@ -79,16 +91,11 @@ def finger_row(name, device, width_um, length_um, fingers):
     runs down into a poly bar below the diffusion, which carries a licon and
     li1 strip along its length and a metal-1 pad past the left end.
     """
-    limits = device_limits(device)
+    device_limits(device)
     width = to_nm(width_um, "finger width")
     length = to_nm(length_um, "gate length")
     fingers = count(fingers, "fingers")
-    if width < limits["min_width"]:
-        raise LayoutError(f"{device} finger width {width_um} um is below the kit minimum "
-                          f"{limits['min_width'] / 1000} um")
-    if length < limits["min_length"]:
-        raise LayoutError(f"{device} gate length {length_um} um is below the kit minimum "
-                          f"{limits['min_length'] / 1000} um")
+    limits = check_size(device, width, length)
 
     kinds = MAGIC_TYPES[limits["channel"]]
     layout = Layout(name)

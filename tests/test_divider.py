@@ -4,20 +4,12 @@ import pytest
 
 from sickle_probe import library, rules
 from sickle_probe.divider import check_centroids, divider, plan_divider
-from sickle_probe.geometry import LayoutError, Rect
+from sickle_probe.geometry import LayoutError
 from sickle_probe.magic import emit_tcl
 
-BOX = re.compile(r"box (\S+)um (\S+)um (\S+)um (\S+)um\s+paint (\S+)")
+from tcl_shapes import overlaps, painted_on
+
 SMALL = dict(upper=(2, 2), lower=(2, 2), length_um=8, pattern=["ULLU", "LUUL"])
-
-
-def painted(tcl, layer):
-    return [Rect(*(round(float(v) * 1000) for v in match.groups()[:4]))
-            for match in BOX.finditer(tcl) if match.group(5) == layer]
-
-
-def overlaps(a, b):
-    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
 
 
 def small(**changes):
@@ -109,7 +101,7 @@ def test_one_body_per_unit(cell):
     size = library.DIVIDERS[cell]
     plan = plan_divider(**size)
     tcl = emit_tcl(library.draw(cell))
-    bodies = painted(tcl, "uhrpoly")
+    bodies = painted_on(tcl, "uhrpoly")
     units = size["upper"][0] * size["upper"][1] + size["lower"][0] * size["lower"][1]
     dummies = sum(unit.half == "D" for unit in plan.units)
     assert len(bodies) == units + dummies
@@ -121,10 +113,10 @@ def test_one_body_per_unit(cell):
 @pytest.mark.parametrize("cell", list(library.DIVIDERS))
 def test_dummy_at_both_ends_of_every_row(cell):
     tcl = emit_tcl(library.draw(cell))
-    bodies = painted(tcl, "uhrpoly")
-    heads = painted(tcl, "xpc")
-    contacts = painted(tcl, "mcon")
-    straps = painted(tcl, "li")
+    bodies = painted_on(tcl, "uhrpoly")
+    heads = painted_on(tcl, "xpc")
+    contacts = painted_on(tcl, "mcon")
+    straps = painted_on(tcl, "li")
     rows = {}
     for body in bodies:
         rows.setdefault(body.y0, []).append(body)

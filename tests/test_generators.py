@@ -9,15 +9,7 @@ from sickle_probe.magic import emit_tcl
 from sickle_probe.mos import finger_row
 from sickle_probe.pass_array import pass_array
 
-BOX = re.compile(r"box (\S+)um (\S+)um (\S+)um (\S+)um\s+paint (\S+)")
-
-
-def painted(tcl):
-    shapes = []
-    for match in BOX.finditer(tcl):
-        x0, y0, x1, y1 = (round(float(v) * 1000) for v in match.groups()[:4])
-        shapes.append((match.group(5), Rect(x0, y0, x1, y1)))
-    return shapes
+from tcl_shapes import painted
 
 
 def gates_over_diffusion(tcl, diffusion_layer):

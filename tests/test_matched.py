@@ -3,22 +3,15 @@ import re
 import pytest
 
 from sickle_probe.diff_pair import diff_pair
-from sickle_probe.geometry import LayoutError, Rect
+from sickle_probe.geometry import LayoutError
 from sickle_probe.magic import emit_tcl
 from sickle_probe.matched import matched_array
 from sickle_probe.mirror import mirror
 
-BOX = re.compile(r"box (\S+)um (\S+)um (\S+)um (\S+)um\s+paint (\S+)")
+from tcl_shapes import painted
+
 DRAINS = {"A": "DA", "B": "DB"}
 GATES = {"A": "GA", "B": "GB"}
-
-
-def painted(tcl):
-    shapes = []
-    for match in BOX.finditer(tcl):
-        x0, y0, x1, y1 = (round(float(v) * 1000) for v in match.groups()[:4])
-        shapes.append((match.group(5), Rect(x0, y0, x1, y1)))
-    return shapes
 
 
 def gates_by_row(tcl, diffusion_layer):

@@ -4,24 +4,15 @@ import re
 import pytest
 
 from sickle_probe import library, rules
-from sickle_probe.geometry import LayoutError, Rect
+from sickle_probe.geometry import LayoutError
 from sickle_probe.magic import emit_tcl
 from sickle_probe.mim_cap import mim_cap
 
-BOX = re.compile(r"box (\S+)um (\S+)um (\S+)um (\S+)um\s+paint (\S+)")
+from tcl_shapes import overlaps, painted_on
 
 
 def painted(layout, layer):
-    shapes = []
-    for match in BOX.finditer(emit_tcl(layout)):
-        if match.group(5) == layer:
-            x0, y0, x1, y1 = (round(float(v) * 1000) for v in match.groups()[:4])
-            shapes.append(Rect(x0, y0, x1, y1))
-    return shapes
-
-
-def overlaps(a, b):
-    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+    return painted_on(emit_tcl(layout), layer)
 
 
 def inside(inner, outer, margin=0):
