@@ -6,16 +6,18 @@ XRB rs VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=8 mult=1 m=1
 XMB3 pb pb VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 m=2
 XMB4 nb pb VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 m=2
 * START-UP
-XMS1 su VSS VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 m=1
+XMS1 su enb VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 m=1
 XMS2 su nb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=1
 XMS3 pb su VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 m=1
 XMS4 su enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 m=1
-* ENABLE
-XMI1 enb EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
-XMI2 enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
+* ENABLE: input inverter with its threshold near half VIN, then a buffer, so every switch sees full levels
+XMI1 enb EN VIN VIN sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=1
+XMI2 enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 m=1
+XMI3 eni enb VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
+XMI4 eni enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
 XME1 nb enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1
-XME2 pb EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
-XME3 gate EN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
+XME2 pb eni VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
+XME3 gate eni VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 * ERROR AMPLIFIER: feedback on the diode side
 XMT tail pb VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 m=2
 * pass-current copy that speeds the amplifier up under load
@@ -31,9 +33,9 @@ XMD2 VSS VREF dtail VIN sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=1 m=1
 XMNB db db VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1
 XMND gate db VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=24
 XMGG gate pb VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 m=10
-XMPD gate gate VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
+XMPD gate gate VIN VIN sky130_fd_pr__pfet_01v8 W=1.22 L=0.18 nf=1 m=1
 * PASS
-XMP VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 W=45 L=0.15 nf=9 m=1
+XMP VOUT gate VIN VIN sky130_fd_pr__pfet_01v8 W=55 L=0.18 nf=11 m=1
 * COMPENSATION
 XCC VOUT ea sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=1
 * DIVIDER: five strings of five units per half

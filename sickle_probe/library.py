@@ -10,8 +10,8 @@ from .pass_array import pass_array, pass_array_in_ring
 CELLS = {
     # PASS ARRAY
     "pass_array_small": lambda name: pass_array(name, fingers=4, width_um=2),
-    "pass_array_ldo": lambda name: pass_array(name, fingers=9, width_um=5),
-    "pass_array_ldo_ring": lambda name: pass_array_in_ring(name, fingers=9, width_um=5),
+    "pass_array_ldo": lambda name: pass_array(name, fingers=11, width_um=5, length_um=0.18),
+    "pass_array_ldo_ring": lambda name: pass_array_in_ring(name, fingers=11, width_um=5, length_um=0.18),
 
     # GUARD RINGS
     "guard_ring_nwell_small": lambda name: guard_ring(name, "nwell", 4, 4),

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-L=0.15
-W=45
-nf=9
+L=0.18
+W=55
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -32,9 +32,14 @@ RUNS = [
     ("load_step", {}, "undershoot_mv"),
     ("startup", {}, "vout_20us"),
     ("startup_en", {}, "vout_20us"),
+    ("shutdown", {"en_frac": "0"}, "ivin_ua"),
+    ("shutdown", {"en_frac": "0.3"}, "ivin_ua"),
+    ("en_level", {"iload": "0"}, "vout_pp_mv"),
+    ("en_level", {"iload": "2m"}, "vout_pp_mv"),
 ]
 LIMITS = {"vout": (1.164, 1.236), "iq_ua": (None, 60), "pm_deg": (45, None),
-          "decay_ratio": (None, 0.3), "undershoot_mv": (None, 150), "vout_20us": (1.164, 1.236)}
+          "decay_ratio": (None, 0.3), "undershoot_mv": (None, 150), "vout_20us": (1.164, 1.236),
+          "ivin_ua": (None, 2), "vout_pp_mv": (None, 5)}
 
 
 def corner_text(fet, res, cap, temp):
@@ -68,8 +73,8 @@ def run(point):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_text(fet, res, cap, temp))
     source = (ROOT / "benches" / f"{bench}.spice").read_text().splitlines()
-    body = [line for line in source[1:] if not line.startswith(".param iload")]
-    values = {"vdd": vdd, "iload": params.get("iload", "0")}
+    body = [line for line in source[1:] if not line.startswith((".param iload=", ".param en_frac="))]
+    values = {"vdd": vdd, "iload": params.get("iload", "0"), "en_frac": params.get("en_frac", "0")}
     deck = [f"* {bench} at {fet}, res and cap {res}, {temp} C, {vdd} V", ".include corner.spice",
             ".param " + " ".join(f"{k}={v}" for k, v in values.items()),
             f".include {ROOT}/build/schematic/ldo_core.spice", f".include {ROOT}/design/ldo.spice"] + body
@@ -89,12 +94,13 @@ def main():
     points = list(itertools.product(CROSSINGS, TEMPS, SUPPLIES, RUNS))
     with ThreadPoolExecutor(int(os.environ.get("WORKERS", "2"))) as pool:
         results = list(pool.map(run, points))
-    print("| Process | Res, cap | Temp | VIN | Bench | Load | Figure | Value | Status |")
+    print("| Process | Res, cap | Temp | VIN | Bench | Condition | Figure | Value | Status |")
     print("|---|---|---|---|---|---|---|---|---|")
     failed = 0
     for ((fet, res, cap), temp, vdd, (bench, params, name)), value, status in results:
         shown = "none" if value is None else f"{value:.4g}"
-        print(f"| {fet} | {res} | {temp} C | {vdd} V | {bench} | {params.get('iload', '')} | {name} | {shown} | {status} |")
+        condition = ", ".join(f"{key} {value}" for key, value in params.items())
+        print(f"| {fet} | {res} | {temp} C | {vdd} V | {bench} | {condition} | {name} | {shown} | {status} |")
         failed += status != "met"
     return 1 if failed else 0
 

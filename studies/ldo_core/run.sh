@@ -131,10 +131,10 @@ for bench in startup startup_en; do
 done
 
 # PASS ARRAY AGAINST THE DRIVER'S FLOOR
-# The halved array keeps the finger width and has half the fingers, rounded up (5 of 9).
-sed -E 's/^(XMP VOUT gate VIN VIN sky130_fd_pr__pfet_01v8) W=45 L=0.15 nf=9 /\1 W=25 L=0.15 nf=5 /' \
+# The halved array keeps the finger width and has half the fingers, rounded up (6 of 11).
+sed -E 's/^(XMP VOUT gate VIN VIN sky130_fd_pr__pfet_01v8) W=55 L=0.18 nf=11 /\1 W=30 L=0.18 nf=6 /' \
   "$build/cells.spice" > "$build/halved_pass.spice"
-grep -q 'W=25 L=0.15 nf=5' "$build/halved_pass.spice" || { echo "halved array not written" >&2; exit 1; }
+grep -q 'W=30 L=0.18 nf=6' "$build/halved_pass.spice" || { echo "halved array not written" >&2; exit 1; }
 for cells in cells halved_pass; do
   for point in "ss high high -40 1.6" "sf nom nom -40 1.6"; do
     set -- $point
@@ -149,3 +149,23 @@ for cells in cells halved_pass; do
     run_bench load_step $cells $1 $2 $3 $4 $5 'undershoot_mv|vout_least|vout_after'
   done
 done
+
+# QUARTER-SIZE CC THROUGH THE PHASE-MARGIN ROWS
+# The loop bench of the sign-off at every point of its rows, on the xschem
+# netlists with Cc cut to a quarter. The configuration differs from
+# signoff/ldo.toml only in its name and its schematic folder. Needs `make netlists`.
+quarter="$build/quarter_signoff"
+mkdir -p "$quarter"
+[ -f "$root/build/schematic/ldo.spice" ] || { echo "no build/schematic/ldo.spice; run make netlists first" >&2; exit 1; }
+sed -E 's/^(XCC .* W=)35 L=35 /\117.5 L=17.5 /' "$root/build/schematic/ldo.spice" > "$quarter/ldo.spice"
+grep -q 'W=17.5 L=17.5' "$quarter/ldo.spice" || { echo "quarter-size Cc not written into the netlist" >&2; exit 1; }
+sed -n '/^\.subckt ldo_core /,/^\.ends/p' "$quarter/ldo.spice" > "$quarter/ldo_core.spice"
+sed -E -e 's|^schematic = .*|schematic = "build/ldo_core_study/quarter_signoff/{cell}.spice"|' \
+  -e '1i name = "ldo_core_study_quarter_cc"' "$root/signoff/ldo.toml" > "$quarter/quarter_cc.toml"
+# signoff sim exits non-zero when a row is missed, so the row lines are the check.
+(cd "$root" && signoff sim -j 1 "$quarter/quarter_cc.toml" loop --schematic > "$quarter/sim.log" 2>&1) || true
+[ "$(grep -c -E '^row phase_margin(_midload)?, ' "$quarter/sim.log")" -eq 2 ] ||
+  { echo "loop bench on the quarter-size Cc failed, see $quarter/sim.log" >&2; exit 1; }
+grep '^row ' "$quarter/sim.log" | sed 's/^/quarter_cc loop bench: /'
+sort -t, -k3 -g "$root/build/signoff/ldo_core_study_quarter_cc.sim.loop/spec/values.csv" |
+  grep '^phase_margin,' | head -3 | sed 's/^/quarter_cc lowest no-load and full-load margins: /'

@@ -13,17 +13,20 @@ has a load, on the schematic netlists:
 WORKERS=3 python3 studies/corners/run.py
 ```
 
-That is 80 runs. Every one met the limit of its row (run on the schematic
-netlists of the final LDO core, 45 um pass array). The extremes:
+That is 112 runs. Every one met the limit of its row (run on the schematic
+netlists of the LDO core with the mended enable input and the 55 um pass
+array at L = 0.18 um). The extremes:
 
 | Figure | Least | Greatest | Limit |
 |---|---|---|---|
 | vout | 1.196 (ff, high, -40 C, 1.6 V, 2m) | 1.207 (ff, high, 125 C, 1.6 V, 0) | 1.164 to 1.236 V |
-| iq_ua | 16.97 (ff, high, -40 C, 1.6 V) | 34.58 (ss, low, 125 C, 1.95 V) | at most 60 uA |
-| pm_deg | 73.93 (ff, high, 125 C, 1.95 V, 0) | 87.72 (ff, high, 125 C, 1.6 V, 2m) | at least 45 deg |
-| decay_ratio | 0 (ff, high, -40 C, 1.6 V, 0) | 0 (ss, low, 125 C, 1.95 V, 2m) | at most 0.3 |
-| undershoot_mv | 59.42 (ss, low, -40 C, 1.95 V) | 108.9 (ff, high, 125 C, 1.6 V) | at most 150 mV |
-| vout_20us | 1.196 (ff, high, -40 C, 1.6 V) | 1.199 (ss, low, 125 C, 1.95 V) | 1.164 to 1.236 V |
+| iq_ua | 16.70 (ff, high, -40 C, 1.6 V) | 34.64 (ss, low, 125 C, 1.95 V) | at most 60 uA |
+| pm_deg | 77.85 (ff, high, -40 C, 1.6 V, 0) | 87.16 (ff, high, 125 C, 1.6 V, 2m) | at least 45 deg |
+| decay_ratio | 0 (every run) | 0 (every run) | at most 0.3 |
+| undershoot_mv | 54.14 (ss, low, -40 C, 1.95 V) | 106.2 (ff, high, 125 C, 1.6 V) | at most 150 mV |
+| vout_20us | 1.196 (ff, high, -40 C, 1.6 V) | 1.198 (ff, high, 125 C, 1.95 V) | 1.164 to 1.236 V |
+| ivin_ua (shutdown, EN at 0 and 0.3 VIN) | 0.00066 (ss, low, -40 C, 1.6 V, EN at 0) | 0.149 (ff, high, 125 C, 1.95 V, EN at 0.3 VIN) | at most 2 uA |
+| vout_pp_mv (en_level, EN at 0.7 VIN) | 0 (every run) | 0 (every run) | at most 5 mV |
 
 No point stopped working or missed a row, so no corner or condition was added
 to signoff/ldo.toml. The full table is printed by the command above.

@@ -8,27 +8,32 @@ design/ldo_core.spice, and xschem/ldo_core.sch is drawn from it by
 tools/spice2sch.py. ldo is ldo_core with the probe's ports, which have no
 circuit yet.
 
-Figures below come from two runs on this machine:
+Figures below come from three runs on this machine, all on the core with
+the mended enable input and the 55 um pass array at L = 0.18 um:
 
 - **sign-off run**: `signoff run signoff/ldo.toml`, on the schematic netlists,
   at the five locked corners, -40, 27 and 125 C, VIN = 1.6 and 1.95 V, and
   the 40-sample Monte Carlo;
 - **study run**: `studies/ldo_core/run.sh`, single points of the same
-  netlists with the kit's combined models.
+  netlists with the kit's combined models;
+- **enable study run**: `studies/enable/run.sh`, the EN thresholds at every
+  locked point, the enable-path faults through the shutdown bench, and the
+  shorted divider unit through the whole schematic-level sign-off.
 
 ## Circuit
 
 | Block | Devices | Sizes (W/L in um) | Role |
 |---|---|---|---|
 | Bias | MB1, MB2 (x4), RB; MB3, MB4 | nfet_01v8 2/2, xhigh_po 8 um; pfet_01v8 1/2 x2 | weak-inversion beta multiplier, about 1 uA |
-| Start-up | MS1 to MS4 | pfet 0.42/20 pull-up; nfet 4/0.5, 0.42/1, 0.42/0.5 | pulls pb down while nb is low, held off while EN is low |
-| Enable | MI1, MI2; ME1 to ME3 | minimum devices; ME3 pfet 1/0.15 | EN low clears nb, lifts pb and pulls the pass gate to VIN |
+| Start-up | MS1 to MS4 | pfet 0.42/20 pull-up gated by enb; nfet 4/0.5, 0.42/1, 0.42/0.5 | pulls pb down while nb is low, held off while EN is low |
+| Enable input | MI1, MI2; MI3, MI4 | pfet 4/1 and nfet 0.42/8; pfet and nfet 0.42/0.15 | input inverter (enb) with its threshold near half VIN, then a buffer (eni) |
+| Enable switches | ME1 to ME3 | nfet 0.42/0.15; pfet 0.42/0.15; ME3 pfet 1/0.15 | enb clears nb; eni low lifts pb and pulls the pass gate to VIN |
 | EA | MT (x2); MA, MB; MLA, MLB | pfet 1/2; pfet_01v8_lvt 6.5/4; nfet_01v8 4/4 | five-transistor OTA, FB on the diode side |
 | EA speed-up | MSE | pfet 0.42/0.5, gate at the pass gate | adds a copy of the pass current to the EA tail |
 | Driver | MDT (x20); MD1, MD2 | pfet 1/2; pfet_01v8_lvt 8/1 and 32/1 | pair steered by ea against VREF |
 | Driver mirror | MNB; MND (x24) | nfet_01v8 1/0.5 | MD1's current, times 24, sunk from the gate node |
-| Gate node | MPD; MGG (x10) | pfet 1/0.15 diode; pfet 1/2 | 1:45 copy of the pass array; standing pull-up |
-| Pass | MP | pfet_01v8 45/0.15, 9 fingers | pass array |
+| Gate node | MPD; MGG (x10) | pfet 1.22/0.18 diode; pfet 1/2 | 1:45 copy of the pass array; standing pull-up |
+| Pass | MP | pfet_01v8 55/0.18, 11 fingers of 5 um | pass array |
 | Compensation | XCC | cap_mim_m3_1 35 x 35 um, 2.45 pF | VOUT to ea |
 | Divider | XR1xx, XR2xx | res_xhigh_po_0p35, 17 um units | five strings of five units per half, 125 kOhm and 149 um2 of body per half |
 
@@ -42,7 +47,7 @@ gate rises, so the stage is non-inverting and the Miller capacitor from VOUT
 to ea sees an inverting driver plus pass device.
 
 The gate node is loaded by MPD, a diode-connected pfet of the pass array's
-length and 1/45 of its width. The gate conductance is therefore a 1:45 copy of
+length and 1/45 of its width (1.22 um against 55 um). The gate conductance is therefore a 1:45 copy of
 the pass device's gm, and the gate pole follows the load. MGG adds a standing
 pull-up of about 5 uA. It keeps current in MNB and MD1 at no load, and it
 lifts the gate to VIN when the driver is off, so hot leakage cannot build up
@@ -57,32 +62,45 @@ nanoamperes, so it adds nothing to the quiescent current.
 
 The beta multiplier has a zero-current state. MS1 pulls the start-up node up
 whenever nb is low, and MS3 then pulls pb down until the reference runs and
-MS2 clears the node again. EN low clears nb, lifts pb, holds the start-up
-node low (MS4) and pulls the pass gate to VIN through ME3. A PMOS switch is
-used for ME3 because it only ever passes VIN.
+MS2 clears the node again. EN low clears nb (ME1), lifts pb (ME2), holds the
+start-up node low (MS4), turns MS1 off and pulls the pass gate to VIN through
+ME3. A PMOS switch is used for ME3 because it only ever passes VIN.
+
+EN reaches only the gates of MI1 and MI2, an inverter whose output enb is
+buffered into eni. Every switch sees enb or eni, which swing from rail to
+rail, so no switch is half on while EN sits between the rails. In the first
+core ME2 and ME3 took EN on their gates directly: with EN a few hundred
+millivolts below VIN they conducted partly, the bias and the start-up branch
+fought, and the block fell into a relaxation oscillation (see Enable input
+and shutdown).
 
 ## Results at schematic level
 
-All from the sign-off run. Every binding row of this issue is met on the
-schematic at every corner and condition.
+All from the sign-off run. Every binding row and every project row is met on
+the schematic at every corner and condition.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| vout | 1.164 to 1.236 V | 1.2092 V | fs, 125 C, 1.6 V, 0 mA | 1.1946 to 1.2092 V |
-| vout_mismatch | 1.164 to 1.236 V | 1.1799 V | tt, -40 C, 1.6 V, 2 mA, sample 16 | 1.1799 to 1.2185 V |
-| undershoot | at most 150 mV | 97.9 mV | ss, 125 C, 1.6 V | 63.8 to 97.9 mV |
-| phase_margin | at least 45 deg | 72.3 deg | ff, 125 C, 1.95 V, 0 mA | 72.3 to 87.6 deg |
-| phase_margin_midload | at least 45 deg | 85.3 deg | ff, 27 C, 1.6 V, 0.05 mA | 85.3 to 87.9 deg |
+| vout | 1.164 to 1.236 V | 1.2090 V | fs, 125 C, 1.6 V, 0 mA | 1.1941 to 1.2090 V |
+| vout_mismatch | 1.164 to 1.236 V | 1.2177 V | tt, 125 C, 1.6 V, 0 mA, sample 11 | 1.1843 to 1.2177 V |
+| undershoot | at most 150 mV | 92.1 mV | fs, 125 C, 1.6 V | 64.4 to 92.1 mV |
+| phase_margin | at least 45 deg | 75.9 deg | ff, -40 C, 1.6 V, 0 mA | 75.9 to 87.1 deg |
+| phase_margin_midload | at least 45 deg | 84.8 deg | ff, 125 C, 1.6 V, 0.05 mA | 84.8 to 87.5 deg |
 | ringing | at most 0.3 | 0 | every point | 0 |
 | ringing_midload | at most 0.3 | 0 | every point | 0 |
-| quiescent | at most 60 uA | 33.8 uA | ff, 125 C, 1.95 V | 16.6 to 33.8 uA |
-| startup | 1.164 to 1.236 V | 1.1945 V | fs, 125 C, 1.6 V | 1.1945 to 1.1999 V |
-| startup_en_late | 1.164 to 1.236 V | 1.1945 V | fs, 125 C, 1.6 V | 1.1945 to 1.1999 V |
-| startup_en_repeat | 1.164 to 1.236 V | 1.1945 V | fs, 125 C, 1.6 V | 1.1945 to 1.1999 V |
+| quiescent | at most 60 uA | 34.5 uA | ff, 125 C, 1.95 V | 16.4 to 34.5 uA |
+| startup | 1.164 to 1.236 V | 1.1941 V | fs, 125 C, 1.6 V | 1.1941 to 1.1991 V |
+| startup_en_late | 1.164 to 1.236 V | 1.1941 V | fs, 125 C, 1.6 V | 1.1941 to 1.1991 V |
+| startup_en_repeat | 1.164 to 1.236 V | 1.1941 V | fs, 125 C, 1.6 V | 1.1941 to 1.1991 V |
+| shutdown | at most 2 uA | 0.069 uA | fs, 125 C, 1.95 V | 0.0008 to 0.069 uA |
+| shutdown_en_level | at most 2 uA | 0.149 uA | ff, 125 C, 1.95 V | 0.0012 to 0.149 uA |
+| en_level_vout | 1.164 to 1.236 V | 1.2090 V | fs, 125 C, 1.6 V, 0 mA | 1.1941 to 1.2090 V |
+| en_level_ripple | at most 5 mV | 0 | every point | 0 |
 
 A decay ratio of 0 means that no second extremum larger than 1 % of the
 first (and 20 uV) was found after the 200 uA step: the output returns without
-overshoot at every corner and load.
+overshoot at every corner and load. A peak-to-peak of 0 means that VOUT's
+least and greatest value over the last 80 us agree to the printed digits.
 
 ## Stretch rows
 
@@ -91,13 +109,144 @@ notes (sign-off run).
 
 | Row | Limit | Result | Where it misses |
 |---|---|---|---|
-| dropout | at most 200 mV | 235 to 353 mV | every corner and temperature; worst sf, -40 C |
-| line_regulation | at most 5 mV/V | 1.2 to 8.4 mV/V | fs, 125 C and one other point |
-| psrr_10k | at least 40 dB | 34.9 to 54.2 dB | fs, 125 C, 1.6 V and one other point |
+| dropout | at most 200 mV | 245 to 351 mV | every corner and temperature; worst sf, -40 C |
+| line_regulation | at most 5 mV/V | 0.23 to 7.29 mV/V | fs, 125 C only |
+| psrr_10k | at least 40 dB | 36.5 to 58.9 dB | fs, 125 C, 1.6 V only |
 
 Dropout is set by the array size, which the planted fault and the 25 to
-35 % rule hold at 45 um. The worst line-regulation and PSRR figures are both
-at fs, 125 C. Neither has been worked on yet.
+35 % rule hold at 55 um (L = 0.18 um). The worst line-regulation and PSRR
+figures are both at fs, 125 C. Neither has been worked on yet; the longer
+pass device moved them from 8.4 mV/V and 34.9 dB, each missed at two points,
+to one point each.
+
+## Enable input and shutdown
+
+### Benches and rows
+
+- **shutdown** starts the block from 0 V (VIN and EN ramped together over
+  1 us, as in the start-up bench), runs it for 29 us, then pulls EN to
+  en_frac x VIN and averages the VIN current from 231 to 251 us, with no load
+  and 100 pF on VOUT. Starting from the running state means that a fault which
+  keeps the bias or the driver on shows as current, which an operating point
+  from scratch could miss (the beta multiplier also has a zero-current state).
+  Rows shutdown (EN at 0 V) and shutdown_en_level (EN at 0.3 VIN), each at
+  most 2 uA at every locked corner, temperature and supply.
+- **en_level** holds EN at 0.7 VIN and runs 100 us from the operating point
+  with the regulation bench's solver settings. It prints the least and the
+  greatest VOUT of the last 80 us, both under the name vout, so row
+  en_level_vout holds each to row 1's window, and their difference as
+  vout_pp_mv (row en_level_ripple, at most 5 mV). It also prints the start-up
+  node's greatest voltage over the window. Both rows run at every locked
+  corner, temperature and supply, at 0 and 2 mA.
+
+### The first core
+
+The enable switches ME2 and ME3 took EN on their gates, and MS1 pulled the
+start-up node up whether the block was on or off. Through the new benches
+(enable study run, "before"):
+
+- en_level at fs, 125 C, 1.95 V, 2 mA: VOUT swings from 0.196 to 1.340 V
+  (1144 mV peak to peak) and the start-up node sits at 1.33 V. ME2 and ME3
+  are half on with EN 0.585 V below VIN; the bias and the start-up branch
+  fight and relax.
+- shutdown: 3.07 uA at ff, 125 C, 1.95 V with EN at 0 V (row missed at one
+  point of 30), and 5.63 uA with EN at 0.3 VIN (missed at 6 points). Of the
+  3.1 uA at EN = 0 V, an operating point of the same state gives 2.27 uA in
+  the pass array, which leaks into the divider with VOUT at 0.48 V, and
+  0.80 uA in MS1, held against MS4.
+
+### The mended core
+
+Three changes, each at its cause:
+
+1. **Input stage.** EN drives only MI1 and MI2, an inverter whose threshold
+   sits near half VIN, and MI3 and MI4 buffer it. enb and eni swing rail to
+   rail, and every switch takes one of them, so none is half on for EN
+   anywhere in the two ranges. MI1 (pfet 4/1 um) is made strong against MI2
+   (nfet 0.42/8 um) because the cold pfet_01v8 is weak: with equal devices
+   the threshold fell to about 0.34 VIN at sf, -40 C, 1.6 V (single-cell runs
+   while sizing, not kept). The long devices also hold the through current
+   down with EN at 0.3 or 0.7 VIN. A Schmitt trigger and a weak keeper were
+   both tried while sizing; at sf and ss, -40 C, 1.6 V, where the input pfet
+   is near its threshold, each pushed the falling threshold below 0.3 VIN or
+   kept the output from switching at all, so the input has no hysteresis.
+2. **Start-up pull-up.** MS1's gate is on enb instead of VSS, so it is on
+   only while the block is enabled. It draws 0.29 to 0.80 uA then, as before.
+3. **Pass device length.** The kit's pfet_01v8 at its shortest length leaks
+   far more than one step longer: a single 45 um device with its gate at VIN
+   and 1.47 V across it at ff, 125 C carries 2.28 uA at L = 0.15 um and
+   20 nA at L = 0.18 um (enable study run, pass_length). The array is now 11 fingers of
+   5 um at L = 0.18 um, and MPD follows it (1.22/0.18 um, still a 1:45 copy),
+   which keeps the drive margin at the driver's floor (Pass array and the
+   driver's floor).
+
+Results (sign-off run): shutdown at most 0.069 uA (fs, 125 C, 1.95 V),
+shutdown_en_level at most 0.149 uA (ff, 125 C, 1.95 V), en_level_vout 1.1941
+to 1.2090 V and en_level_ripple 0 at every point. Every other row that was
+met is still met at every corner (Results at schematic level). The start-up
+node reads 4.4 to 18.0 mV over the en_level window at every point, highest at
+fs, -40 C, 1.95 V, so MS3's gate is far below its threshold and the start-up
+branch is off in normal operation.
+
+### EN thresholds
+
+studies/enable/en_threshold.sp ramps EN from 0 to VIN over 100 us, holds it
+for 20 us and ramps it back over 100 us, with 2 mA of load, and reads EN where
+eni crosses half VIN. The figures are fractions of VIN (enable study run):
+
+| Corner | Temp | Rising, 1.6 V | Falling, 1.6 V | Rising, 1.95 V | Falling, 1.95 V |
+|---|---|---|---|---|---|
+| tt | -40 C | 0.404 | 0.371 | 0.434 | 0.425 |
+| tt | 27 C | 0.433 | 0.416 | 0.477 | 0.469 |
+| tt | 125 C | 0.496 | 0.486 | 0.542 | 0.536 |
+| ss | -40 C | 0.412 | 0.371 | 0.435 | 0.425 |
+| ss | 27 C | 0.438 | 0.418 | 0.477 | 0.469 |
+| ss | 125 C | 0.498 | 0.487 | 0.543 | 0.536 |
+| ff | -40 C | 0.396 | 0.370 | 0.433 | 0.426 |
+| ff | 27 C | 0.429 | 0.415 | 0.476 | 0.470 |
+| ff | 125 C | 0.494 | 0.485 | 0.542 | 0.536 |
+| sf | -40 C | 0.379 | 0.345 | 0.412 | 0.403 |
+| sf | 27 C | 0.407 | 0.390 | 0.455 | 0.447 |
+| sf | 125 C | 0.469 | 0.459 | 0.520 | 0.514 |
+| fs | -40 C | 0.429 | 0.396 | 0.456 | 0.447 |
+| fs | 27 C | 0.459 | 0.443 | 0.499 | 0.491 |
+| fs | 125 C | 0.523 | 0.513 | 0.565 | 0.558 |
+
+The thresholds lie between 0.345 and 0.565 VIN. The smallest margin is
+0.045 VIN (72 mV) above the 0.3 VIN off level, falling at sf, -40 C, 1.6 V;
+the margin below the 0.7 VIN on level is at least 0.135 VIN. VOUT with EN
+high on the ramp was 1.194 V or more at every point. The circuit has no
+hysteresis; we read the gap between the rising and falling figures (up to
+0.04 VIN, cold) as the delay of the weak input stage on the ramp, which
+has not been measured on its own. Between 0.3 and 0.7 VIN the block's state
+is not specified.
+
+### Faults in the enable path
+
+The three enable-path faults that the catastrophic-fault draws left, through
+the shutdown bench at every point of its two rows (enable study run). "Before"
+is the first core, "after" the mended one; MI1 is the input pfet in both.
+
+| Fault | Core | shutdown (EN at 0 V) | shutdown_en_level (EN at 0.3 VIN) | Caught |
+|---|---|---|---|---|
+| none | before | 0.28 to 3.07 uA, 1 point over | 0.29 to 5.63 uA, 6 over | (the core itself misses) |
+| ME2 drain open | before | 0.29 to 3.12 uA, 2 over | 0.30 to 5.68 uA, 6 over | not told apart from the core |
+| MI1 drain open | before | 26.5 to 95.7 uA, all over | one run of 30 did not converge | yes |
+| MI1 gate to source | before | 1.6 to 1.95 A, all over | 1.12 to 1.37 A, all over | yes |
+| none | after | 0.0008 to 0.069 uA | 0.0012 to 0.149 uA | (met) |
+| ME2 drain open | after | 0.010 to 0.107 uA | 0.011 to 0.201 uA | no |
+| MI1 drain open | after | 16.4 to 34.5 uA, all over | 16.4 to 34.5 uA, all over | yes |
+| MI1 gate to source | after | 1.6 to 1.95 A, all over | 1.12 to 1.37 A, all over | yes |
+
+With MI1's drain open, enb never rises, so the block stays on and draws its
+quiescent current. With MI1's gate shorted to its source the bench's EN
+source is tied to VIN through 1 Ohm. ME2 with its drain open still passes:
+with EN low, ME1 clears nb, so the bias stops and MB3, diode-connected, lets
+pb rise towards VIN by itself; ME2 only pins pb at VIN. The fault moves the
+worst shutdown current from 0.069 to 0.107 uA and from 0.149 to 0.201 uA,
+far inside the 2 uA row. It is listed in signoff/pending under the LDO core's
+release row. ME2 is kept, because a PMOS line held hard at VIN keeps every
+PMOS current source off whatever the leakage.
 
 ## Inner loop at 2 mA
 
@@ -110,25 +259,28 @@ closed-loop AC run at 2 mA.
 
 | Corner | gm_pass | A_driver | Inner crossover | Driver -3 dB | Ratio |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 6.73 mS | 3.32 | 35.5 MHz | 60.3 MHz | 1.70 |
-| ss, -40 C, 1.6 V | 6.32 mS | 2.05 | 20.6 MHz | 46.1 MHz | 2.24 |
-| sf, -40 C, 1.6 V | 6.41 mS | 1.94 | 19.8 MHz | 41.8 MHz | 2.11 |
-| ff, 125 C, 1.95 V | 5.98 mS | 3.64 | 34.6 MHz | 46.8 MHz | 1.35 |
-| fs, 125 C, 1.95 V | 6.06 mS | 3.38 | 32.6 MHz | 48.7 MHz | 1.49 |
+| tt, 27 C, 1.8 V | 7.39 mS | 3.07 | 36.2 MHz | 59.0 MHz | 1.63 |
+| ss, -40 C, 1.6 V | 6.90 mS | 2.03 | 22.3 MHz | 45.2 MHz | 2.03 |
+| sf, -40 C, 1.6 V | 7.13 mS | 1.85 | 21.0 MHz | 41.8 MHz | 1.99 |
+| ff, 125 C, 1.95 V | 6.98 mS | 3.23 | 35.9 MHz | 52.7 MHz | 1.47 |
+| fs, 125 C, 1.95 V | 6.77 mS | 3.12 | 33.6 MHz | 50.2 MHz | 1.49 |
 
 The rule of the architecture note (driver poles well above the crossover) is
-only just met hot: the ratio is 1.35 to 1.5 at ff and fs, 125 C. The small-step
+only just met hot: the ratio is 1.47 to 1.49 at ff and fs, 125 C. The small-step
 bench nevertheless shows no second extremum at any corner, so the inner loop
 does not ring at the 100 ns edge. We keep this as a known weak point. The
 driver mirror was widened from 16 to 24 units and the driver tail from 14 to
 20 units to hold VOUT at 2 mA in the Monte Carlo at -40 C and 1.6 V, where
 single samples fell to 0.66, 1.05 and 1.11 V before, and that raised A_driver
 and the mirror's capacitance. A smaller MND unit or a larger MPD ratio are the
-next steps if the extracted layout loses margin here.
+next steps if the extracted layout loses margin here. The 45 um array at
+L = 0.15 um that stood before the shutdown row gave 1.35 at ff, 125 C; the
+longer array has more gate capacitance, but its higher gm per unit of drain
+conductance lowered A_driver hot, and the ratio rose.
 
 The plan's figure of 20 mS for gm_pass at 2 mA is too high for this kit:
-the 45 um array gives 6.0 to 6.7 mS, because at 2 mA it runs at gm/Id of
-about 3 to 3.4 /V.
+the 55 um array gives 6.8 to 7.4 mS, because at 2 mA it runs at gm/Id of
+about 3.4 to 3.7 /V.
 
 ## Pass array and the driver's floor
 
@@ -137,26 +289,31 @@ VIN = 1.6 V, with VOUT held at 1.164 V (the bottom of row 1) and the
 amplifier driven fully on, so that the gate sits at the driver's real floor
 (study run, pass_floor):
 
-| Corner | Gate floor | 45 um array | Margin over 2 mA | Halved array (5 of 9 fingers) |
+| Corner | Gate floor | 55 um array | Margin over 2 mA | Halved array (6 of 11 fingers) |
 |---|---|---|---|---|
-| ss, -40 C, 1.6 V | 0.062 V | 2.59 mA | 29 % | 1.44 mA |
-| sf, -40 C, 1.6 V | 0.053 V | 2.54 mA | 27 % | 1.41 mA |
+| ss, -40 C, 1.6 V | 0.054 V | 2.63 mA | 31 % | 1.43 mA |
+| sf, -40 C, 1.6 V | 0.046 V | 2.57 mA | 28 % | 1.40 mA |
 
 The floor is that low because MND can pull the gate node almost to ground.
-With 50 um the margin would have been 41 to 44 %, past the 25 to 35 % that the
-plan allows, so the array has 9 fingers of 5 um. The halved array cannot
-carry the load. Through the load_step bench at the same corners it lets VOUT
-fall by 793 mV (ss) and 695 mV (sf) and stay there, against 90 and 84 mV
-for the full array (study run), so the planted fault fails row 2. Its
-[[fault]] entry comes with the layout.
+The length is 0.18 um rather than the kit's shortest 0.15 um because of the
+shutdown current (see Enable input and shutdown). At 0.18 um, 45 um of width
+would give 2.11 mA with its gate at 0.062 V (5 % margin; a lone device at
+ss, -40 C, 1.6 V, enable study run, pass_length), against 2.59 mA at 0.15 um,
+so the array has 11 fingers of 5 um (2.57 mA on its own there) and keeps the
+25 to 35 % that the plan allows. The halved array cannot carry the load. Through the
+load_step bench at the same corners it lets VOUT fall by 1086 mV (ss) and
+1096 mV (sf) and stay there, against 82 and 76 mV for the full array (study
+run), so the planted fault fails row 2. Its [[fault]] entry comes with the
+layout.
 
 ## No-load phase margin and quiescent current
 
 The lowest phase margin is at no load, where the pass device carries only the
-divider current. It is 72.3 deg at ff, 125 C, 1.95 V and at least 72.8 deg at
-every other corner and supply (sign-off run). No bleeder is used. The margin comes from
-the gate pull-up, which keeps MD1 and the mirror biased at no load, and from
-the crossover of 160 to 288 kHz at no load set by the 2.45 pF Cc.
+divider current. It is 75.9 deg at ff, -40 C, 1.6 V and at least 78.4 deg at
+every other corner and supply (sign-off run). No bleeder is used. The margin
+comes from the gate pull-up, which keeps MD1 and the mirror biased at no load,
+and from the low crossover set by the 2.45 pF Cc: 216 kHz at tt, 27 C, 1.8 V
+and no load (study run, measure.py on quarter_loop's full-size deck).
 
 Quiescent current by branch at no load (study run, iq_branches):
 
@@ -164,27 +321,29 @@ Quiescent current by branch at no load (study run, iq_branches):
 |---|---|---|---|---|---|
 | EA tail | 4 / 6 uA | 0.97 uA | 1.54 uA | 1.27 uA | 0.64 uA |
 | Driver tail | 8 / 14 uA | 9.69 uA | 15.44 uA | 12.68 uA | 6.42 uA |
-| Gate pull-up (returns through MND) | none | 4.85 uA | 7.13 uA | 6.07 uA | 3.27 uA |
+| Gate pull-up (returns through MND) | none | 4.85 uA | 7.64 uA | 6.26 uA | 3.27 uA |
 | Bias | 3 / 5 uA (with start-up) | 1.95 uA | 3.10 uA | 2.54 uA | 1.31 uA |
 | Start-up pull-up | | 0.54 uA | 0.80 uA | 0.76 uA | 0.29 uA |
-| Pass (divider and feedback) | 5 / 7 uA | 4.81 uA | 5.71 uA | 4.84 uA | 4.18 uA |
-| Total VIN current | 25 / 39.5 uA | 23.0 uA | 33.8 uA | 28.3 uA | 16.6 uA |
+| Pass (divider and feedback) | 5 / 7 uA | 4.81 uA | 5.69 uA | 4.83 uA | 4.18 uA |
+| Total VIN current | 25 / 39.5 uA | 23.1 uA | 34.5 uA | 28.6 uA | 16.4 uA |
 
 The gate pull-up is a line that the plan's budget does not have, and the
 driver tail is over its budget at the hot corners because it was widened for
 the cold Monte Carlo. No bleeder is used, and the total stays under the
-planned worst case of 39.5 uA and the 60 uA limit.
+planned worst case of 39.5 uA and the 60 uA limit. The start-up pull-up
+runs whenever the block is enabled; it is off with EN low.
 
 ## Driver top and hot leakage
 
-At ff and fs, 125 C, 1.95 V and no load the loop holds the gate 0.20 and
-0.23 V below VIN, where the pass array carries 5.7 and 4.8 uA, the divider's
+At ff and fs, 125 C, 1.95 V and no load the loop holds the gate 0.40 and
+0.37 V below VIN, where the pass array carries 5.7 and 4.8 uA, the divider's
 current, and VOUT is 1.206 V (study run, driver_top). The gate sits there
 because the loop puts it there, not because the driver runs out. With SENSE
 tied to VIN, so that the EA drives the driver fully off, the gate rises to
-within 13 uV of VIN and the array leaks 0.84 uA (ff) and 0.62 uA (fs)
-(study run, driver_off). That is less than the divider draws, so VOUT cannot
-drift up at no load.
+within 13 uV (ff) and 6 uV (fs) of VIN and the array leaks 37 nA and 43 nA
+(study run, driver_off), against 0.84 and 0.62 uA for the 45 um array at
+L = 0.15 um. That is far less than the divider draws, so VOUT cannot drift up
+at no load.
 
 ## Mismatch budget
 
@@ -203,7 +362,8 @@ of 2 either way would show. The run takes about 15 minutes on one core.
 
 The pfet_01v8_lvt pair is 26 um2 per device. At the kit's 10.89 mV um that is 2.1 mV per device, 3.0 mV between the two and 6.0 mV at VOUT. With
 the NMOS load, the total by hand is about 7 mV. The sign-off Monte Carlo gives
-6.7 to 6.9 mV sigma at each of its twelve points, against the plan's 7.5 mV.
+5.9 to 6.1 mV sigma at each of its twelve points (40 samples each), against
+the plan's 7.5 mV.
 
 ## Quarter-size Cc
 
@@ -212,32 +372,39 @@ bench at no load (study run, quarter_loop):
 
 | Corner | Phase margin |
 |---|---|
-| ff, 125 C, 1.95 V | 38.0 deg |
-| ff, -40 C, 1.6 V | 41.6 deg |
-| fs, -40 C, 1.6 V | 43.3 deg |
-| tt, 27 C, 1.8 V | 57.6 deg |
+| ff, 125 C, 1.95 V | 51.4 deg |
+| ff, -40 C, 1.6 V | 44.9 deg |
+| fs, -40 C, 1.6 V | 50.5 deg |
+| tt, 27 C, 1.8 V | 57.9 deg |
 
-The fault fails the phase_margin row at ff, 125 C, where the full-size design
-has 72.3 deg, and at ff and fs, -40 C, 1.6 V. The [[fault]] entry comes with the
-layout, as the plan sets out.
+Through the loop bench at every point of the phase_margin row (study run,
+quarter-size Cc through the phase-margin rows), the fault misses the row at
+one point only: 44.93 deg at ff, -40 C, 1.6 V and no load, where the
+full-size design has 75.9 deg. The next lowest are 47.5 deg (ff, -40 C,
+1.95 V) and 48.6 deg (ff, 27 C, 1.6 V). With the 45 um array at L = 0.15 um
+the same fault gave 38.0 deg at ff, 125 C. The longer pass device damps the
+loop better, and the fault is now caught by 0.07 deg at one point. The
+[[fault]] entry comes with the layout, as the plan sets out; if extraction
+lifts that point above 45 deg the fault will pass, and that is recorded in
+signoff/pending beside the fault's row now.
 
 The phase margins in this note are computed by benches/measure.py from the
 two Tian injections. For the full-size core at tt, 27 C, 1.8 V and no load,
-ngspice's own measure on the same data gives 82.360 deg and measure.py gives
-82.360 deg (study run).
+ngspice's own measure on the same data gives 82.576 deg and measure.py gives
+82.576 deg (study run).
 
 ## Second review of the plan
 
 - The loop and small-step benches also run at 0.05, 0.2, 0.5 and 1 mA
   (rows phase_margin_midload and ringing_midload). The lowest mid-load margin
-  is 85.3 deg, higher than at no load, and no step rings.
+  is 84.8 deg, higher than at no load, and no step rings.
 - The startup_en bench ramps VIN over 200 us with EN low, raises EN at
   300 us and reads VOUT 20 us later, then pulls EN low for 50 us and reads
   VOUT 20 us after the second rising edge. Both readings are within
-  1.1945 to 1.1999 V at every corner.
+  1.1941 to 1.1991 V at every corner.
 - With MS3 deleted, so that the reference can stay off, both start-up
-  benches fail at tt, 27 C, 1.8 V: VOUT reads 23 uV (startup) and 4.6 and
-  4.7 uV (startup_en) (study run). The locked start-up bench catches a dead
+  benches fail at tt, 27 C, 1.8 V: VOUT reads 6.2 uV (startup) and 0.30 and
+  0.34 uV (startup_en) (study run). The locked start-up bench catches a dead
   branch on this circuit too.
 
 ## Operating-point convergence

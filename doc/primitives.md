@@ -112,7 +112,7 @@ every unit by 0.15 um in w and l (studies/mim_cap/run.sh, tt, 27 C, AC at
 | Cell | Contents | Ports |
 |---|---|---|
 | pass_array_small | pfet_01v8, 4 fingers of 2 um, L = 0.15 um | D, G, S |
-| pass_array_ldo | pfet_01v8, 9 fingers of 5 um, L = 0.15 um | D, G, S |
+| pass_array_ldo | pfet_01v8, 11 fingers of 5 um, L = 0.18 um | D, G, S |
 | pass_array_ldo_ring | pass_array_ldo inside an n-well ring strapped to S | D, G, S |
 | guard_ring_nwell_small | n-tap ring in n-well around a 4 x 4 um box | NW |
 | guard_ring_nwell_large | the same around 20 x 12 um | NW |
@@ -133,8 +133,9 @@ every unit by 0.15 um in w and l (studies/mim_cap/run.sh, tt, 27 C, AC at
 
 The pass array's source rail sits on an n-tap strip, so the well is tied to
 the source inside the cell and Magic's nwell.4 and LU.3 hold for a lone
-array. The drain rail runs above the row. The LDO size, 45 um, is the one
-that the LDO core's schematic uses (see the LDO core design note). With an odd
+array. The drain rail runs above the row. The LDO size, 55 um at L = 0.18 um,
+is the one that the LDO core's schematic uses (see the LDO core design note,
+Shutdown current). With an odd
 finger count the row ends on a drain column.
 
 An n-well ring paints its well over the whole enclosed box, so PMOS placed
@@ -192,8 +193,9 @@ finger width should weigh.
 ## Sign-off
 
 `signoff run signoff/primitives.toml` runs both DRC decks, LVS and extraction
-on every cell. On the commit that added the matched cells, all 19 cells were
-clean in DRC and extraction, and the 15 cells with devices matched in LVS.
+on every cell. On the commit that added the matched cells, and again on the
+commit that moved the pass array to 11 fingers at L = 0.18 um, all 19 cells
+were clean in DRC and extraction, and the 15 cells with devices matched in LVS.
 signoff refuses LVS on a lone ring, because its schematic holds no device, so
 that item stands in signoff/pending as a tool row, and `make device-free`
 holds each ring's extracted netlist to its schematic instead: the same port,
@@ -201,7 +203,7 @@ no device and no other net.
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| pass_array_ldo drain current, gate at VSS, drain at 1.164 V | 5.77 mA | 2.96 mA | 8.35 mA | `signoff run signoff/primitives.toml`, extracted |
+| pass_array_ldo drain current, gate at VSS, drain at 1.164 V | 5.91 mA | 2.99 mA | 8.51 mA | `signoff run signoff/primitives.toml`, extracted, 55 um array at L = 0.18 um |
 
 The row asks for 2.5 mA (the 2 mA load with 25 % margin) with the gate at
 VSS. It is only an upper bound on what the array gives in the LDO, where the
@@ -210,8 +212,8 @@ driver's floor sits above VSS.
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
 | pass_array_small | 10.17 | 4.2 |
-| pass_array_ldo | 32.83 | 15.4 |
-| pass_array_ldo_ring | 53.16 | 20.3 |
+| pass_array_ldo | 41.07 | 18.5 |
+| pass_array_ldo_ring | 63.23 | 23.8 |
 | guard_ring_nwell_small | 26.83 | 4.7 |
 | guard_ring_nwell_large | 279.15 | 39.2 |
 | guard_ring_ptap_small | 25.71 | 0 |
@@ -229,7 +231,8 @@ driver's floor sits above VSS.
 | mim_cap_cc | 1304.7 | 136.7 |
 | mim_cap_small | 141.75 | 17.5 |
 
-The areas and wiring capacitances are signoff's figures from the same run.
+The areas and wiring capacitances are signoff's figures from the same runs (the
+pass arrays' from the second).
 The single-row cells are long and thin (mirror_pfet_tail is about 111 x 3 um,
 diff_pair_pfet_lvt_ea about 53 x 4 um), and their metal-3 straps sit outside
 the tap ring on the right. The floorplan of the LDO core may fold them into
