@@ -148,3 +148,30 @@ Case 3: start-up passing with a dead start-up branch
 **Rule.** The start-up bench (startup_en) ramps VIN from 0 V over 200 us with EN low and waits 100 us for every node to settle. EN then rises and VOUT is read 20 us later (row startup_en_late). With VIN held up, EN is pulled low for 50 us and raised again, and VOUT is read 20 us after the second rising edge (row startup_en_repeat). Both rows are project rows held to the limits of the locked start-up row at every corner.
 
 **Status.** Fixed at schematic level. The start-up branch pulls the PMOS bias line down whenever the reference's NMOS line is low, independent of any supply edge, and is held off only while EN is low. Both rows are met at every corner, with VOUT between 1.1941 and 1.1991 V (schematic-level ``signoff run signoff/ldo.toml``). With the start-up branch removed (MS3 deleted), both start-up benches fail at tt, 27 C, 1.8 V: VOUT is 6.2 uV 20 us after the joint VIN and EN ramp, and 0.30 and 0.34 uV after the two EN edges of startup_en (``studies/ldo_core/run.sh``). On this reference the joint ramp does not start a dead branch, so the premise that the locked bench would pass it does not hold here. The new rows are kept because they test the state the block is in when it is enabled in use. This is a study run, not a planted fault of the sign-off.
+
+Fault draws on the schematic
+----------------------------
+
+Two random draws of catastrophic faults on the LDO core's schematic (one device opened or shorted at a time, 28 faults in all, each scored against the locked rows at eleven points of the benches) left four faults that no row caught. A held-out check found, besides, that the block oscillated with EN a few hundred millivolts below VIN. The LDO core design note (Enable input and shutdown) gives the circuit changes and every figure; the runs are ``studies/enable/run.sh`` and the schematic-level ``signoff run signoff/ldo.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Now
+     - Caught by
+   * - ME2 drain opened
+     - ME2 is redundant with EN low, because ME1 clears nb and the diode MB3 lets pb rise by itself. The worst shutdown current moves from 0.068 to 0.114 uA.
+     - No row. Listed in signoff/pending under the LDO core's release row.
+   * - MI1 drain opened
+     - enb never rises, so the block stays on with EN low.
+     - shutdown and shutdown_en_level, 16.4 to 34.5 uA at every point.
+   * - MI1 gate shorted to its source (EN tied to VIN)
+     - The bench's EN source is tied to VIN through 1 Ohm.
+     - shutdown and shutdown_en_level, over 1 A at every point.
+   * - One unit of the divider's upper half shorted
+     - VOUT falls by about 28 mV at every point and stays inside row 1's window without mismatch (1.166 V at worst).
+     - vout_mismatch only: 61 of 480 samples below 1.164 V, worst 1.1555 V.
+   * - EN at 0.7 VIN (held-out check)
+     - The first core fell into a relaxation oscillation, VOUT 0.230 to 1.359 V at fs, 125 C, 1.95 V, 2 mA. The mended core has an input inverter and buffer, so every switch sees full levels.
+     - en_level_vout and en_level_ripple: VOUT 1.1941 to 1.2090 V and 0 mV peak to peak at every point.

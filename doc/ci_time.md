@@ -21,7 +21,10 @@ empty HOME.
 
 One run of each bench was timed on its own (one ngspice thread, tt, -40 C,
 1.6 V, or 27 C for dropout) from the run folders of the schematic-level
-sign-off run of the final LDO core (50 um array). The count is the number of
+sign-off run of the LDO core with the 50 um array. shutdown and en_level were
+timed later as whole `signoff sim -j 1` runs of one point (shutdown at ff,
+fs and tt, en_level at fs, 125 C, 1.95 V, 2 mA), which includes signoff's own
+set-up, on the core with the 55 um array at L = 0.18 um. The count is the number of
 runs that `signoff run signoff/ldo.toml` makes for the locked and project
 rows of the bench, Monte Carlo samples included.
 
@@ -37,7 +40,9 @@ rows of the bench, Monte Carlo samples included.
 | dropout | 15 | 1.1 s | 3 s | 17 |
 | line_regulation | 15 | 0.72 s | 3 s | 11 |
 | psrr | 30 | 0.55 s | 3 s | 17 |
-| Total | 1,080 | | | 1,938 |
+| shutdown (EN at 0 and at 0.3 VIN) | 60 | 2.9 s | 3 s | 174 |
+| en_level | 60 | 2.2 s | 3 s | 132 |
+| Total | 1,200 | | | 2,244 |
 
 `.ci/run` on a clean clone, pinned to two cores with an empty HOME, took
 16 min 40 s at the first landing of the LDO core (60 um array, before
@@ -57,8 +62,9 @@ VIN ramps for 200 us before EN rises.
 
 The architecture note (Build and CI) plans 3,470 core-seconds of bench runs
 within the 7,200 core-seconds of a 60-minute run on two cores. The benches
-that exist take 1,938 core-seconds. Still to come are the probe benches
+that exist take about 2,240 core-seconds. Still to come are the probe benches
 (110 runs at up to 10 s) and the fault reruns (120 runs at 5 s), about
 1,700 core-seconds at their targets, which brings the benches to about
-3,600 core-seconds. That leaves roughly 3,600 core-seconds for the build,
-both DRC decks, LVS, extraction and pytest.
+3,950 core-seconds. That leaves roughly 3,250 core-seconds for the build,
+both DRC decks, LVS, extraction and pytest, before extraction with wire
+resistance lengthens every bench.

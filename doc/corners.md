@@ -25,7 +25,7 @@ array at L = 0.18 um). The extremes:
 | decay_ratio | 0 (every run) | 0 (every run) | at most 0.3 |
 | undershoot_mv | 54.14 (ss, low, -40 C, 1.95 V) | 106.2 (ff, high, 125 C, 1.6 V) | at most 150 mV |
 | vout_20us | 1.196 (ff, high, -40 C, 1.6 V) | 1.198 (ff, high, 125 C, 1.95 V) | 1.164 to 1.236 V |
-| ivin_ua (shutdown, EN at 0 and 0.3 VIN) | 0.00066 (ss, low, -40 C, 1.6 V, EN at 0) | 0.149 (ff, high, 125 C, 1.95 V, EN at 0.3 VIN) | at most 2 uA |
+| ivin_ua (shutdown, EN at 0 and 0.3 VIN) | 0.00037 (ss, low, -40 C, 1.6 V, EN at 0) | 0.148 (ff, high, 125 C, 1.95 V, EN at 0.3 VIN) | at most 2 uA |
 | vout_pp_mv (en_level, EN at 0.7 VIN) | 0 (every run) | 0 (every run) | at most 5 mV |
 
 No point stopped working or missed a row, so no corner or condition was added

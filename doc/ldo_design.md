@@ -92,8 +92,8 @@ the schematic at every corner and condition.
 | startup | 1.164 to 1.236 V | 1.1941 V | fs, 125 C, 1.6 V | 1.1941 to 1.1991 V |
 | startup_en_late | 1.164 to 1.236 V | 1.1941 V | fs, 125 C, 1.6 V | 1.1941 to 1.1991 V |
 | startup_en_repeat | 1.164 to 1.236 V | 1.1941 V | fs, 125 C, 1.6 V | 1.1941 to 1.1991 V |
-| shutdown | at most 2 uA | 0.069 uA | fs, 125 C, 1.95 V | 0.0008 to 0.069 uA |
-| shutdown_en_level | at most 2 uA | 0.149 uA | ff, 125 C, 1.95 V | 0.0012 to 0.149 uA |
+| shutdown | at most 2 uA | 0.068 uA | fs, 125 C, 1.95 V | 0.0003 to 0.068 uA |
+| shutdown_en_level | at most 2 uA | 0.148 uA | ff, 125 C, 1.95 V | 0.0012 to 0.148 uA |
 | en_level_vout | 1.164 to 1.236 V | 1.2090 V | fs, 125 C, 1.6 V, 0 mA | 1.1941 to 1.2090 V |
 | en_level_ripple | at most 5 mV | 0 | every point | 0 |
 
@@ -125,7 +125,7 @@ to one point each.
 
 - **shutdown** starts the block from 0 V (VIN and EN ramped together over
   1 us, as in the start-up bench), runs it for 29 us, then pulls EN to
-  en_frac x VIN and averages the VIN current from 231 to 251 us, with no load
+  en_frac x VIN and averages the VIN current from 131 to 151 us, with no load
   and 100 pF on VOUT. Starting from the running state means that a fault which
   keeps the bias or the driver on shows as current, which an operating point
   from scratch could miss (the beta multiplier also has a zero-current state).
@@ -145,8 +145,8 @@ The enable switches ME2 and ME3 took EN on their gates, and MS1 pulled the
 start-up node up whether the block was on or off. Through the new benches
 (enable study run, "before"):
 
-- en_level at fs, 125 C, 1.95 V, 2 mA: VOUT swings from 0.196 to 1.340 V
-  (1144 mV peak to peak) and the start-up node sits at 1.33 V. ME2 and ME3
+- en_level at fs, 125 C, 1.95 V, 2 mA: VOUT swings from 0.230 to 1.359 V
+  (1128 mV peak to peak) and the start-up node sits at 1.33 V. ME2 and ME3
   are half on with EN 0.585 V below VIN; the bias and the start-up branch
   fight and relax.
 - shutdown: 3.07 uA at ff, 125 C, 1.95 V with EN at 0 V (row missed at one
@@ -180,8 +180,8 @@ Three changes, each at its cause:
    which keeps the drive margin at the driver's floor (Pass array and the
    driver's floor).
 
-Results (sign-off run): shutdown at most 0.069 uA (fs, 125 C, 1.95 V),
-shutdown_en_level at most 0.149 uA (ff, 125 C, 1.95 V), en_level_vout 1.1941
+Results (sign-off run): shutdown at most 0.068 uA (fs, 125 C, 1.95 V),
+shutdown_en_level at most 0.148 uA (ff, 125 C, 1.95 V), en_level_vout 1.1941
 to 1.2090 V and en_level_ripple 0 at every point. Every other row that was
 met is still met at every corner (Results at schematic level). The start-up
 node reads 4.4 to 18.0 mV over the en_level window at every point, highest at
@@ -231,10 +231,10 @@ is the first core, "after" the mended one; MI1 is the input pfet in both.
 |---|---|---|---|---|
 | none | before | 0.28 to 3.07 uA, 1 point over | 0.29 to 5.63 uA, 6 over | (the core itself misses) |
 | ME2 drain open | before | 0.29 to 3.12 uA, 2 over | 0.30 to 5.68 uA, 6 over | not told apart from the core |
-| MI1 drain open | before | 26.5 to 95.7 uA, all over | one run of 30 did not converge | yes |
+| MI1 drain open | before | 26.5 to 95.7 uA, all over | 0.33 to 72.4 uA, 28 over | yes |
 | MI1 gate to source | before | 1.6 to 1.95 A, all over | 1.12 to 1.37 A, all over | yes |
-| none | after | 0.0008 to 0.069 uA | 0.0012 to 0.149 uA | (met) |
-| ME2 drain open | after | 0.010 to 0.107 uA | 0.011 to 0.201 uA | no |
+| none | after | 0.0003 to 0.068 uA | 0.0012 to 0.148 uA | (met) |
+| ME2 drain open | after | 0.021 to 0.114 uA | 0.019 to 0.208 uA | no |
 | MI1 drain open | after | 16.4 to 34.5 uA, all over | 16.4 to 34.5 uA, all over | yes |
 | MI1 gate to source | after | 1.6 to 1.95 A, all over | 1.12 to 1.37 A, all over | yes |
 
@@ -243,10 +243,23 @@ quiescent current. With MI1's gate shorted to its source the bench's EN
 source is tied to VIN through 1 Ohm. ME2 with its drain open still passes:
 with EN low, ME1 clears nb, so the bias stops and MB3, diode-connected, lets
 pb rise towards VIN by itself; ME2 only pins pb at VIN. The fault moves the
-worst shutdown current from 0.069 to 0.107 uA and from 0.149 to 0.201 uA,
+worst shutdown current from 0.068 to 0.114 uA and from 0.148 to 0.208 uA,
 far inside the 2 uA row. It is listed in signoff/pending under the LDO core's
 release row. ME2 is kept, because a PMOS line held hard at VIN keeps every
 PMOS current source off whatever the leakage.
+
+### Shorted divider unit
+
+The same draws left one more survivor: one 17 um unit of the divider's upper
+half shorted (XR102), which moves the tap ratio by a twenty-fifth of the upper
+half. Through the whole schematic-level sign-off (enable study run, a
+configuration that differs from signoff/ldo.toml only in its name and its
+schematic), the vout row still passes, at 1.166 to 1.180 V against 1.1941 to
+1.2090 V unfaulted, 2 mV above its lower limit at fs, 125 C, 1.6 V, 2 mA.
+The vout_mismatch row catches it: 61 of its 480 samples fall below 1.164 V,
+the worst at 1.1555 V (tt, -40 C, 1.6 V, 2 mA, sample 1). Every other row
+passes. The fault is therefore caught by the Monte Carlo row only, which the
+fault draws did not run.
 
 ## Inner loop at 2 mA
 
