@@ -127,3 +127,27 @@ DEVICES = {
     "pfet_01v8": {"channel": "p", "min_length": 150, "min_width": 420},
     "pfet_01v8_lvt": {"channel": "p", "min_length": 350, "min_width": 420},
 }
+
+# ROUTING
+LI_ENCLOSE_MCON = 0               # ct.4
+LI_AREA = 56100                   # li.6, nm2
+
+# CURRENT LIMITS AND SHEET RESISTANCE
+# Taken from the kit's technology LEF,
+# libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef. The current
+# limits are its DCCURRENTDENSITY AVERAGE figures, Iavg_max at Tj = 90 C, and
+# the sheet resistances its nominal RESISTANCE RPERSQ. The LEF gives no
+# current limit for li1.
+MET1_DC_CURRENT = 2.8             # LEF met1, mA per um of width
+MET2_DC_CURRENT = 2.8             # LEF met2, mA per um of width
+MET3_DC_CURRENT = 6.8             # LEF met3, mA per um of width
+MET4_DC_CURRENT = 6.8             # LEF met4, mA per um of width
+MCON_DC_CURRENT = 0.36            # LEF mcon, mA per cut
+VIA1_DC_CURRENT = 0.29            # LEF via, mA per cut
+VIA2_DC_CURRENT = 0.48            # LEF via2, mA per cut
+VIA3_DC_CURRENT = 0.48            # LEF via3, mA per cut
+LI_SHEET = 12.8                   # LEF li1, ohm per square
+MET1_SHEET = 0.125                # LEF met1, ohm per square
+MET2_SHEET = 0.125                # LEF met2, ohm per square
+MET3_SHEET = 0.047                # LEF met3, ohm per square
+MET4_SHEET = 0.047                # LEF met4, ohm per square
