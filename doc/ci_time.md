@@ -7,15 +7,16 @@ empty HOME.
 
 ## Measured
 
-| Step | Time | Run |
-|---|---|---|
-| venv and pip install | 9 s | `.ci/run`, generator core landing |
-| pytest (40 tests) | 0.4 s | same |
-| netlists and layouts | 3 s | same |
-| `signoff run signoff/primitives.toml` (7 cells, 1 bench at 3 corners) | 5 s | same |
-| `signoff run signoff/ldo.toml` (no bench yet) | 0 s | same |
-| ring stand-in (`make device-free`) | 1 s | same |
-| whole `.ci/run` | 18 s | same |
+| Step | Generator core landing | Matched primitives (e912b4d) | Enable input (99fd02a) |
+|---|---|---|---|
+| pytest | 0.4 s (40 tests) | 40 s (215 tests) | 38 s (222 tests) |
+| `signoff run signoff/primitives.toml` | 5 s (7 cells) | 80 s (19 cells, 3 matching rows of 200 samples) | 74 s |
+| `signoff run signoff/ldo.toml` | 0 s (no bench) | 1,043 s | 1,123 s (shutdown and en_level added) |
+| `make test` | | 1,174 s | 1,243 s |
+| whole `.ci/run` | 18 s | 1,184 s (19 min 44 s) | 1,252 s (20 min 52 s) |
+
+The pytest run grew with the matching-bench tests, which run ngspice on
+planted offsets.
 
 ## LDO benches
 
