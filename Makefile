@@ -16,7 +16,7 @@ XSCHEM_SYMBOLS := append XSCHEM_LIBRARY_PATH :$(abspath xschem)
 SIGNOFF_CONFIGS := signoff/primitives.toml signoff/ldo.toml
 DEVICE_FREE := guard_ring_nwell_small guard_ring_nwell_large guard_ring_ptap_small guard_ring_ptap_large
 
-.PHONY: all schematics netlists layouts signoff device-free test pytest lock clean
+.PHONY: all schematics netlists layouts picture signoff device-free test pytest lock clean
 
 all: netlists layouts
 	signoff run signoff/ldo.toml
@@ -53,6 +53,11 @@ netlists: $(NETLISTS) $(BENCH_NETLISTS)
 # LAYOUTS
 layouts:
 	$(PYTHON) -m sickle_probe layout --build build
+
+# PICTURE
+# A view of the built core for the layout note, written by KLayout in batch.
+picture: layouts
+	$(PYTHON_EXE) tools/layout_png.py build/gds/ldo_core.gds doc/img/ldo_core.png
 
 # TESTS AND SIGN-OFF
 pytest:

@@ -17,8 +17,8 @@ Nine findings came out of the first review of the plan. The table gives each fai
    * - 1
      - The driver, gate node, pass device and load form an inner loop that the Tian probe does not open, and it can ring while the phase margin reads well.
      - blocker
-     - The gate node is a diode-connected 1:45 copy of the pass device, so its conductance follows gm_pass. The driver's poles sit only 1.47 to 2.03 times above the inner crossover.
-     - ringing and ringing_midload rows (small_step bench, every corner, five loads): decay ratio 0 everywhere. Study run, driver_poles: ratio 1.47 at ff, 125 C, the weakest point.
+     - The gate node is a diode-connected 1:45 copy of the pass device, so its conductance follows gm_pass. The driver's poles sit only 1.38 to 2.28 times above the inner crossover.
+     - ringing and ringing_midload rows (small_step bench, every corner, five loads): decay ratio 0 everywhere. Study run, driver_poles: ratio 1.38 at fs, 125 C, the weakest point.
    * - 2
      - An NMOS M2 holds M1's drain down, so M1 is in triode at a 1.6 V node and the fit errs.
      - blocker
@@ -27,13 +27,13 @@ Nine findings came out of the first review of the plan. The table gives each fai
    * - 3
      - The array sized at a 0.2 V gate lets a halved array still carry the load step, so that fault passes.
      - blocker
-     - The array (55 um at L = 0.18 um, lengthened from 45 um at 0.15 um for the shutdown current) is sized at the driver's floor at sf and ss, -40 C, 1.6 V: 2.57 and 2.63 mA there, 28 and 31 % over 2 mA. The halved array (6 of 11 fingers) gives 1.40 and 1.43 mA.
-     - Study run, pass_floor, and the halved array through load_step: VOUT falls by 1096 and 1086 mV, so the fault fails row 2. The [[fault]] entry comes with the layout.
+     - The array (55 um at L = 0.18 um, lengthened from 45 um at 0.15 um for the shutdown current) is sized at the driver's floor at sf and ss, -40 C, 1.6 V: 2.54 and 2.64 mA there, 27 and 32 % over 2 mA. The halved array (6 of 11 fingers) gives 1.38 and 1.44 mA.
+     - Study run, pass_floor, and the halved array through load_step: VOUT falls by 1104 and 1081 mV, so the fault fails row 2. The [[fault]] entry comes with the layout.
    * - 4
      - A minimum-width divider gives 18 mV of VOUT sigma and fails the 40-sample Monte Carlo.
      - blocker
      - Five strings of five 17 um units per half, 149 um2 of body.
-     - vout_mismatch row (480 runs), worst 1.2177 V. Study run, divider_mc: 3.44 mV against 3.23 mV by hand. On the extracted divider_feedback cell, the divider_ratio row (200 samples): 3.28 mV, held within a factor of 1.3 of the hand calculation.
+     - vout_mismatch row (480 runs), worst 1.2200 V. Study run, divider_mc: 2.84 mV against 3.23 mV by hand. On the extracted divider_feedback cell, the divider_ratio row (200 samples): 3.28 mV, held within a factor of 1.3 of the hand calculation.
    * - 5
      - The benches alone outrun 60 minutes on two cores.
      - blocker
@@ -53,12 +53,12 @@ Nine findings came out of the first review of the plan. The table gives each fai
      - At no load the margin falls to 44 to 47 deg, and a bleeder that mends it breaks the 60 uA row.
      - major
      - No bleeder. A standing gate pull-up keeps the driver biased, and the 2.45 pF Cc holds the crossover near 160 to 290 kHz.
-     - phase_margin row at 0 mA: 75.9 deg at ff, -40 C, 1.6 V, the lowest. quiescent row: 34.5 uA at ff, 125 C, 1.95 V.
+     - phase_margin row at 0 mA: 76.2 deg at ff, -40 C, 1.6 V, the lowest. quiescent row: 34.4 uA at ff, 125 C, 1.95 V.
    * - 9
      - Hot and fast, a driver that stops 0.2 V short of VIN lets the array leak more than the divider draws, and VOUT rises.
      - major
      - The gate pull-up lifts the gate to VIN when the driver is off, and the array is 55 um at L = 0.18 um rather than 80 um.
-     - vout row at 0 mA, ff and fs, 125 C, 1.95 V: 1.206 V. Study run, driver_off: gate 13 uV below VIN, array leaks 37 nA.
+     - vout row at 0 mA, ff and fs, 125 C, 1.95 V: 1.206 V. Study run, driver_off: gate 12 uV below VIN, array leaks 37 nA.
 
 Second review of the plan
 -------------------------
@@ -134,7 +134,7 @@ Note that the plan takes gm_pass as 20 mS at 2 mA for the inner loop (the archit
 
 **Rule.** The driver is sized at the worst load between 0 and 2 mA, not at 2 mA. The loop and small_step benches also run at 0.05, 0.2, 0.5 and 1 mA, as the project rows phase_margin_midload and ringing_midload held to the locked limits of phase_margin and ringing at every corner. These add 240 runs, about 720 core-seconds at the 3 s target, to the CI budget.
 
-**Status.** Fixed at schematic level. Both rows are in the LDO's sign-off configuration and are met at every corner: the lowest mid-load phase margin is 84.8 deg, above the no-load figure, and no small step rings (schematic-level ``signoff run signoff/ldo.toml``). The driver's gate node is a diode-connected 1:45 copy of the pass device, so its conductance follows gm_pass down to light loads.
+**Status.** Fixed at schematic level. Both rows are in the LDO's sign-off configuration and are met at every corner: the lowest mid-load phase margin is 84.9 deg, above the no-load figure, and no small step rings (schematic-level ``signoff run signoff/ldo.toml``). The driver's gate node is a diode-connected 1:45 copy of the pass device, so its conductance follows gm_pass down to light loads.
 
 Case 3: start-up passing with a dead start-up branch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -147,12 +147,12 @@ Case 3: start-up passing with a dead start-up branch
 
 **Rule.** The start-up bench (startup_en) ramps VIN from 0 V over 200 us with EN low and waits 100 us for every node to settle. EN then rises and VOUT is read 20 us later (row startup_en_late). With VIN held up, EN is pulled low for 50 us and raised again, and VOUT is read 20 us after the second rising edge (row startup_en_repeat). Both rows are project rows held to the limits of the locked start-up row at every corner.
 
-**Status.** Fixed at schematic level. The start-up branch pulls the PMOS bias line down whenever the reference's NMOS line is low, independent of any supply edge, and is held off only while EN is low. Both rows are met at every corner, with VOUT between 1.1941 and 1.1991 V (schematic-level ``signoff run signoff/ldo.toml``). With the start-up branch removed (MS3 deleted), both start-up benches fail at tt, 27 C, 1.8 V: VOUT is 6.2 uV 20 us after the joint VIN and EN ramp, and 0.30 and 0.34 uV after the two EN edges of startup_en (``studies/ldo_core/run.sh``). On this reference the joint ramp does not start a dead branch, so the premise that the locked bench would pass it does not hold here. The new rows are kept because they test the state the block is in when it is enabled in use. This is a study run, not a planted fault of the sign-off.
+**Status.** Fixed at schematic level. The start-up branch pulls the PMOS bias line down whenever the reference's NMOS line is low, independent of any supply edge, and is held off only while EN is low. Both rows are met at every corner, with VOUT between 1.1914 and 1.1984 V (schematic-level ``signoff run signoff/ldo.toml``). With the start-up branch removed (MS3 deleted), both start-up benches fail at tt, 27 C, 1.8 V: VOUT is 5.7 uV 20 us after the joint VIN and EN ramp, and 0.07 and 0.54 uV after the two EN edges of startup_en (``studies/ldo_core/run.sh``). On this reference the joint ramp does not start a dead branch, so the premise that the locked bench would pass it does not hold here. The new rows are kept because they test the state the block is in when it is enabled in use. This is a study run, not a planted fault of the sign-off.
 
 Fault draws on the schematic
 ----------------------------
 
-Two random draws of catastrophic faults on the LDO core's schematic (one device opened or shorted at a time, 28 faults in all, each scored against the locked rows at eleven points of the benches) left four faults that no row caught. A held-out check found, besides, that the block oscillated with EN a few hundred millivolts below VIN. The LDO core design note (Enable input and shutdown) gives the circuit changes and every figure; the runs are ``studies/enable/run.sh`` and the schematic-level ``signoff run signoff/ldo.toml``.
+Two random draws of catastrophic faults on the LDO core's schematic (one device opened or shorted at a time, 28 faults in all, each scored against the locked rows at eleven points of the benches) left four faults that no row caught. A held-out check found, besides, that the block oscillated with EN a few hundred millivolts below VIN. The LDO core design note (Enable input and shutdown) gives the circuit changes and every figure; the runs are ``studies/enable/run.sh`` and the schematic-level ``signoff run signoff/ldo.toml``, both on the flat core, before the library's cells were instanced.
 
 .. list-table::
    :header-rows: 1

@@ -34,7 +34,12 @@ CELLS = {
     "mirror_nfet_driver": lambda name: mirror(name, "nfet_01v8", "B" * 12 + "A" + "B" * 12, 1, 0.5),
     "mirror_pfet_bias": lambda name: mirror(name, "pfet_01v8", "ABBA", 1, 2),
     "mirror_pfet_tail": lambda name: mirror(name, "pfet_01v8", "BBBBBABBBBBBBBBBABBBBB", 1, 2),
+    "mirror_pfet_pb": lambda name: mirror(name, "pfet_01v8", PB_MIRROR_PATTERN, 1, 2),
 }
+
+# In the pb mirror, D and E are symmetric about both axes. The diode A holds
+# the middle of the two inner rows, with its 1:1 copies B and C beside it.
+PB_MIRROR_PATTERN = ["DEDDEDDED", "DEDBACDED", "DEDCABDED", "DEDDEDDED"]
 
 # DIVIDERS
 # Per half (parallel strings, series units); L is the model's l of one unit.

@@ -7,6 +7,7 @@ fingers; a dummy unit of two fingers per row stands at each end.
 """
 
 import argparse
+import string
 import sys
 from pathlib import Path
 
@@ -16,7 +17,6 @@ HEADER = ("v {xschem version=3.4.5 file_version=1.2\n"
 SPACING = 200
 
 PAIR_PORTS = ["DA", "DB", "GA", "GB", "S", "BULK"]
-MIRROR_PORTS = ["IN", "OUT", "S", "BULK"]
 
 # CELLS
 # model, gate length and finger width in um, rows, units of each device
@@ -27,10 +27,11 @@ PAIRS = {
     "diff_pair_nfet_large": ("nfet_01v8", 2, 1, 2, 4, 4),
 }
 MIRRORS = {
-    "mirror_nfet_ea_load": ("nfet_01v8", 4, 1, 1, 2, 2),                 # EA load XMLA, XMLB
-    "mirror_nfet_driver": ("nfet_01v8", 0.5, 0.5, 1, 1, 24),             # driver mirror XMNB, XMND
-    "mirror_pfet_bias": ("pfet_01v8", 2, 0.5, 1, 2, 2),                  # bias mirror XMB3, XMB4
-    "mirror_pfet_tail": ("pfet_01v8", 2, 0.5, 1, 2, 20),                 # XMB3 into the driver tail XMDT
+    "mirror_nfet_ea_load": ("nfet_01v8", 4, 1, 1, (2, 2)),               # EA load XMLA, XMLB
+    "mirror_nfet_driver": ("nfet_01v8", 0.5, 0.5, 1, (1, 24)),           # driver mirror XMNB, XMND
+    "mirror_pfet_bias": ("pfet_01v8", 2, 0.5, 1, (2, 2)),                # bias mirror XMB3, XMB4
+    "mirror_pfet_tail": ("pfet_01v8", 2, 0.5, 1, (2, 20)),               # XMB3 into the driver tail XMDT
+    "mirror_pfet_pb": ("pfet_01v8", 2, 0.5, 4, (2, 2, 2, 20, 10)),       # pb mirror XMB3, XMB4, XMT, XMDT, XMGG
 }
 
 
@@ -56,6 +57,9 @@ def rail(points, y, net):
 def draw(model, devices, rows, finger_um, length_um, ports, gate_rail=None):
     """devices: (instance, letter, units, drain net, gate net); units are two fingers each."""
     s = -1 if model.startswith("pfet") else 1
+    # With more than one output, output drains stand between gates, so the
+    # gate rail runs past the drain pins instead of crossing their wires.
+    rail_y = -60 * s if len(devices) <= 2 else -160 * s
     items, wires = [], []
     columns = [("DUMMY_LEFT", None, rows, "S", "BULK")] + devices + [("DUMMY_RIGHT", None, rows, "S", "BULK")]
     s_points, bulk_points, gate_points = [], [], []
@@ -77,11 +81,11 @@ def draw(model, devices, rows, finger_um, length_um, ports, gate_rail=None):
             bulk_points.append(x - 20)
             continue
         if gate_rail:
-            wires.append(wire(x - 20, 0, x - 20, -60 * s, gate))
+            wires.append(wire(x - 20, 0, x - 20, rail_y, gate))
             gate_points.append(x - 20)
             if drain == gate:
-                wires.append(wire(x + 20, -30 * s, x + 20, -60 * s, drain))
-                wires.append(wire(x + 20, -60 * s, x + 20, -110 * s, drain))
+                stops = sorted({-30 * s, rail_y, -110 * s}, key=abs)
+                wires += [wire(x + 20, a, x + 20, b, drain) for a, b in zip(stops, stops[1:])]
                 gate_points.append(x + 20)
                 pins[drain] = (x + 20, -110 * s)
             else:
@@ -96,7 +100,7 @@ def draw(model, devices, rows, finger_um, length_um, ports, gate_rail=None):
     wires += rail(s_points + [end], 80 * s, "S")
     wires += rail(bulk_points + [end], 130 * s, "BULK")
     if gate_rail:
-        wires += rail(gate_points, -60 * s, gate_rail)
+        wires += rail(gate_points, rail_y, gate_rail)
     pins["S"] = (end, 80 * s)
     pins["BULK"] = (end, 130 * s)
     lines = [HEADER.rstrip("\n")] + items + wires
@@ -113,9 +117,11 @@ def schematics():
     for cell, (model, length, finger, rows, units_a, units_b) in PAIRS.items():
         devices = [("A", "A", units_a, "DA", "GA"), ("B", "B", units_b, "DB", "GB")]
         drawn[cell] = draw(model, devices, rows, finger, length, PAIR_PORTS)
-    for cell, (model, length, finger, rows, units_a, units_b) in MIRRORS.items():
-        devices = [("A", "A", units_a, "IN", "IN"), ("B", "B", units_b, "OUT", "IN")]
-        drawn[cell] = draw(model, devices, rows, finger, length, MIRROR_PORTS, gate_rail="IN")
+    for cell, (model, length, finger, rows, units) in MIRRORS.items():
+        outputs = ["OUT"] if len(units) == 2 else [f"OUT{number}" for number in range(1, len(units))]
+        devices = [(letter, letter, count, drain, "IN")
+                   for letter, count, drain in zip(string.ascii_uppercase, units, ["IN", *outputs])]
+        drawn[cell] = draw(model, devices, rows, finger, length, ["IN", *outputs, "S", "BULK"], gate_rail="IN")
     return drawn
 
 

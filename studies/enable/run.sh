@@ -86,9 +86,11 @@ variant() {
   local folder="$build/$name"
   mkdir -p "$folder"
   cp "$ldo" "$folder/ldo.spice"
-  sed -n '/^\.subckt ldo_core /,/^\.ends/p' "$ldo" > "$folder/ldo_core.spice"
+  cp "$ldo" "$folder/ldo_core.spice"
   grep -q '^\.subckt ldo_core ' "$folder/ldo_core.spice" || { echo "$name: no ldo_core" >&2; exit 1; }
+  # The core's layout is left out: these runs judge the schematic.
   sed -E -e "s|^schematic = .*|schematic = \"build/enable_study/$name/{cell}.spice\"|" \
+    -e '/^\[\[cell\]\]/,/^parasitics/d' \
     -e "1i name = \"enable_study_$name\"" signoff/ldo.toml > "$build/$name.toml"
 }
 
@@ -105,7 +107,7 @@ for source in before after; do
   fault "${source}_mi1_drain_open" $source 's/^(XMI1) enb /\1 mi1_open /'
   fault "${source}_mi1_gate_source_short" $source '/^\.subckt ldo_core /a RSHORT_MI1 EN VIN 1'
 done
-fault after_divider_unit_short after 's/^XR102 (d101 d102) .*/RSHORT_R102 \1 1/'
+fault after_divider_unit_short after 's/^XR3 (net3 net2) SUB .*/RSHORT_R3 \1 1/'
 
 # SHUTDOWN BENCH
 # The unfaulted core before the change, and each enable-path fault, through the

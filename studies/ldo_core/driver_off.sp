@@ -11,7 +11,7 @@ rload vout 0 1.2meg
 .control
 op
 let top = v(vin) - v(xdut.xcore.gate)
-let pass_ua = @m.xdut.xcore.xmp.msky130_fd_pr__pfet_01v8[id] * 1e6
+let pass_ua = @m.xdut.xcore.xpass.xm1.msky130_fd_pr__pfet_01v8[id] * 1e6
 echo "gate_below_vin_v = $&top"
 echo "pass_ua = $&pass_ua"
 .endc

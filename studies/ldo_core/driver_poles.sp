@@ -14,7 +14,7 @@ bclamp 0 vout i=1m*max(-v(vout),0)
 
 .control
 op
-let gm_pass = @m.xdut.xcore.xmp.msky130_fd_pr__pfet_01v8[gm]
+let gm_pass = @m.xdut.xcore.xpass.xm1.msky130_fd_pr__pfet_01v8[gm]
 ac dec 40 100 10g
 let driver = v(xdut.xcore.gate) / v(xdut.xcore.ea)
 let driver_db = db(driver)

@@ -12,7 +12,7 @@ bclamp 0 vout i=1m*max(-v(vout),0)
 .control
 op
 let top = v(vin) - v(xdut.xcore.gate)
-let pass_ua = @m.xdut.xcore.xmp.msky130_fd_pr__pfet_01v8[id] * 1e6
+let pass_ua = @m.xdut.xcore.xpass.xm1.msky130_fd_pr__pfet_01v8[id] * 1e6
 let divider_ua = v(vout) / 250k * 1e6
 echo "gate_below_vin_v = $&top"
 echo "pass_ua = $&pass_ua"

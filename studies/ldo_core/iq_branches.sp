@@ -11,13 +11,13 @@ bclamp 0 vout i=1m*max(-v(vout),0)
 
 .control
 op
-let ea_tail = @m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8[id] * 1e6
+let ea_tail = @m.xdut.xcore.xpb.xmc.msky130_fd_pr__pfet_01v8[id] * 1e6
 let ea_speedup = @m.xdut.xcore.xmse.msky130_fd_pr__pfet_01v8[id] * 1e6
-let driver_tail = @m.xdut.xcore.xmdt.msky130_fd_pr__pfet_01v8[id] * 1e6
-let gate_pullup = @m.xdut.xcore.xmgg.msky130_fd_pr__pfet_01v8[id] * 1e6
-let bias = (@m.xdut.xcore.xmb3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmb4.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let driver_tail = @m.xdut.xcore.xpb.xmd.msky130_fd_pr__pfet_01v8[id] * 1e6
+let gate_pullup = @m.xdut.xcore.xpb.xme.msky130_fd_pr__pfet_01v8[id] * 1e6
+let bias = (@m.xdut.xcore.xpb.xma.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xpb.xmb.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let startup = @m.xdut.xcore.xms1.msky130_fd_pr__pfet_01v8[id] * 1e6
-let pass = @m.xdut.xcore.xmp.msky130_fd_pr__pfet_01v8[id] * 1e6
+let pass = @m.xdut.xcore.xpass.xm1.msky130_fd_pr__pfet_01v8[id] * 1e6
 let diode = @m.xdut.xcore.xmpd.msky130_fd_pr__pfet_01v8[id] * 1e6
 let total = -i(vin) * 1e6
 echo "ea_tail_ua = $&ea_tail"

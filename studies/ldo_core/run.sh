@@ -12,11 +12,14 @@ build="$root/build/ldo_core_study"
 mkdir -p "$build"
 
 # CELLS
-# The quarter-size compensation capacitor keeps Cc's aspect and a quarter of its area.
-cat "$root/design/ldo_core.spice" "$root/design/ldo.spice" > "$build/cells.spice"
-sed -E 's/^(XCC .* W=)35 L=35 /\117.5 L=17.5 /' "$root/design/ldo_core.spice" > "$build/quarter_cc.spice"
-grep -q 'W=17.5 L=17.5' "$build/quarter_cc.spice" || { echo "quarter-size Cc not written" >&2; exit 1; }
-cat "$root/design/ldo.spice" >> "$build/quarter_cc.spice"
+# xschem's netlist of ldo holds ldo_core and the library cells under it; needs
+# `make netlists`. The quarter-size Cc keeps one of mim_cap_cc's four units.
+cells="$root/build/schematic/ldo.spice"
+[ -f "$cells" ] || { echo "no $cells; run make netlists first" >&2; exit 1; }
+cp "$cells" "$build/cells.spice"
+grep -v -E '^XC[234] TOP BOT sky130_fd_pr__cap_mim_m3_1 ' "$cells" > "$build/quarter_cc.spice"
+[ "$(grep -c 'sky130_fd_pr__cap_mim_m3_1' "$build/quarter_cc.spice")" -eq 1 ] ||
+  { echo "quarter-size Cc not written" >&2; exit 1; }
 
 source "$studies/../corner.sh"
 
@@ -78,11 +81,10 @@ python3 "$root/benches/measure.py" loop "$build/quarter_loop_cells_tt_27_1.8_0/l
 # sample. The seed goes in as an option of the deck, because rndseed in .spiceinit did not
 # give repeatable samples.
 {
-  echo ".subckt divider_only SENSE fb VSS"
-  grep -E '^XR[12]' "$root/design/ldo_core.spice"
-  echo ".ends"
-  echo "xdiv sense fb 0 divider_only"
+  sed -n '/^\.subckt divider_feedback /,/^\.ends/p' "$cells"
+  echo "xdiv sense fb 0 0 divider_feedback"
 } > "$build/divider.spice"
+grep -q '^XR50 ' "$build/divider.spice" || { echo "no divider_feedback in $cells" >&2; exit 1; }
 for seed in $(seq 1 200); do
   folder="$build/divider_mc_$seed"
   mkdir -p "$folder"
@@ -132,9 +134,9 @@ done
 
 # PASS ARRAY AGAINST THE DRIVER'S FLOOR
 # The halved array keeps the finger width and has half the fingers, rounded up (6 of 11).
-sed -E 's/^(XMP VOUT gate VIN VIN sky130_fd_pr__pfet_01v8) W=55 L=0.18 nf=11 /\1 W=30 L=0.18 nf=6 /' \
+sed -E 's/^(XM1 D G S S sky130_fd_pr__pfet_01v8) L=0.18 W=55 nf=11 /\1 L=0.18 W=30 nf=6 /' \
   "$build/cells.spice" > "$build/halved_pass.spice"
-grep -q 'W=30 L=0.18 nf=6' "$build/halved_pass.spice" || { echo "halved array not written" >&2; exit 1; }
+grep -q 'L=0.18 W=30 nf=6' "$build/halved_pass.spice" || { echo "halved array not written" >&2; exit 1; }
 for cells in cells halved_pass; do
   for point in "ss high high -40 1.6" "sf nom nom -40 1.6"; do
     set -- $point
@@ -156,11 +158,10 @@ done
 # signoff/ldo.toml only in its name and its schematic folder. Needs `make netlists`.
 quarter="$build/quarter_signoff"
 mkdir -p "$quarter"
-[ -f "$root/build/schematic/ldo.spice" ] || { echo "no build/schematic/ldo.spice; run make netlists first" >&2; exit 1; }
-sed -E 's/^(XCC .* W=)35 L=35 /\117.5 L=17.5 /' "$root/build/schematic/ldo.spice" > "$quarter/ldo.spice"
-grep -q 'W=17.5 L=17.5' "$quarter/ldo.spice" || { echo "quarter-size Cc not written into the netlist" >&2; exit 1; }
-sed -n '/^\.subckt ldo_core /,/^\.ends/p' "$quarter/ldo.spice" > "$quarter/ldo_core.spice"
+cp "$build/quarter_cc.spice" "$quarter/ldo.spice"
+cp "$quarter/ldo.spice" "$quarter/ldo_core.spice"
 sed -E -e 's|^schematic = .*|schematic = "build/ldo_core_study/quarter_signoff/{cell}.spice"|' \
+  -e '/^\[\[cell\]\]/,/^parasitics/d' \
   -e '1i name = "ldo_core_study_quarter_cc"' "$root/signoff/ldo.toml" > "$quarter/quarter_cc.toml"
 # signoff sim exits non-zero when a row is missed, so the row lines are the check.
 (cd "$root" && signoff sim -j 1 "$quarter/quarter_cc.toml" loop --schematic > "$quarter/sim.log" 2>&1) || true

@@ -1,0 +1,395 @@
+"""The LDO core drawn from the library's cells, with its nets on metal 3 spurs and metal 4 tracks."""
+
+from . import rules
+from .assembly import (PITCH, SPUR, TRACK, Assembly, access_shapes, square, track_via_shapes)
+from .device import mos_device, resistor_bar
+from .geometry import Layout, LayoutError, Rect, bounding
+from .guard_ring import TAP_WIDTH, draw_ring
+from .library import draw
+from .route import via_stack
+
+GAP = 2000                 # between blocks in a row
+ROW_GAP = 2500             # between rows
+RING_CLEARANCE = 1000      # from a group's blocks to its ring
+PIN_DEPTH = 2000
+
+# DEVICES
+# instance, device, total width and length in um, fingers, drain, gate, source
+PMOS = [
+    ("MS1", "pfet_01v8", 0.42, 20, 1, "su", "enb", "VIN"),
+    ("MI1", "pfet_01v8", 4, 1, 1, "enb", "EN", "VIN"),
+    ("MI3", "pfet_01v8", 0.42, 0.15, 1, "eni", "enb", "VIN"),
+    ("ME2", "pfet_01v8", 0.42, 0.15, 1, "pb", "eni", "VIN"),
+    ("ME3", "pfet_01v8", 1, 0.15, 1, "gate", "eni", "VIN"),
+    ("MSE", "pfet_01v8", 0.42, 0.5, 1, "tail", "gate", "VIN"),
+    ("MPD", "pfet_01v8", 1.22, 0.18, 1, "gate", "gate", "VIN"),
+]
+NMOS = [
+    ("MB1", "nfet_01v8", 2, 2, 1, "nb", "nb", "VSS"),
+    ("MB2", "nfet_01v8", 8, 2, 4, "pb", "nb", "rs"),
+    ("MS2", "nfet_01v8", 4, 0.5, 1, "su", "nb", "VSS"),
+    ("MS3", "nfet_01v8", 0.42, 1, 1, "pb", "su", "VSS"),
+    ("MS4", "nfet_01v8", 0.42, 0.5, 1, "su", "enb", "VSS"),
+    ("MI2", "nfet_01v8", 0.42, 8, 1, "enb", "EN", "VSS"),
+    ("MI4", "nfet_01v8", 0.42, 0.15, 1, "eni", "enb", "VSS"),
+    ("ME1", "nfet_01v8", 0.42, 0.15, 1, "nb", "enb", "VSS"),
+]
+
+# CELLS
+# block, library cell, port: net
+CELLS = {
+    "XPB": ("mirror_pfet_pb", {"IN": "pb", "OUT1": "nb", "OUT2": "tail", "OUT3": "dtail",
+                               "OUT4": "gate", "S": "VIN", "BULK": "VIN"}),
+    "XEA": ("diff_pair_pfet_lvt_ea", {"DA": "da", "DB": "ea", "GA": "fb", "GB": "VREF",
+                                      "S": "tail", "BULK": "VIN"}),
+    "XDRV": ("diff_pair_pfet_lvt_driver", {"DA": "db", "DB": "VSS", "GA": "ea", "GB": "VREF",
+                                           "S": "dtail", "BULK": "VIN"}),
+    "XLOAD": ("mirror_nfet_ea_load", {"IN": "da", "OUT": "ea", "S": "VSS", "BULK": "VSS"}),
+    "XDMIR": ("mirror_nfet_driver", {"IN": "db", "OUT": "gate", "S": "VSS", "BULK": "VSS"}),
+    "XDIV": ("divider_feedback", {"TOP": "SENSE", "TAP": "fb", "BOT": "VSS", "SUB": "VSS"}),
+    "XPASS": ("pass_array_ldo_ring", {"D": "VOUT", "G": "gate", "S": "VIN"}),
+    "XCC": ("mim_cap_cc", {"TOP": "ea", "BOT": "VOUT"}),
+}
+RB = ("XRB", 8, {"P": "rs", "M": "VSS", "SUB": "VSS"})
+
+# Tracks in the channel, bottom up; the supplies sit at the edges.
+CHANNEL_NETS = ["VSS", "EN", "eni", "enb", "su", "rs", "nb", "db", "da", "fb", "VREF", "ea",
+                "tail", "dtail", "pb", "gate", "VIN"]
+
+
+def single(name, device, width, length, fingers):
+    return mos_device(name, device, width, length, fingers)
+
+
+def place_row(assembly, blocks, x, y, right=None):
+    """Place blocks left to right from (x, y), bottoms aligned; returns the row's top.
+
+    With right given, the row ends there instead of starting at x.
+    """
+    if right is not None:
+        width = sum(layout.bbox().width for _, layout in blocks) + GAP * (len(blocks) - 1)
+        x = right - width
+        x -= x % 5
+    top = y
+    for name, layout in blocks:
+        placed = assembly.place(name, layout, x, y)
+        x = placed.bbox.x1 + GAP
+        top = max(top, placed.bbox.y1)
+    return top
+
+
+def tie_source_to_body(assembly, block):
+    """Metal 1 from a device's source rail down to its body tap."""
+    _, source = assembly.port(block, "S")
+    _, body = assembly.port(block, "B")
+    bridge = Rect(source.x0, body.y1 - 10, source.x1, source.y0 + 10)
+    assembly.layout.section(f"{block} source to body")
+    assembly.layout.paint("m1", bridge)
+
+
+def body_rail(assembly, blocks, ring_side):
+    """Metal 1 joining the body taps of a row of devices and the group ring beside them."""
+    taps = [assembly.port(block, "B")[1] for block in blocks]
+    y0 = max(tap.y0 for tap in taps)
+    y1 = min(tap.y1 for tap in taps)
+    if y1 - y0 < rules.MET1_WIDTH:
+        raise LayoutError("the body taps of the row do not line up")
+    rail = Rect(ring_side.x0, y0, max(tap.x1 for tap in taps), y1)
+    assembly.layout.section("body rail")
+    assembly.layout.paint("m1", rail)
+
+
+def ldo_core(name="ldo_core"):
+    assembly = Assembly(Layout(name))
+    nets = {}
+
+    def connect(block, table):
+        for port, net in table.items():
+            nets.setdefault(net, []).append((block, port))
+
+    # DIVIDER
+    divider = draw(CELLS["XDIV"][0])
+    assembly.place("XDIV", divider, 0, 0)
+    connect("XDIV", CELLS["XDIV"][1])
+    x0 = assembly.blocks["XDIV"].bbox.x1 + 4000
+
+    # NMOS GROUP
+    y = RING_CLEARANCE + TAP_WIDTH
+    nmos_left = x0 + TAP_WIDTH + RING_CLEARANCE
+    row = [(cell, draw(CELLS[cell][0])) for cell in ("XLOAD", "XDMIR")]
+    top = place_row(assembly, row, nmos_left, y)
+    for cell in ("XLOAD", "XDMIR"):
+        connect(cell, CELLS[cell][1])
+    singles = []
+    for instance, device, width, length, fingers, drain, gate, source in NMOS:
+        singles.append((instance, single(f"{name}_{instance}", device, width, length, fingers)))
+        connect(instance, {"D": drain, "G": gate} if source == "VSS" else {"D": drain, "G": gate, "S": source})
+    block, length, table = RB
+    singles.append((block, resistor_bar(f"{name}_{block}", length)))
+    connect(block, {"P": "rs", "SUB": "VSS"})
+    top = place_row(assembly, singles, nmos_left, top + ROW_GAP)
+    for instance, *_, source in NMOS:
+        if source == "VSS":
+            tie_source_to_body(assembly, instance)
+    _, head = assembly.port(block, "M")
+    _, tap = assembly.port(block, "SUB")
+    assembly.layout.paint("m1", Rect(head.x0, head.y1 - 10, head.x1, tap.y0 + 10))
+    nmos_box = bounding(assembly.blocks[b].bbox for b in assembly.blocks if b != "XDIV")
+    nmos_inner = nmos_box.grown(RING_CLEARANCE)
+    nmos_ring = draw_ring(assembly.layout, "ptap", nmos_inner)
+    body_rail(assembly, [instance for instance, *_ in NMOS], nmos_ring[2])
+
+    # CHANNEL
+    channel_y0 = nmos_inner.y1 + TAP_WIDTH + 3000
+    track_y = {net: channel_y0 + index * PITCH for index, net in enumerate(CHANNEL_NETS)}
+    channel_y1 = track_y[CHANNEL_NETS[-1]] + 3000
+
+    # PMOS GROUP
+    pmos_left = nmos_left
+    y = channel_y1 + TAP_WIDTH + RING_CLEARANCE + rules.NWELL_ENCLOSE_NTAP
+    singles = []
+    for instance, device, width, length, fingers, drain, gate, source in PMOS:
+        singles.append((instance, single(f"{name}_{instance}", device, width, length, fingers)))
+        connect(instance, {"D": drain, "G": gate} if source == "VIN" else {"D": drain, "G": gate, "S": source})
+    # The gate node's devices sit at the right, next to the pass array; the
+    # single devices and the bias mirror end where the driver pair ends.
+    pair_width = sum(draw(CELLS[cell][0]).bbox().width for cell in ("XEA", "XDRV")) + GAP
+    pmos_right = pmos_left + pair_width
+    top = place_row(assembly, singles, pmos_left, y, right=pmos_right)
+    for instance, *_, source in PMOS:
+        if source == "VIN":
+            tie_source_to_body(assembly, instance)
+    row = [(cell, draw(CELLS[cell][0])) for cell in ("XEA", "XDRV")]
+    top = place_row(assembly, row, pmos_left, top + ROW_GAP)
+    top = place_row(assembly, [("XPB", draw(CELLS["XPB"][0]))], pmos_left, top + ROW_GAP, right=pmos_right)
+    for cell in ("XEA", "XDRV", "XPB"):
+        connect(cell, CELLS[cell][1])
+    pmos_blocks = ["XEA", "XDRV", "XPB"] + [instance for instance, *_ in PMOS]
+    pmos_box = bounding(assembly.blocks[b].bbox for b in pmos_blocks)
+    pmos_inner = pmos_box.grown(RING_CLEARANCE)
+    pmos_ring = draw_ring(assembly.layout, "nwell", pmos_inner)
+    body_rail(assembly, [instance for instance, *_ in PMOS], pmos_ring[2])
+
+
+    # PASS ARRAY AND CC
+    right = max(pmos_inner.x1, nmos_inner.x1) + TAP_WIDTH + 6000
+    assembly.place("XPASS", draw(CELLS["XPASS"][0]), right, channel_y1 + 2000)
+    connect("XPASS", {"G": "gate"})
+    pass_box = assembly.blocks["XPASS"].bbox
+    assembly.place("XCC", draw(CELLS["XCC"][0]), right, pass_box.y1 + 8000)
+    cc_box = assembly.blocks["XCC"].bbox
+    edge_x = max(cc_box.x1, pass_box.x1) + 6000
+    edge_y = max(cc_box.y1, pmos_inner.y1 + TAP_WIDTH, assembly.blocks["XDIV"].bbox.y1) + 3000
+    edge_x0 = assembly.blocks["XDIV"].bbox.x0 - 3000
+
+    # RING TAPS TO THE SUPPLIES
+    nets.setdefault("VSS", []).append(("ring", ("m1", nmos_ring[1])))
+    nets.setdefault("VIN", []).append(("ring", ("m1", pmos_ring[0])))
+
+    # PASS DEVICE STRAPS
+    strap_current_ma = 2
+    width = 2000
+    layer, source_rail = assembly.port("XPASS", "S")
+    stack = via_stack(Layout("scratch"), "m1", "m4", source_rail, strap_current_ma)
+    paint_stack(assembly, "VIN", stack)
+    vin_y = (source_rail.y0 + source_rail.y1) // 2
+    vin_strap = Rect(source_rail.x0, vin_y - width // 2, edge_x, vin_y + width // 2)
+    assembly.claim("m4", vin_strap, "VIN")
+    assembly.layout.paint("m4", vin_strap)
+    vin_x = vin_strap.x1 - 3000
+    spur_between(assembly, "VIN", vin_x, vin_y, track_y["VIN"])
+    assembly.layout.port("VIN", "m4", Rect(edge_x - PIN_DEPTH, vin_strap.y0, edge_x, vin_strap.y1))
+
+    layer, drain_rail = assembly.port("XPASS", "D")
+    stack = via_stack(Layout("scratch"), "m1", "m4", drain_rail, strap_current_ma)
+    paint_stack(assembly, "VOUT", stack)
+    vout_y = (drain_rail.y0 + drain_rail.y1) // 2
+    vout_strap = Rect(drain_rail.x0, vout_y - width // 2, edge_x, vout_y + width // 2)
+    assembly.claim("m4", vout_strap, "VOUT")
+    assembly.layout.paint("m4", vout_strap)
+    assembly.layout.port("VOUT", "m4", Rect(edge_x - PIN_DEPTH, vout_strap.y0, edge_x, vout_strap.y1))
+
+    # SPURS AND TRACKS
+    # Ports with the fewest places for a spur go first.
+    spans = {"VIN": [vin_x]}
+    accesses = []
+    for net, ports in nets.items():
+        if net in ("VOUT", "SENSE"):
+            continue
+        if net not in track_y:
+            raise LayoutError(f"net {net} has no channel track")
+        for block, port in ports:
+            layer, rect = port if block == "ring" else assembly.port(block, port)
+            accesses.append((len(access_points(rect, track_y[net])), net, layer, rect, block))
+    accesses.sort(key=lambda access: access[0])
+    # The gate net runs to the pass array at the right, so its spurs are taken
+    # at the right end of each port.
+    for _, net, layer, rect, block in accesses:
+        x = spur(assembly, net, layer, rect, track_y[net], block, rightmost=net == "gate")
+        spans.setdefault(net, []).append(x)
+
+    # CC BOTTOM PLATE TO VOUT
+    plate = [r for layer, r, owner in assembly.keepouts if owner == "XCC" and layer == "m3"][0]
+    link = Rect(plate.x1 - 4000, vout_strap.y0, plate.x1, plate.y0 + 10)
+    assembly.layout.paint("m3", link)
+    for x in range(link.x0 + 500, link.x1 - 300, 700):
+        assembly.layout.paint("via3", square(x, vout_y, rules.VIA3_SIZE))
+
+    # CC TOP PLATE TO EA
+    top_layer, top_plate = assembly.port("XCC", "TOP")
+    stub_y = top_plate.y0 + 3000
+    ea_x = right - 3000
+    stub = Rect(ea_x - TRACK // 2, stub_y - TRACK // 2, top_plate.x0 + 10, stub_y + TRACK // 2)
+    assembly.claim("m4", stub, "ea", allow=[top_plate])
+    assembly.layout.paint("m4", stub)
+    spur_between(assembly, "ea", ea_x, stub_y, track_y["ea"])
+    spans["ea"].append(ea_x)
+
+    # SENSE TO THE DIVIDER TOP
+    layer, top_rail = assembly.port("XDIV", "TOP")
+    x = (top_rail.x0 + top_rail.x1) // 2
+    y = top_rail.y1 - 1000
+    draw_access(assembly, "SENSE", layer, x, y, allow=[top_rail])
+    sense = Rect(x - SPUR // 2, y - SPUR // 2, x + SPUR // 2, edge_y)
+    assembly.claim("m3", sense, "SENSE")
+    assembly.layout.paint("m3", sense)
+    pin = Rect(x - 1000, edge_y - PIN_DEPTH, x + 1000, edge_y)
+    assembly.layout.paint("m4", pin)
+    assembly.layout.paint("via3", square(x, edge_y - PIN_DEPTH // 2, rules.VIA3_SIZE))
+    assembly.layout.port("SENSE", "m4", pin)
+
+    # TRACKS
+    for net, xs in spans.items():
+        x_low = min(xs) - TRACK // 2
+        x_high = max(xs) + TRACK // 2
+        if net in ("VSS", "VREF", "EN"):
+            x_low = edge_x0
+        least = rules.MET4_AREA // TRACK + 10
+        if x_high - x_low < least:
+            x_high = x_low + least + (-(x_low + least)) % 5
+        rect = Rect(x_low, track_y[net] - TRACK // 2, x_high, track_y[net] + TRACK // 2)
+        assembly.claim("m4", rect, net)
+        assembly.layout.section(f"{net} track")
+        assembly.layout.paint("m4", rect)
+        for x in xs:
+            for layer, shape in track_via_shapes(x, track_y[net]):
+                assembly.layout.paint(layer, shape)
+        if net in ("VSS", "VREF", "EN"):
+            assembly.layout.port(net, "m4", Rect(edge_x0, rect.y0, edge_x0 + PIN_DEPTH, rect.y1))
+    return assembly.layout
+
+
+def paint_stack(assembly, net, stack):
+    for layer, rect in stack.pads.items():
+        if layer != "m1":
+            assembly.claim(layer, rect, net)
+        assembly.layout.paint(layer, rect)
+    for layer, cuts in stack.cuts.items():
+        for cut in cuts:
+            assembly.layout.paint(layer, cut)
+
+
+def draw_access(assembly, net, layer, x, y, allow=()):
+    for shape_layer, shape in access_shapes(layer, x, y, allow[0] if allow else None):
+        if shape_layer in ("m2", "m3"):
+            assembly.claim(shape_layer, shape, net, allow)
+        assembly.layout.paint(shape_layer, shape)
+
+
+def spur_between(assembly, net, x, y_from, y_to):
+    """A metal-3 spur from a metal-4 strap at y_from down or up to a track at y_to."""
+    reach = rules.VIA3_SIZE // 2 + rules.MET3_ENCLOSE_VIA3_ONE_SIDE + 5
+    low, high = sorted((y_from, y_to))
+    rect = Rect(x - SPUR // 2, low - reach, x + SPUR // 2, high + reach)
+    assembly.claim("m3", rect, net)
+    assembly.layout.paint("m3", rect)
+    assembly.layout.paint("via3", square(x, y_from, rules.VIA3_SIZE))
+
+
+def access_points(rect, track):
+    """Candidate (x, y) on a port, along its long side; the y nearest the track first."""
+    margin = 200
+    step = 65
+    if rect.width >= rect.height:
+        y = (rect.y0 + rect.y1) // 2
+        start, stop = rect.x0 + margin, rect.x1 - margin
+        if stop < start:
+            return [((rect.x0 + rect.x1) // 2 // 5 * 5, y // 5 * 5)]
+        return [(x // 5 * 5, y // 5 * 5) for x in range(start, stop + 1, step)]
+    x = (rect.x0 + rect.x1) // 2
+    start, stop = rect.y0 + margin, rect.y1 - margin
+    ys = list(range(start, stop + 1, step)) or [(rect.y0 + rect.y1) // 2]
+    ys.sort(key=lambda y: abs(y - track))
+    return [(x // 5 * 5, y // 5 * 5) for y in ys]
+
+
+def center(rect):
+    return (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2
+
+
+def spur_line(x, y, track):
+    """Metal 3 from a pad at y to a via3 on the track, past the via by its one-sided enclosure."""
+    reach = rules.VIA3_SIZE // 2 + rules.MET3_ENCLOSE_VIA3_ONE_SIDE + 5
+    low, high = sorted((y, track))
+    y0 = low - (reach if low == track else SPUR // 2)
+    y1 = high + (reach if high == track else SPUR // 2)
+    least = rules.MET3_AREA // SPUR + 10
+    if y1 - y0 < least:
+        grow = (least - (y1 - y0) + 9) // 10 * 5
+        y0, y1 = y0 - grow, y1 + grow
+    return Rect(x - SPUR // 2, y0, x + SPUR // 2, y1)
+
+
+JOGS = [0, PITCH, -PITCH, 2 * PITCH, -2 * PITCH, 3 * PITCH, -3 * PITCH]
+
+
+def jogged(layer, x, y, jog, port):
+    """Shapes from a port at (x, y) to a metal-3 pad at (x + jog, y), the jog on metal 2."""
+    if jog == 0:
+        return access_shapes(layer, x, y, port)
+    if layer != "m1":
+        return None
+    lower = [(lay, shape) for lay, shape in access_shapes("m1", x, y, port) if lay in ("m1", "via1")]
+    y = center(dict(lower)["via1"])[1]
+    half = rules.VIA2_SIZE // 2
+    left, right = sorted((x, x + jog))
+    stub = Rect(left - half - rules.MET2_ENCLOSE_VIA2_ONE_SIDE, y - half,
+                right + half + rules.MET2_ENCLOSE_VIA2_ONE_SIDE, y + half)
+    upper = [(lay, shape) for lay, shape in access_shapes("m2", x + jog, y) if lay != "m2"]
+    return lower + [("m2", stub)] + upper
+
+
+def spur(assembly, net, layer, rect, track, block, rightmost=False):
+    """Take a port up to metal 3 and run a spur to its track; returns the spur's x."""
+    allow = [rect] if layer == "m2" else []
+    for jog in JOGS:
+        points = access_points(rect, track)
+        if rightmost:
+            points.reverse()
+        for x, y in points:
+            shapes = jogged(layer, x, y, jog, rect)
+            if shapes is None:
+                break
+            pads = [(lay, shape) for lay, shape in shapes if lay in ("m2", "m3")]
+            y = center([shape for lay, shape in shapes if lay == "m3"][0])[1]
+            line = spur_line(x + jog, y, track)
+            if any(assembly.clash(lay, shape, net, allow) for lay, shape in pads):
+                continue
+            if assembly.clash("m3", line, net):
+                continue
+            for shape_layer, shape in shapes:
+                if shape_layer in ("m2", "m3"):
+                    assembly.claim(shape_layer, shape, net, allow)
+                assembly.layout.paint(shape_layer, shape)
+            assembly.claim("m3", line, net)
+            assembly.layout.paint("m3", line)
+            return x + jog
+    reasons = []
+    for x, y in access_points(rect, track)[:3]:
+        pads = [(lay, shape) for lay, shape in access_shapes(layer, x, y) if lay in ("m2", "m3")]
+        low, high = sorted((y, track))
+        line = Rect(x - SPUR // 2, low - SPUR // 2, x + SPUR // 2, high + SPUR // 2)
+        reasons += [assembly.clash(lay, shape, net, allow) for lay, shape in pads]
+        reasons.append(assembly.clash("m3", line, net))
+    found = "; ".join(reason for reason in reasons if reason)
+    raise LayoutError(f"no room for a spur from {block} to {net}'s track: {found}")

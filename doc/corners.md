@@ -15,7 +15,8 @@ WORKERS=3 python3 studies/corners/run.py
 
 That is 112 runs. Every one met the limit of its row (run on the schematic
 netlists of the LDO core with the mended enable input and the 55 um pass
-array at L = 0.18 um). The extremes:
+array at L = 0.18 um, flat, before the library's cells were instanced; it
+has not been rerun on the core with the cells). The extremes:
 
 | Figure | Least | Greatest | Limit |
 |---|---|---|---|

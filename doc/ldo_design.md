@@ -5,11 +5,17 @@ reference and a 2:1 divider. The loop has three stages: an error amplifier
 (EA), a non-inverting driver and the pfet_01v8 pass array, compensated by a
 Miller capacitor from VOUT to the EA output. The source netlist is
 design/ldo_core.spice, and xschem/ldo_core.sch is drawn from it by
-tools/spice2sch.py. ldo is ldo_core with the probe's ports, which have no
+tools/spice2sch.py. The matched devices, the pass array, Cc and the divider
+are instances of the library's cells (XEA, XLOAD, XDRV, XDMIR, XPB, XPASS,
+XCC, XDIV), so the schematic holds the same dummies and units as the layout
+(see the layout note). ldo is ldo_core with the probe's ports, which have no
 circuit yet.
 
 Figures below come from three runs on this machine, all on the core with
-the mended enable input and the 55 um pass array at L = 0.18 um:
+the mended enable input and the 55 um pass array at L = 0.18 um. The
+sign-off run and the study run are on the core with the library's cells;
+the enable study run was made on the flat core of the same sizes, before the
+cells were instanced.
 
 - **sign-off run**: `signoff run signoff/ldo.toml`, on the schematic netlists,
   at the five locked corners, -40, 27 and 125 C, VIN = 1.6 and 1.95 V, and
@@ -24,18 +30,18 @@ the mended enable input and the 55 um pass array at L = 0.18 um:
 
 | Block | Devices | Sizes (W/L in um) | Role |
 |---|---|---|---|
-| Bias | MB1, MB2 (x4), RB; MB3, MB4 | nfet_01v8 2/2, xhigh_po 8 um; pfet_01v8 1/2 x2 | weak-inversion beta multiplier, about 1 uA |
+| Bias | MB1, MB2 (x4), RB; XPB (A, B) | nfet_01v8 2/2, xhigh_po 8 um; pfet_01v8 2/2 each | weak-inversion beta multiplier, about 1 uA |
 | Start-up | MS1 to MS4 | pfet 0.42/20 pull-up gated by enb; nfet 4/0.5, 0.42/1, 0.42/0.5 | pulls pb down while nb is low, held off while EN is low |
 | Enable input | MI1, MI2; MI3, MI4 | pfet 4/1 and nfet 0.42/8; pfet and nfet 0.42/0.15 | input inverter (enb) with its threshold near half VIN, then a buffer (eni) |
 | Enable switches | ME1 to ME3 | nfet 0.42/0.15; pfet 0.42/0.15; ME3 pfet 1/0.15 | enb clears nb; eni low lifts pb and pulls the pass gate to VIN |
-| EA | MT (x2); MA, MB; MLA, MLB | pfet 1/2; pfet_01v8_lvt 6.5/4; nfet_01v8 4/4 | five-transistor OTA, FB on the diode side |
+| EA | XPB (C); XEA; XLOAD | pfet 2/2; pfet_01v8_lvt 6.5/4 each; nfet_01v8 4/4 each | five-transistor OTA, FB on the diode side |
 | EA speed-up | MSE | pfet 0.42/0.5, gate at the pass gate | adds a copy of the pass current to the EA tail |
-| Driver | MDT (x20); MD1, MD2 | pfet 1/2; pfet_01v8_lvt 8/1 and 32/1 | pair steered by ea against VREF |
-| Driver mirror | MNB; MND (x24) | nfet_01v8 1/0.5 | MD1's current, times 24, sunk from the gate node |
-| Gate node | MPD; MGG (x10) | pfet 1.22/0.18 diode; pfet 1/2 | 1:45 copy of the pass array; standing pull-up |
-| Pass | MP | pfet_01v8 55/0.18, 11 fingers of 5 um | pass array |
-| Compensation | XCC | cap_mim_m3_1 35 x 35 um, 2.45 pF | VOUT to ea |
-| Divider | XR1xx, XR2xx | res_xhigh_po_0p35, 17 um units | five strings of five units per half, 125 kOhm and 149 um2 of body per half |
+| Driver | XPB (D); XDRV | pfet 20/2; pfet_01v8_lvt 8/1 and 32/1 | pair steered by ea against VREF |
+| Driver mirror | XDMIR | nfet_01v8 units of 1/0.5, 1 and 24 | MD1's current, times 24, sunk from the gate node |
+| Gate node | MPD; XPB (E) | pfet 1.22/0.18 diode; pfet 10/2 | 1:45 copy of the pass array; standing pull-up |
+| Pass | XPASS | pfet_01v8 55/0.18, 11 fingers of 5 um | pass array |
+| Compensation | XCC | four cap_mim_m3_1 units of 17.5 x 17.5 um, 2.49 pF | top plate on ea, bottom plate on VOUT |
+| Divider | XDIV | res_xhigh_po_0p35, 17 um units, 15 dummies | five strings of five units per half, 125 kOhm and 149 um2 of body per half |
 
 ### Driver
 
@@ -55,7 +61,7 @@ at the output. MD2 is four times wider than MD1 to move the pair's switching
 point down, because the lvt MD1 leaks at 125 C with ea at the EA's ceiling.
 
 MSE copies the pass current into the EA tail, which is what lets the EA slew
-the 2.45 pF Miller capacitor during a load step. At no load it carries
+the 2.49 pF Miller capacitor during a load step. At no load it carries
 nanoamperes, so it adds nothing to the quiescent current.
 
 ### Bias and enable
@@ -76,31 +82,40 @@ and shutdown).
 
 ## Results at schematic level
 
-All from the sign-off run. Every binding row and every project row is met on
-the schematic at every corner and condition.
+All from the sign-off run on the core with the library's cells instanced.
+Every binding row and every project row is met on the schematic at every
+corner and condition.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| vout | 1.164 to 1.236 V | 1.2090 V | fs, 125 C, 1.6 V, 0 mA | 1.1941 to 1.2090 V |
-| vout_mismatch | 1.164 to 1.236 V | 1.2177 V | tt, 125 C, 1.6 V, 0 mA, sample 11 | 1.1843 to 1.2177 V |
-| undershoot | at most 150 mV | 92.1 mV | fs, 125 C, 1.6 V | 64.4 to 92.1 mV |
-| phase_margin | at least 45 deg | 75.9 deg | ff, -40 C, 1.6 V, 0 mA | 75.9 to 87.1 deg |
-| phase_margin_midload | at least 45 deg | 84.8 deg | ff, 125 C, 1.6 V, 0.05 mA | 84.8 to 87.5 deg |
+| vout | 1.164 to 1.236 V | 1.2144 V | fs, 125 C, 1.6 V, 0 mA | 1.1914 to 1.2144 V |
+| vout_mismatch | 1.164 to 1.236 V | 1.2200 V | tt, 125 C, 1.6 V, 0 mA, sample 27 | 1.1832 to 1.2200 V |
+| undershoot | at most 150 mV | 95.0 mV | fs, 125 C, 1.6 V | 67.0 to 95.0 mV |
+| phase_margin | at least 45 deg | 76.2 deg | ff, -40 C, 1.6 V, 0 mA | 76.2 to 87.5 deg |
+| phase_margin_midload | at least 45 deg | 84.9 deg | ff, 125 C, 1.6 V, 0.05 mA | 84.9 to 87.5 deg |
 | ringing | at most 0.3 | 0 | every point | 0 |
 | ringing_midload | at most 0.3 | 0 | every point | 0 |
-| quiescent | at most 60 uA | 34.5 uA | ff, 125 C, 1.95 V | 16.4 to 34.5 uA |
-| startup | 1.164 to 1.236 V | 1.1941 V | fs, 125 C, 1.6 V | 1.1941 to 1.1991 V |
-| startup_en_late | 1.164 to 1.236 V | 1.1941 V | fs, 125 C, 1.6 V | 1.1941 to 1.1991 V |
-| startup_en_repeat | 1.164 to 1.236 V | 1.1941 V | fs, 125 C, 1.6 V | 1.1941 to 1.1991 V |
-| shutdown | at most 2 uA | 0.068 uA | fs, 125 C, 1.95 V | 0.0003 to 0.068 uA |
+| quiescent | at most 60 uA | 34.4 uA | ff, 125 C, 1.95 V | 16.5 to 34.4 uA |
+| startup | 1.164 to 1.236 V | 1.1914 V | fs, 125 C, 1.6 V | 1.1914 to 1.1984 V |
+| startup_en_late | 1.164 to 1.236 V | 1.1914 V | fs, 125 C, 1.6 V | 1.1914 to 1.1984 V |
+| startup_en_repeat | 1.164 to 1.236 V | 1.1914 V | fs, 125 C, 1.6 V | 1.1914 to 1.1984 V |
+| shutdown | at most 2 uA | 0.068 uA | fs, 125 C, 1.95 V | 0.0001 to 0.068 uA |
 | shutdown_en_level | at most 2 uA | 0.148 uA | ff, 125 C, 1.95 V | 0.0012 to 0.148 uA |
-| en_level_vout | 1.164 to 1.236 V | 1.2090 V | fs, 125 C, 1.6 V, 0 mA | 1.1941 to 1.2090 V |
+| en_level_vout | 1.164 to 1.236 V | 1.2144 V | fs, 125 C, 1.6 V, 0 mA | 1.1914 to 1.2144 V |
 | en_level_ripple | at most 5 mV | 0 | every point | 0 |
 
 A decay ratio of 0 means that no second extremum larger than 1 % of the
 first (and 20 uV) was found after the 200 uA step: the output returns without
 overshoot at every corner and load. A peak-to-peak of 0 means that VOUT's
 least and greatest value over the last 80 us agree to the printed digits.
+
+The library's cells draw the matched devices as two-finger units with end
+dummies (the EA pair in fingers of 1.625 um, the bias mirror in fingers of
+0.5 um), and Cc as four 17.5 um units (2.49 pF). Against the flat core of
+the same sizes, the schematic moved as follows: VOUT's range widened from
+1.1941 to 1.2090 V to 1.1914 to 1.2144 V, the undershoot rose from 92.1 to
+95.0 mV, and the Monte Carlo sigma at VOUT rose from 5.9 to 6.1 mV to 6.7 to
+7.0 mV at its twelve points.
 
 ## Stretch rows
 
@@ -109,17 +124,31 @@ notes (sign-off run).
 
 | Row | Limit | Result | Where it misses |
 |---|---|---|---|
-| dropout | at most 200 mV | 245 to 351 mV | every corner and temperature; worst sf, -40 C |
-| line_regulation | at most 5 mV/V | 0.23 to 7.29 mV/V | fs, 125 C only |
-| psrr_10k | at least 40 dB | 36.5 to 58.9 dB | fs, 125 C, 1.6 V only |
+| dropout | at most 200 mV | 249 to 510 mV (see below) | every corner and temperature; worst sf, -40 C |
+| line_regulation | at most 5 mV/V | 0.51 to 11.6 mV/V | fs, 125 C |
+| psrr_10k | at least 40 dB | 32.8 to 56.8 dB | fs, 125 C, 1.6 V |
 
 Dropout is set by the array size, which the planted fault and the 25 to
-35 % rule hold at 55 um (L = 0.18 um). The worst line-regulation and PSRR
-figures are both at fs, 125 C. Neither has been worked on yet; the longer
-pass device moved them from 8.4 mV/V and 34.9 dB, each missed at two points,
-to one point each.
+35 % rule hold at 55 um (L = 0.18 um), and by the driver's floor. The
+worst line-regulation and PSRR figures are both at fs, 125 C. All three got
+worse when the library cells were instanced (the flat core gave 351 mV,
+7.3 mV/V and 36.5 dB). The 510 mV at sf, -40 C is not the circuit's: a
+hand rerun of that deck with ngspice showed the DC sweep jumping to a false
+solution (VOUT at -9.02 V) from VIN = 1.69 V down, and with any one cell put
+back as its flat devices the same deck gives 350 to 355 mV. The dropout
+bench's solver must be mended before that figure means anything; the other
+14 corners moved by less than 6 mV. The line-regulation and PSRR losses are
+real; reverting one cell at a time at fs, 125 C points mostly at the EA pair
+and the EA load in their split fingers (hand reruns, not kept). None of the
+three rows has been worked on yet.
 
 ## Enable input and shutdown
+
+The figures of this section come from the flat core (enable study run, and
+the sign-off run before the library's cells were instanced). The enable
+devices are the same single transistors in both; on the present core the
+sign-off run gives shutdown at most 0.068 uA and shutdown_en_level at most
+0.148 uA (Results at schematic level).
 
 ### Benches and rows
 
@@ -241,7 +270,7 @@ is the first core, "after" the mended one; MI1 is the input pfet in both.
 With MI1's drain open, enb never rises, so the block stays on and draws its
 quiescent current. With MI1's gate shorted to its source the bench's EN
 source is tied to VIN through 1 Ohm. ME2 with its drain open still passes:
-with EN low, ME1 clears nb, so the bias stops and MB3, diode-connected, lets
+with EN low, ME1 clears nb, so the bias stops and MB3 (the diode of the bias mirror) lets
 pb rise towards VIN by itself; ME2 only pins pb at VIN. The fault moves the
 worst shutdown current from 0.068 to 0.114 uA and from 0.148 to 0.208 uA,
 far inside the 2 uA row. It is listed in signoff/pending under the LDO core's
@@ -272,14 +301,14 @@ closed-loop AC run at 2 mA.
 
 | Corner | gm_pass | A_driver | Inner crossover | Driver -3 dB | Ratio |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 7.39 mS | 3.07 | 36.2 MHz | 59.0 MHz | 1.63 |
-| ss, -40 C, 1.6 V | 6.90 mS | 2.03 | 22.3 MHz | 45.2 MHz | 2.03 |
-| sf, -40 C, 1.6 V | 7.13 mS | 1.85 | 21.0 MHz | 41.8 MHz | 1.99 |
-| ff, 125 C, 1.95 V | 6.98 mS | 3.23 | 35.9 MHz | 52.7 MHz | 1.47 |
-| fs, 125 C, 1.95 V | 6.77 mS | 3.12 | 33.6 MHz | 50.2 MHz | 1.49 |
+| tt, 27 C, 1.8 V | 7.39 mS | 2.99 | 35.2 MHz | 58.9 MHz | 1.67 |
+| ss, -40 C, 1.6 V | 6.90 mS | 1.99 | 21.8 MHz | 43.4 MHz | 1.99 |
+| sf, -40 C, 1.6 V | 7.14 mS | 1.63 | 18.6 MHz | 42.4 MHz | 2.28 |
+| ff, 125 C, 1.95 V | 6.98 mS | 3.16 | 35.1 MHz | 56.4 MHz | 1.60 |
+| fs, 125 C, 1.95 V | 6.77 mS | 3.09 | 33.2 MHz | 45.8 MHz | 1.38 |
 
 The rule of the architecture note (driver poles well above the crossover) is
-only just met hot: the ratio is 1.47 to 1.49 at ff and fs, 125 C. The small-step
+only just met hot: the ratio is 1.38 at fs and 1.60 at ff, 125 C. The small-step
 bench nevertheless shows no second extremum at any corner, so the inner loop
 does not ring at the 100 ns edge. We keep this as a known weak point. The
 driver mirror was widened from 16 to 24 units and the driver tail from 14 to
@@ -287,9 +316,10 @@ driver mirror was widened from 16 to 24 units and the driver tail from 14 to
 single samples fell to 0.66, 1.05 and 1.11 V before, and that raised A_driver
 and the mirror's capacitance. A smaller MND unit or a larger MPD ratio are the
 next steps if the extracted layout loses margin here. The 45 um array at
-L = 0.15 um that stood before the shutdown row gave 1.35 at ff, 125 C; the
-longer array has more gate capacitance, but its higher gm per unit of drain
-conductance lowered A_driver hot, and the ratio rose.
+L = 0.15 um that stood before the shutdown row gave 1.35 (ff) and 1.49 (fs)
+at 125 C, and the flat core with the 55 um array 1.47 and 1.49; with the
+library's cells instanced fs fell to 1.38. Which cell moved it has not been
+traced.
 
 The plan's figure of 20 mS for gm_pass at 2 mA is too high for this kit:
 the 55 um array gives 6.8 to 7.4 mS, because at 2 mA it runs at gm/Id of
@@ -304,8 +334,8 @@ amplifier driven fully on, so that the gate sits at the driver's real floor
 
 | Corner | Gate floor | 55 um array | Margin over 2 mA | Halved array (6 of 11 fingers) |
 |---|---|---|---|---|
-| ss, -40 C, 1.6 V | 0.054 V | 2.63 mA | 31 % | 1.43 mA |
-| sf, -40 C, 1.6 V | 0.046 V | 2.57 mA | 28 % | 1.40 mA |
+| ss, -40 C, 1.6 V | 0.053 V | 2.64 mA | 32 % | 1.44 mA |
+| sf, -40 C, 1.6 V | 0.050 V | 2.54 mA | 27 % | 1.38 mA |
 
 The floor is that low because MND can pull the gate node almost to ground.
 The length is 0.18 um rather than the kit's shortest 0.15 um because of the
@@ -314,31 +344,31 @@ would give 2.11 mA with its gate at 0.062 V (5 % margin; a lone device at
 ss, -40 C, 1.6 V, enable study run, pass_length), against 2.59 mA at 0.15 um,
 so the array has 11 fingers of 5 um (2.57 mA on its own there) and keeps the
 25 to 35 % that the plan allows. The halved array cannot carry the load. Through the
-load_step bench at the same corners it lets VOUT fall by 1086 mV (ss) and
-1096 mV (sf) and stay there, against 82 and 76 mV for the full array (study
+load_step bench at the same corners it lets VOUT fall by 1081 mV (ss) and
+1104 mV (sf) and stay there, against 84 and 77 mV for the full array (study
 run), so the planted fault fails row 2. Its [[fault]] entry comes with the
 layout.
 
 ## No-load phase margin and quiescent current
 
 The lowest phase margin is at no load, where the pass device carries only the
-divider current. It is 75.9 deg at ff, -40 C, 1.6 V and at least 78.4 deg at
+divider current. It is 76.2 deg at ff, -40 C, 1.6 V and at least 78.4 deg at
 every other corner and supply (sign-off run). No bleeder is used. The margin
 comes from the gate pull-up, which keeps MD1 and the mirror biased at no load,
-and from the low crossover set by the 2.45 pF Cc: 216 kHz at tt, 27 C, 1.8 V
+and from the low crossover set by the 2.49 pF Cc: 211 kHz at tt, 27 C, 1.8 V
 and no load (study run, measure.py on quarter_loop's full-size deck).
 
 Quiescent current by branch at no load (study run, iq_branches):
 
 | Branch | Budget typ / worst | tt, 27 C, 1.8 V | ff, 125 C, 1.95 V | fs, 125 C, 1.95 V | ss, -40 C, 1.6 V |
 |---|---|---|---|---|---|
-| EA tail | 4 / 6 uA | 0.97 uA | 1.54 uA | 1.27 uA | 0.64 uA |
-| Driver tail | 8 / 14 uA | 9.69 uA | 15.44 uA | 12.68 uA | 6.42 uA |
-| Gate pull-up (returns through MND) | none | 4.85 uA | 7.64 uA | 6.26 uA | 3.27 uA |
-| Bias | 3 / 5 uA (with start-up) | 1.95 uA | 3.10 uA | 2.54 uA | 1.31 uA |
+| EA tail | 4 / 6 uA | 0.97 uA | 1.55 uA | 1.28 uA | 0.64 uA |
+| Driver tail | 8 / 14 uA | 9.72 uA | 15.40 uA | 12.38 uA | 6.48 uA |
+| Gate pull-up (returns through MND) | none | 4.87 uA | 7.62 uA | 6.11 uA | 3.32 uA |
+| Bias | 3 / 5 uA (with start-up) | 1.96 uA | 3.11 uA | 2.56 uA | 1.32 uA |
 | Start-up pull-up | | 0.54 uA | 0.80 uA | 0.76 uA | 0.29 uA |
-| Pass (divider and feedback) | 5 / 7 uA | 4.81 uA | 5.69 uA | 4.83 uA | 4.18 uA |
-| Total VIN current | 25 / 39.5 uA | 23.1 uA | 34.5 uA | 28.6 uA | 16.4 uA |
+| Pass (divider and feedback) | 5 / 7 uA | 4.81 uA | 5.69 uA | 4.84 uA | 4.18 uA |
+| Total VIN current | 25 / 39.5 uA | 23.1 uA | 34.4 uA | 28.2 uA | 16.5 uA |
 
 The gate pull-up is a line that the plan's budget does not have, and the
 driver tail is over its budget at the hot corners because it was widened for
@@ -350,10 +380,10 @@ runs whenever the block is enabled; it is off with EN low.
 
 At ff and fs, 125 C, 1.95 V and no load the loop holds the gate 0.40 and
 0.37 V below VIN, where the pass array carries 5.7 and 4.8 uA, the divider's
-current, and VOUT is 1.206 V (study run, driver_top). The gate sits there
+current, and VOUT is 1.206 and 1.208 V (study run, driver_top). The gate sits there
 because the loop puts it there, not because the driver runs out. With SENSE
 tied to VIN, so that the EA drives the driver fully off, the gate rises to
-within 13 uV (ff) and 6 uV (fs) of VIN and the array leaks 37 nA and 43 nA
+within 12 uV (ff) and 9 uV (fs) of VIN and the array leaks 37 nA and 43 nA
 (study run, driver_off), against 0.84 and 0.62 uA for the 45 um array at
 L = 0.15 um. That is far less than the divider draws, so VOUT cannot drift up
 at no load.
@@ -368,56 +398,61 @@ gives 4.64 % um for the body of res_xhigh_po:
 - the tap ratio: 0.5 x sqrt(2) x 0.380 % = 0.269 %;
 - VOUT: 1.2 V x 0.269 % = 3.2 mV sigma.
 
-The divider alone, with the kit's mismatch and 200 fixed seeds, gives
-3.44 mV sigma (study run, divider_mc), 6 % above the hand calculation. A
-sigma from 200 samples is good to about 5 %, so the two agree, and a factor
-of 2 either way would show. The run takes about 15 minutes on one core.
+The divider alone (divider_feedback's netlist, dummies included), with the
+kit's mismatch and 200 fixed seeds, gives 2.84 mV sigma (study run,
+divider_mc), 12 % under the hand calculation. The flat divider of the same
+units gave 3.44 mV with the same seeds' numbering, and signoff's divider_ratio
+row on the extracted cell gives 3.28 mV (layout primitives note, Matching).
+A sigma from 200 samples is good to about 5 %, so the study run sits about
+2.4 standard errors under the hand figure; a factor of 2 either way would
+still show. The run takes about 15 minutes on one core.
 
 The pfet_01v8_lvt pair is 26 um2 per device. At the kit's 10.89 mV um that is 2.1 mV per device, 3.0 mV between the two and 6.0 mV at VOUT. With
 the NMOS load, the total by hand is about 7 mV. The sign-off Monte Carlo gives
-5.9 to 6.1 mV sigma at each of its twelve points (40 samples each), against
+6.7 to 7.0 mV sigma at each of its twelve points (40 samples each), against
 the plan's 7.5 mV.
 
 ## Quarter-size Cc
 
-The planted fault shrinks Cc to a quarter (17.5 x 17.5 um). Through the loop
-bench at no load (study run, quarter_loop):
+The planted fault shrinks Cc to a quarter, one of mim_cap_cc's four 17.5 um
+units. Through the loop bench at no load (study run, quarter_loop):
 
 | Corner | Phase margin |
 |---|---|
-| ff, 125 C, 1.95 V | 51.4 deg |
-| ff, -40 C, 1.6 V | 44.9 deg |
-| fs, -40 C, 1.6 V | 50.5 deg |
-| tt, 27 C, 1.8 V | 57.9 deg |
+| ff, 125 C, 1.95 V | 54.1 deg |
+| ff, -40 C, 1.6 V | 46.0 deg |
+| fs, -40 C, 1.6 V | 49.2 deg |
+| tt, 27 C, 1.8 V | 59.8 deg |
 
 Through the loop bench at every point of the phase_margin row (study run,
-quarter-size Cc through the phase-margin rows), the fault misses the row at
-one point only: 44.93 deg at ff, -40 C, 1.6 V and no load, where the
-full-size design has 75.9 deg. The next lowest are 47.5 deg (ff, -40 C,
-1.95 V) and 48.6 deg (ff, 27 C, 1.6 V). With the 45 um array at L = 0.15 um
-the same fault gave 38.0 deg at ff, 125 C. The longer pass device damps the
-loop better, and the fault is now caught by 0.07 deg at one point. The
-[[fault]] entry comes with the layout, as the plan sets out; if extraction
-lifts that point above 45 deg the fault will pass, and that is recorded in
-signoff/pending beside the fault's row now.
+quarter-size Cc through the phase-margin rows), the fault now passes the row:
+the lowest margin is 45.98 deg at ff, -40 C, 1.6 V and no load, then
+49.1 deg (ff, -40 C, 1.95 V) and 49.2 deg (fs, -40 C, 1.6 V). With the
+45 um array at L = 0.15 um the fault gave 38.0 deg at ff, 125 C, and the
+flat core with the 55 um array missed the row by 0.07 deg at one point.
+The longer pass device and the library's cells damp the loop better, so the
+fault as planned (caught by phase_margin) is not caught on the schematic.
+The design is not weakened to catch it; the fault's row in signoff/pending
+says so, and its [[fault]] entry, which comes with the layout, must name a
+row that fails, or stay listed as not caught.
 
 The phase margins in this note are computed by benches/measure.py from the
 two Tian injections. For the full-size core at tt, 27 C, 1.8 V and no load,
-ngspice's own measure on the same data gives 82.576 deg and measure.py gives
-82.576 deg (study run).
+ngspice's own measure on the same data gives 83.066 deg and measure.py gives
+83.066 deg (study run).
 
 ## Second review of the plan
 
 - The loop and small-step benches also run at 0.05, 0.2, 0.5 and 1 mA
   (rows phase_margin_midload and ringing_midload). The lowest mid-load margin
-  is 84.8 deg, higher than at no load, and no step rings.
+  is 84.9 deg, higher than at no load, and no step rings.
 - The startup_en bench ramps VIN over 200 us with EN low, raises EN at
   300 us and reads VOUT 20 us later, then pulls EN low for 50 us and reads
   VOUT 20 us after the second rising edge. Both readings are within
-  1.1941 to 1.1991 V at every corner.
+  1.1914 to 1.1984 V at every corner.
 - With MS3 deleted, so that the reference can stay off, both start-up
-  benches fail at tt, 27 C, 1.8 V: VOUT reads 6.2 uV (startup) and 0.30 and
-  0.34 uV (startup_en) (study run). The locked start-up bench catches a dead
+  benches fail at tt, 27 C, 1.8 V: VOUT reads 5.7 uV (startup) and 0.07 and
+  0.54 uV (startup_en) (study run). The locked start-up bench catches a dead
   branch on this circuit too.
 
 ## Operating-point convergence
