@@ -46,13 +46,13 @@ signoff/pending.
 
 | Path | Contents |
 |---|---|
-| sickle_probe/ | rules, Magic Tcl emitter, finger-row drawer and one module per primitive |
+| sickle_probe/ | rules, Magic Tcl emitter, finger-row drawer, one module per primitive, the routing and assembly modules, and the LDO core's floorplan (ldo_core_layout.py) |
 | design/ | SPICE sources of the LDO's cells |
-| xschem/ | schematics of every cell; the LDO's and its testbenches' are drawn from design/ and benches/ by tools/spice2sch.py, the matched cells' by tools/draw_matched_sch.py and the dividers' by tools/divider_sch.py |
+| xschem/ | schematics of every cell; the LDO's and its testbenches' are drawn from design/ and benches/ by tools/spice2sch.py, the matched cells' by tools/draw_matched_sch.py, the dividers' by tools/divider_sch.py, and the library cells' symbols by tools/cell_symbols.py |
 | benches/ | testbench sources (the LDO's, and the library's drive, offset and ratio benches) and the post-processing script (measure.py) |
 | studies/ | design runs behind the notes in doc/, each with its run script |
 | signoff/ | sign-off configurations, locked limits and the open items |
 | tests/ | pytest, with our own inputs in tests/cases/ |
-| doc/ | design notes and run times |
+| doc/ | design notes, run times, and the layout note with its picture (doc/img/ldo_core.png, written by tools/layout_png.py with `make picture`) |
 
 Build output goes under build/ and is never committed.

@@ -69,3 +69,43 @@ that exist take about 2,240 core-seconds. Still to come are the probe benches
 3,950 core-seconds. That leaves roughly 3,250 core-seconds for the build,
 both DRC decks, LVS, extraction and pytest, before extraction with wire
 resistance lengthens every bench.
+
+## Extracted benches
+
+The LDO core's layout, extracted with wire resistance, holds 40,294
+resistors and 1,175 capacitors; VIN and VSS carry 38,900 of the resistors,
+from the tap strips and rings. Each bench was run once on the extracted core
+with one ngspice thread (the extracted study run, `studies/extracted/run.py`;
+the range covers its points at tt, 27 C, 1.8 V and at each row's worst point):
+
+| Bench | Schematic, each | Extracted, each | Runs in the sign-off | Core-seconds extracted |
+|---|---|---|---|---|
+| regulation (and its Monte Carlo) | 0.40 s | 5.7 to 7.7 s | 540 | 3,460 at 6.4 s |
+| quiescent | 0.26 s | 5.0 to 5.5 s | 30 | 160 |
+| loop | 0.29 s | 65 to 205 s | 180 | 11,900 at 66 s |
+| small_step | 5.9 s | 762 to 810 s | 180 | 140,400 at 780 s |
+| load_step | 4.0 s | 514 to 554 s | 30 | 16,000 at 534 s |
+
+The other benches (startup, startup_en, dropout, line_regulation, psrr,
+shutdown, en_level) were not run extracted. Scaled by the same factor as
+load_step, they would add far more than the whole budget again.
+
+Once every row runs on the extracted block, the five benches above alone
+come to about 172,000 core-seconds, about 24 hours on two cores, against the 50-minute
+bar (6,000 core-seconds with the margin). The projection fails, and
+small_step is the largest item, then load_step and loop. What would bring it
+in without dropping a corner or condition:
+
+- Fewer nodes on the supplies. The tap strips are painted as one contact
+  strip each, so Magic cuts their metal at every contact. Taps with contacts
+  at a coarser pitch, or an extraction of our own that keeps the signal
+  nets' resistance and lumps the supplies (signoff's `extracted` setting,
+  which must match the schematic and keep at least half of Magic's
+  capacitance), would take the node count from about 40,000 towards the
+  signal nets' 1,400 resistors. Neither has been tried.
+- Shorter records where the bench's own settling check still holds:
+  small_step runs 45 us at a 10 ns step and load_step 30 us.
+
+Today no row runs extracted, because every row's bench instantiates ldo,
+which has no layout yet; `signoff run signoff/ldo.toml` adds only ldo_core's
+DRC, LVS and extraction, about 20 s.

@@ -24,7 +24,7 @@ The tile is 167.8 x 125.4 um. From left to right and bottom to top:
 | divider | divider_feedback, 11.1 x 122.4 um, at the left edge | its own p-tap ring (SUB) |
 | NMOS | the EA load and the driver mirror side by side, then a row of the eight single NMOS devices and the bias resistor | p-tap ring on VSS |
 | channel | one metal-4 track per net, 17 tracks at 0.65 um pitch | none |
-| PMOS | a row of the seven single PMOS devices, then the EA pair and the driver pair, then the 36-unit bias mirror mirror_pfet_pb (two rows) | n-well ring on VIN |
+| PMOS | a row of the seven single PMOS devices, then the EA pair and the driver pair, then the 36-unit bias mirror mirror_pfet_pb (four rows); the single devices and the bias mirror end where the driver pair ends, so the gate node's devices sit next to the pass array | n-well ring on VIN |
 | pass array | pass_array_ldo_ring beside the VIN and VOUT pins at the right edge | its own n-well ring |
 | Cc | mim_cap_cc above the pass array, beside the groups | none |
 
@@ -38,11 +38,18 @@ the supply has its source rail tied to its body tap.
 Every port of a block is taken up to metal 3 where it lies, by via1 and via2
 on a metal-1 port or via2 alone on a metal-2 track, and a metal-3 spur runs
 straight to its net's track in the channel. Where the straight column is
-taken, the spur steps sideways on metal 2 first. The router keeps every
+taken, the spur steps sideways on metal 2 first. Ports with the fewest
+places for a spur are routed first, and the gate net takes each port at its
+right end, towards the pass array. The router keeps every
 spur, pad and track of one net clear of every other net's metal and of the
 blocks' own metal 2 to metal 4 by the layer's spacing, and it keeps one net's
 pieces either touching or a full spacing apart. Netgen's LVS is the judge of
 connectivity; the router keeps no netlist.
+
+The architecture note planned metal 2 and metal 3 between cells. The matched
+cells already run their tracks on metal 2 over the whole length of each row,
+so the spurs run on metal 3 and the tracks on metal 4, which also carries
+the VIN and VOUT straps as planned.
 
 | Net | Path |
 |---|---|
@@ -55,10 +62,13 @@ connectivity; the router keeps no netlist.
 | VSS, VREF, EN | tracks that run to pins at the left edge |
 
 Nothing but Cc's own bottom plate is on metal 3 under its top plate. The
-gate, ea and fb tracks run in the channel. The nearest approach of the gate
-net's metal to the VOUT net's is 4.5 um (the gate spur into the pass array),
-of ea's 4.1 um (the spur from Cc's stub down past the pass array), and of
-fb's 104 um. Pins are metal-4 labels at the tile edge, named as the ports.
+gate, ea and fb tracks run in the channel. Their metal-3 and metal-4
+lengths are 120 um (gate), 199 um (ea, which reaches the EA, the load, the
+driver pair and Cc) and 28 um (fb). The nearest approach of the gate net's
+metal to the VOUT net's is 4.5 um (the gate spur into the pass array), of
+ea's 4.1 um (the spur from Cc's stub down past the pass array), and of fb's
+106 um. Pins are labels on metal 4, the highest metal the core uses, at the
+tile edge, named as the ports.
 
 The straps are 2 um of metal 4, which carries 13.6 mA at the kit's average
 DC limit of 6.8 mA/um, against the 2 mA load. The via stacks on the pass
@@ -81,3 +91,79 @@ and has no layout yet.
 The extracted netlist holds 40,294 resistors and 1,175 capacitors. VIN has
 30,441 of the resistors and VSS 8,426, from the tap strips and rings, whose
 contacts cut the metal into short pieces.
+
+## First extracted figures
+
+The rows' benches instantiate ldo, which is not laid out yet, so the first
+extracted figures come from a study run outside signoff:
+`studies/extracted/run.py` runs each bench on xschem's schematic netlist of
+ldo_core and on build/extracted/ldo_core.spice (`signoff extract
+signoff/ldo.toml ldo_core`, wire resistance and capacitance), each inside
+design/ldo.spice, at tt, 27 C, 1.8 V and at the worst point of the row in
+the schematic-level sign-off run, one ngspice thread a run (extracted study
+run).
+
+| Bench | Load | Point | Figure | Schematic | Extracted | Limit |
+|---|---|---|---|---|---|---|
+| regulation | 0 | tt, 27 C, 1.8 V | vout | 1.2027 V | 1.2027 V | 1.164 to 1.236 V |
+| regulation | 0 | fs, 125 C, 1.6 V | vout | 1.2144 V | 1.2126 V | 1.164 to 1.236 V |
+| regulation | 2 mA | tt, 27 C, 1.8 V | vout | 1.1966 V | 1.1964 V | 1.164 to 1.236 V |
+| regulation | 2 mA | fs, 125 C, 1.6 V | vout | 1.1914 V | 1.1886 V | 1.164 to 1.236 V |
+| loop | 0 | tt, 27 C, 1.8 V | phase margin | 83.1 deg | 82.4 deg | at least 45 deg |
+| loop | 0 | ff, -40 C, 1.6 V | phase margin | 76.2 deg | 75.9 deg | at least 45 deg |
+| loop | 2 mA | tt, 27 C, 1.8 V | phase margin | 86.3 deg | 84.9 deg | at least 45 deg |
+| loop | 2 mA | ff, -40 C, 1.6 V | phase margin | 86.0 deg | 84.8 deg | at least 45 deg |
+| small_step | 0 | tt, 27 C, 1.8 V | decay ratio | 0 | 0 | at most 0.3 |
+| small_step | 0 | ff, 125 C, 1.95 V | decay ratio | 0 | 0 | at most 0.3 |
+| small_step | 2 mA | tt, 27 C, 1.8 V | decay ratio | 0 | 0 | at most 0.3 |
+| small_step | 2 mA | ff, 125 C, 1.95 V | decay ratio | 0 | 0 | at most 0.3 |
+| load_step | | tt, 27 C, 1.8 V | undershoot | 78.3 mV | 83.8 mV | at most 150 mV |
+| load_step | | fs, 125 C, 1.6 V | undershoot | 95.0 mV | 102.3 mV | at most 150 mV |
+| quiescent | | tt, 27 C, 1.8 V | VIN current | 23.12 uA | 23.11 uA | at most 60 uA |
+| quiescent | | ff, 125 C, 1.95 V | VIN current | 34.43 uA | 34.61 uA | at most 60 uA |
+
+small_step's worst point at schematic level reads 0 everywhere, so it is run
+at ff, 125 C, 1.95 V, where the inner loop has its least margin. No figure
+that was run moved past its limit. The largest moves are the undershoot
+(+5.5 to +7.2 mV) and VOUT at 2 mA, fs, 125 C (-2.8 mV).
+
+### Gate node and inner loop
+
+The gate node's extracted wiring capacitance (every extracted capacitor on
+a piece of the gate net) is 91.6 fF, against 63.3 fF of gate capacitance of
+the pass array at the operating point on the schematic (tt, 27 C, 1.8 V,
+2 mA). The largest parts are coupling to dtail (26 fF) and to VIN (26 fF),
+most of it along the bias mirror's metal-2 tracks, where OUT3 (dtail) and
+OUT4 (gate) run side by side over its four rows. An earlier draft of the
+floorplan, with the gate devices at the far left of their row, gave
+108.9 fF.
+
+The driver's -3 dB frequency, read from v(gate)/v(ea) in the closed loop at
+2 mA, falls with extraction, and the ratio of it to the inner loop's
+crossover (A_driver gm_pass / (2 pi C_L), gm_pass from the schematic's
+device at the same point) falls below 1:
+
+| Point | Crossover, schematic | Driver -3 dB, schematic | Ratio | Crossover, extracted | Driver -3 dB, extracted | Ratio |
+|---|---|---|---|---|---|---|
+| ff, 125 C, 1.95 V | 35.1 MHz | 56.4 MHz | 1.60 | 37.4 MHz | 28.6 MHz | 0.76 |
+| fs, 125 C, 1.95 V | 33.3 MHz | 45.9 MHz | 1.38 | 33.1 MHz | 28.5 MHz | 0.86 |
+| tt, 27 C, 1.8 V | 35.2 MHz | 58.9 MHz | 1.68 | 36.8 MHz | 36.2 MHz | 0.99 |
+
+The small step nevertheless shows no second extremum on the extracted core
+at ff, 125 C, at 0 and 2 mA. The ratio is a rule of the architecture note,
+not a row; the ringing rows are the check, and they have been run extracted
+at the four points above only. The next steps are a gate net that does not
+run beside dtail in the bias mirror (a track order of the mirror generator)
+and a shorter gate track.
+
+### Strap drops
+
+With 2 mA at tt, 27 C, 1.8 V, the pass array's finger terminals on VIN sit
+20.5 mV below the VIN pin (37 mV at the lowest finger), and those on VOUT
+sit 20 mV above the VOUT pin (39 mV at the highest), read from the extracted
+netlist's node voltages (extracted study run). Both miss the 5 mV that the
+straps were meant to hold. Every finger shares the first 20 mV, so the
+resistance sits between the pins and the array's rails (the via stacks on
+the rails or the strap's joints), not in the fingers; it has not been traced
+further. The figure is listed in signoff/pending under the core's release
+row.
