@@ -152,7 +152,7 @@ Case 3: start-up passing with a dead start-up branch
 Fault draws on the schematic
 ----------------------------
 
-Two random draws of catastrophic faults on the LDO core's schematic (one device opened or shorted at a time, 28 faults in all, each scored against the locked rows at eleven points of the benches) left four faults that no row caught. A held-out check found, besides, that the block oscillated with EN a few hundred millivolts below VIN. The LDO core design note (Enable input and shutdown) gives the circuit changes and every figure; the runs are ``studies/enable/run.sh`` and the schematic-level ``signoff run signoff/ldo.toml``, both on the flat core, before the library's cells were instanced.
+Two random draws of catastrophic faults on the LDO core's schematic (one device opened or shorted at a time, 28 faults in all, each scored against the locked rows at eleven points of the benches) left four faults that no row caught. A held-out check found, besides, that the block oscillated with EN a few hundred millivolts below VIN. The LDO core design note (Enable input and shutdown) gives the circuit changes and every figure; the runs are ``studies/enable/run.sh`` and the schematic-level ``signoff run signoff/ldo.toml``, on the core with the library's cells instanced.
 
 .. list-table::
    :header-rows: 1
@@ -161,17 +161,17 @@ Two random draws of catastrophic faults on the LDO core's schematic (one device 
      - Now
      - Caught by
    * - ME2 drain opened
-     - ME2 is redundant with EN low, because ME1 clears nb and the diode MB3 lets pb rise by itself. The worst shutdown current moves from 0.068 to 0.114 uA.
+     - ME2 is redundant with EN low, because ME1 clears nb and the diode MB3 lets pb rise by itself. The worst shutdown current moves from 0.068 to 0.109 uA.
      - No row. Listed in signoff/pending under the LDO core's release row.
    * - MI1 drain opened
      - enb never rises, so the block stays on with EN low.
-     - shutdown and shutdown_en_level, 16.4 to 34.5 uA at every point.
+     - shutdown and shutdown_en_level, 16.5 to 34.5 uA at every point.
    * - MI1 gate shorted to its source (EN tied to VIN)
      - The bench's EN source is tied to VIN through 1 Ohm.
      - shutdown and shutdown_en_level, over 1 A at every point.
    * - One unit of the divider's upper half shorted
-     - VOUT falls by about 28 mV at every point and stays inside row 1's window without mismatch (1.166 V at worst).
-     - vout_mismatch only: 61 of 480 samples below 1.164 V, worst 1.1555 V.
+     - VOUT falls by about 28 mV at every point, to 1.1635 V at worst without mismatch.
+     - vout at one point (1.1635 V), the three start-up rows and en_level_vout at the same point, and vout_mismatch (91 of 480 samples below 1.164 V, worst 1.1506 V). On the flat core only vout_mismatch caught it.
    * - EN at 0.7 VIN (held-out check)
      - The first core fell into a relaxation oscillation, VOUT 0.230 to 1.359 V at fs, 125 C, 1.95 V, 2 mA. The mended core has an input inverter and buffer, so every switch sees full levels.
      - en_level_vout and en_level_ripple: VOUT 1.1941 to 1.2090 V and 0 mV peak to peak at every point.

@@ -161,9 +161,14 @@ and a shorter gate track.
 With 2 mA at tt, 27 C, 1.8 V, the pass array's finger terminals on VIN sit
 20.5 mV below the VIN pin (37 mV at the lowest finger), and those on VOUT
 sit 20 mV above the VOUT pin (39 mV at the highest), read from the extracted
-netlist's node voltages (extracted study run). Both miss the 5 mV that the
-straps were meant to hold. Every finger shares the first 20 mV, so the
-resistance sits between the pins and the array's rails (the via stacks on
-the rails or the strap's joints), not in the fingers; it has not been traced
-further. The figure is listed in signoff/pending under the core's release
-row.
+netlist's node voltages (extracted study run). Measured that way, both
+miss the 5 mV that the straps were meant to hold. Two hand reruns of the
+study's strap deck, printing every piece of VOUT and the pieces of VIN
+within four resistors of the fingers (not part of the study script), place
+the drop: the strap pieces over the rails sit 2.2 mV below the VIN pin and
+3.3 mV above the VOUT pin, and the other 17 to 18 mV lie inside
+pass_array_ldo_ring, between its rails and the fingers' diffusion, in the
+source and drain columns and their contacts. So the straps themselves hold
+the 5 mV, and the array's columns do not; the array's drop counts against
+dropout like the device's own resistance. The figure is listed in
+signoff/pending under the core's release row.

@@ -12,10 +12,9 @@ XCC, XDIV), so the schematic holds the same dummies and units as the layout
 circuit yet.
 
 Figures below come from three runs on this machine, all on the core with
-the mended enable input and the 55 um pass array at L = 0.18 um. The
-sign-off run and the study run are on the core with the library's cells;
-the enable study run was made on the flat core of the same sizes, before the
-cells were instanced.
+the mended enable input and the 55 um pass array at L = 0.18 um, with the
+library's cells instanced. The enable study run's "before" core is the first
+core, kept as studies/enable/ldo_core_before.spice.
 
 - **sign-off run**: `signoff run signoff/ldo.toml`, on the schematic netlists,
   at the five locked corners, -40, 27 and 125 C, VIN = 1.6 and 1.95 V, and
@@ -144,12 +143,6 @@ three rows has been worked on yet.
 
 ## Enable input and shutdown
 
-The figures of this section come from the flat core (enable study run, and
-the sign-off run before the library's cells were instanced). The enable
-devices are the same single transistors in both; on the present core the
-sign-off run gives shutdown at most 0.068 uA and shutdown_en_level at most
-0.148 uA (Results at schematic level).
-
 ### Benches and rows
 
 - **shutdown** starts the block from 0 V (VIN and EN ramped together over
@@ -210,10 +203,10 @@ Three changes, each at its cause:
    driver's floor).
 
 Results (sign-off run): shutdown at most 0.068 uA (fs, 125 C, 1.95 V),
-shutdown_en_level at most 0.148 uA (ff, 125 C, 1.95 V), en_level_vout 1.1941
-to 1.2090 V and en_level_ripple 0 at every point. Every other row that was
+shutdown_en_level at most 0.148 uA (ff, 125 C, 1.95 V), en_level_vout 1.1914
+to 1.2144 V and en_level_ripple 0 at every point. Every other row that was
 met is still met at every corner (Results at schematic level). The start-up
-node reads 4.4 to 18.0 mV over the en_level window at every point, highest at
+node reads 4.4 to 17.9 mV over the en_level window at every point, highest at
 fs, -40 C, 1.95 V, so MS3's gate is far below its threshold and the start-up
 branch is off in normal operation.
 
@@ -244,7 +237,7 @@ eni crosses half VIN. The figures are fractions of VIN (enable study run):
 The thresholds lie between 0.345 and 0.565 VIN. The smallest margin is
 0.045 VIN (72 mV) above the 0.3 VIN off level, falling at sf, -40 C, 1.6 V;
 the margin below the 0.7 VIN on level is at least 0.135 VIN. VOUT with EN
-high on the ramp was 1.194 V or more at every point. The circuit has no
+high on the ramp was 1.191 V or more at every point. The circuit has no
 hysteresis; we read the gap between the rising and falling figures (up to
 0.04 VIN, cold) as the delay of the weak input stage on the ramp, which
 has not been measured on its own. Between 0.3 and 0.7 VIN the block's state
@@ -262,9 +255,9 @@ is the first core, "after" the mended one; MI1 is the input pfet in both.
 | ME2 drain open | before | 0.29 to 3.12 uA, 2 over | 0.30 to 5.68 uA, 6 over | not told apart from the core |
 | MI1 drain open | before | 26.5 to 95.7 uA, all over | 0.33 to 72.4 uA, 28 over | yes |
 | MI1 gate to source | before | 1.6 to 1.95 A, all over | 1.12 to 1.37 A, all over | yes |
-| none | after | 0.0003 to 0.068 uA | 0.0012 to 0.148 uA | (met) |
-| ME2 drain open | after | 0.021 to 0.114 uA | 0.019 to 0.208 uA | no |
-| MI1 drain open | after | 16.4 to 34.5 uA, all over | 16.4 to 34.5 uA, all over | yes |
+| none | after | 0.0001 to 0.068 uA (sign-off run) | 0.0012 to 0.148 uA (sign-off run) | (met) |
+| ME2 drain open | after | 0.015 to 0.109 uA | 0.016 to 0.197 uA | no |
+| MI1 drain open | after | 16.5 to 34.5 uA, all over | 16.5 to 34.4 uA, all over | yes |
 | MI1 gate to source | after | 1.6 to 1.95 A, all over | 1.12 to 1.37 A, all over | yes |
 
 With MI1's drain open, enb never rises, so the block stays on and draws its
@@ -272,7 +265,7 @@ quiescent current. With MI1's gate shorted to its source the bench's EN
 source is tied to VIN through 1 Ohm. ME2 with its drain open still passes:
 with EN low, ME1 clears nb, so the bias stops and MB3 (the diode of the bias mirror) lets
 pb rise towards VIN by itself; ME2 only pins pb at VIN. The fault moves the
-worst shutdown current from 0.068 to 0.114 uA and from 0.148 to 0.208 uA,
+worst shutdown current from 0.068 to 0.109 uA and from 0.148 to 0.197 uA,
 far inside the 2 uA row. It is listed in signoff/pending under the LDO core's
 release row. ME2 is kept, because a PMOS line held hard at VIN keeps every
 PMOS current source off whatever the leakage.
@@ -280,15 +273,18 @@ PMOS current source off whatever the leakage.
 ### Shorted divider unit
 
 The same draws left one more survivor: one 17 um unit of the divider's upper
-half shorted (XR102), which moves the tap ratio by a twenty-fifth of the upper
-half. Through the whole schematic-level sign-off (enable study run, a
-configuration that differs from signoff/ldo.toml only in its name and its
-schematic), the vout row still passes, at 1.166 to 1.180 V against 1.1941 to
-1.2090 V unfaulted, 2 mV above its lower limit at fs, 125 C, 1.6 V, 2 mA.
-The vout_mismatch row catches it: 61 of its 480 samples fall below 1.164 V,
-the worst at 1.1555 V (tt, -40 C, 1.6 V, 2 mA, sample 1). Every other row
-passes. The fault is therefore caught by the Monte Carlo row only, which the
-fault draws did not run.
+half shorted (XR3 of divider_feedback), which moves the tap ratio by a
+twenty-fifth of the upper half. Through the whole schematic-level sign-off
+(enable study run, a configuration that differs from signoff/ldo.toml only
+in its name, its schematic and the absence of the core's layout), VOUT falls
+by about 28 mV, to 1.1635 to 1.1855 V without mismatch. On the present core
+that is caught: vout misses at one point (1.1635 V at fs, 125 C, 1.6 V,
+2 mA), and so do startup, startup_en_late, startup_en_repeat and
+en_level_vout at the same corner; vout_mismatch misses with 91 of its 480
+samples under 1.164 V, the worst at 1.1506 V (tt, -40 C, 1.6 V, 2 mA, sample
+24). On the flat core, whose VOUT sat 2.7 mV higher there, only
+vout_mismatch caught it (61 of 480 samples). The margin of the plain rows is
+under a millivolt, so the Monte Carlo row is the one that holds this fault.
 
 ## Inner loop at 2 mA
 
