@@ -7,13 +7,17 @@ empty HOME.
 
 ## Measured
 
-| Step | Generator core landing | Matched primitives (e912b4d) | Enable input (99fd02a) |
-|---|---|---|---|
-| pytest | 0.4 s (40 tests) | 40 s (215 tests) | 38 s (222 tests) |
-| `signoff run signoff/primitives.toml` | 5 s (7 cells) | 80 s (19 cells, 3 matching rows of 200 samples) | 74 s |
-| `signoff run signoff/ldo.toml` | 0 s (no bench) | 1,043 s | 1,123 s (shutdown and en_level added) |
-| `make test` | | 1,174 s | 1,243 s |
-| whole `.ci/run` | 18 s | 1,184 s (19 min 44 s) | 1,252 s (20 min 52 s) |
+| Step | Generator core landing | Matched primitives (e912b4d) | Enable input (99fd02a) | Core layout (fafbb28) |
+|---|---|---|---|---|
+| pytest | 0.4 s (40 tests) | 40 s (215 tests) | 38 s (222 tests) | 38 s (297 tests) |
+| `signoff run signoff/primitives.toml` | 5 s (7 cells) | 80 s (19 cells, 3 matching rows of 200 samples) | 74 s | 83 s (20 cells) |
+| `signoff run signoff/ldo.toml` | 0 s (no bench) | 1,043 s | 1,123 s (shutdown and en_level added) | 1,316 s (ldo_core's DRC, LVS and extraction, and the schematic with the library's cells) |
+| `make test` | | 1,174 s | 1,243 s | 1,450 s |
+| whole `.ci/run` | 18 s | 1,184 s (19 min 44 s) | 1,252 s (20 min 52 s) | 1,459 s (24 min 19 s) |
+
+The run of 44849ea, one commit before fafbb28 with the same code, took
+1,532 s while studies ran on the machine's other six cores; the table gives
+the run of fafbb28, which shared the machine only with that run's end.
 
 The pytest run grew with the matching-bench tests, which run ngspice on
 planted offsets.
