@@ -3,8 +3,8 @@
 from dataclasses import dataclass, field
 
 from . import rules
-from .geometry import Layout, LayoutError, Rect, bounding
-from .route import CUTS, MIN_WIDTH, STACK, route, via_stack
+from .geometry import Layout, LayoutError, Rect
+from .route import via_stack
 
 SPACING = {"li": rules.LI_SPACING, "m1": rules.MET1_SPACING, "m2": rules.MET2_SPACING,
            "m3": rules.MET3_SPACING, "m4": rules.MET4_SPACING}
@@ -80,19 +80,10 @@ class Assembly:
             raise LayoutError(f"{net} on {layer} at {rect} comes too close to {found}")
         self.wires.append((layer, rect, net))
 
-    # ROUTING
-    def wire(self, net, points, layers, width=None):
-        """A route of the routing module, held clear of every other net's metal."""
-        drawn = route(Layout("scratch"), net, points, layers, width)
-        for layer, rect in drawn.wires:
-            self.claim(layer, rect, net)
-        for stack in drawn.stacks:
-            for layer, rect in stack.pads.items():
-                self.claim(layer, rect, net)
-        return self.copy(drawn)
-
-    def stack(self, net, lower, upper, cover):
-        drawn = via_stack(Layout("scratch"), lower, upper, cover)
+    # VIA STACKS
+    def stack(self, net, lower, upper, cover, current_ma=None):
+        """A via stack of the routing module over cover, held clear of other nets above lower."""
+        drawn = via_stack(Layout("scratch"), lower, upper, cover, current_ma)
         for layer, rect in drawn.pads.items():
             if layer != lower:
                 self.claim(layer, rect, net)
@@ -104,23 +95,6 @@ class Assembly:
                 self.layout.paint(layer, cut)
         return drawn
 
-    def copy(self, drawn):
-        self.layout.section(f"{drawn.net} route")
-        for layer, rect in drawn.wires:
-            self.layout.paint(layer, rect)
-        for stack in drawn.stacks:
-            for layer, rect in stack.pads.items():
-                self.layout.paint(layer, rect)
-            for layer, cuts in stack.cuts.items():
-                for cut in cuts:
-                    self.layout.paint(layer, cut)
-        return drawn
-
-    def pin(self, net, layer, rect):
-        self.claim(layer, rect, net)
-        self.layout.paint(layer, rect)
-        self.layout.port(net, layer, rect)
-
 
 def overlaps(a, b):
     return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
@@ -129,24 +103,6 @@ def overlaps(a, b):
 def square(x, y, side):
     half = side // 2
     return Rect(x - half, y - half, x - half + side, y - half + side)
-
-
-def pad_side(layer):
-    """Side of a square that holds one cut from layer to the metal above, on the grid."""
-    cut = CUTS[layer]
-    side = cut.size + 2 * cut.below
-    return max(side, MIN_WIDTH[layer]) + (max(side, MIN_WIDTH[layer]) % 10)
-
-
-def up_to(layer, target):
-    order = list(STACK)
-    if order.index(target) <= order.index(layer):
-        raise LayoutError(f"{target} is not above {layer}")
-    return order[order.index(layer):order.index(target) + 1]
-
-
-def extent(rects):
-    return bounding(rects)
 
 
 # ACCESS FROM A PORT UP TO METAL 3

@@ -6,12 +6,12 @@ from .device import mos_device, resistor_bar
 from .geometry import Layout, LayoutError, Rect, bounding
 from .guard_ring import TAP_WIDTH, draw_ring
 from .library import draw
-from .route import via_stack
 
 GAP = 2000                 # between blocks in a row
 ROW_GAP = 2500             # between rows
 RING_CLEARANCE = 1000      # from a group's blocks to its ring
 PIN_DEPTH = 2000
+VIA3_REACH = rules.VIA3_SIZE // 2 + rules.MET3_ENCLOSE_VIA3_ONE_SIDE + 5   # spur end past a via3 centre
 
 # DEVICES
 # instance, device, total width and length in um, fingers, drain, gate, source
@@ -55,10 +55,6 @@ RB = ("XRB", 8, {"P": "rs", "M": "VSS", "SUB": "VSS"})
 # Tracks in the channel, bottom up; the supplies sit at the edges.
 CHANNEL_NETS = ["VSS", "EN", "eni", "enb", "su", "rs", "nb", "db", "da", "fb", "VREF", "ea",
                 "tail", "dtail", "pb", "gate", "VIN"]
-
-
-def single(name, device, width, length, fingers):
-    return mos_device(name, device, width, length, fingers)
 
 
 def place_row(assembly, blocks, x, y, right=None):
@@ -122,11 +118,12 @@ def ldo_core(name="ldo_core"):
         connect(cell, CELLS[cell][1])
     singles = []
     for instance, device, width, length, fingers, drain, gate, source in NMOS:
-        singles.append((instance, single(f"{name}_{instance}", device, width, length, fingers)))
+        singles.append((instance, mos_device(f"{name}_{instance}", device, width, length, fingers)))
         connect(instance, {"D": drain, "G": gate} if source == "VSS" else {"D": drain, "G": gate, "S": source})
     block, length, table = RB
     singles.append((block, resistor_bar(f"{name}_{block}", length)))
-    connect(block, {"P": "rs", "SUB": "VSS"})
+    # The top head M is tied to the body tap SUB on metal 1 below.
+    connect(block, {port: net for port, net in table.items() if port != "M"})
     top = place_row(assembly, singles, nmos_left, top + ROW_GAP)
     for instance, *_, source in NMOS:
         if source == "VSS":
@@ -149,7 +146,7 @@ def ldo_core(name="ldo_core"):
     y = channel_y1 + TAP_WIDTH + RING_CLEARANCE + rules.NWELL_ENCLOSE_NTAP
     singles = []
     for instance, device, width, length, fingers, drain, gate, source in PMOS:
-        singles.append((instance, single(f"{name}_{instance}", device, width, length, fingers)))
+        singles.append((instance, mos_device(f"{name}_{instance}", device, width, length, fingers)))
         connect(instance, {"D": drain, "G": gate} if source == "VIN" else {"D": drain, "G": gate, "S": source})
     # The gate node's devices sit at the right, next to the pass array; the
     # single devices and the bias mirror end where the driver pair ends.
@@ -170,7 +167,6 @@ def ldo_core(name="ldo_core"):
     pmos_ring = draw_ring(assembly.layout, "nwell", pmos_inner)
     body_rail(assembly, [instance for instance, *_ in PMOS], pmos_ring[2])
 
-
     # PASS ARRAY AND CC
     right = max(pmos_inner.x1, nmos_inner.x1) + TAP_WIDTH + 6000
     assembly.place("XPASS", draw(CELLS["XPASS"][0]), right, channel_y1 + 2000)
@@ -190,8 +186,7 @@ def ldo_core(name="ldo_core"):
     strap_current_ma = 2
     width = 2000
     layer, source_rail = assembly.port("XPASS", "S")
-    stack = via_stack(Layout("scratch"), "m1", "m4", source_rail, strap_current_ma)
-    paint_stack(assembly, "VIN", stack)
+    assembly.stack("VIN", "m1", "m4", source_rail, strap_current_ma)
     vin_y = (source_rail.y0 + source_rail.y1) // 2
     vin_strap = Rect(source_rail.x0, vin_y - width // 2, edge_x, vin_y + width // 2)
     assembly.claim("m4", vin_strap, "VIN")
@@ -201,8 +196,7 @@ def ldo_core(name="ldo_core"):
     assembly.layout.port("VIN", "m4", Rect(edge_x - PIN_DEPTH, vin_strap.y0, edge_x, vin_strap.y1))
 
     layer, drain_rail = assembly.port("XPASS", "D")
-    stack = via_stack(Layout("scratch"), "m1", "m4", drain_rail, strap_current_ma)
-    paint_stack(assembly, "VOUT", stack)
+    assembly.stack("VOUT", "m1", "m4", drain_rail, strap_current_ma)
     vout_y = (drain_rail.y0 + drain_rail.y1) // 2
     vout_strap = Rect(drain_rail.x0, vout_y - width // 2, edge_x, vout_y + width // 2)
     assembly.claim("m4", vout_strap, "VOUT")
@@ -279,16 +273,6 @@ def ldo_core(name="ldo_core"):
     return assembly.layout
 
 
-def paint_stack(assembly, net, stack):
-    for layer, rect in stack.pads.items():
-        if layer != "m1":
-            assembly.claim(layer, rect, net)
-        assembly.layout.paint(layer, rect)
-    for layer, cuts in stack.cuts.items():
-        for cut in cuts:
-            assembly.layout.paint(layer, cut)
-
-
 def draw_access(assembly, net, layer, x, y, allow=()):
     for shape_layer, shape in access_shapes(layer, x, y, allow[0] if allow else None):
         if shape_layer in ("m2", "m3"):
@@ -298,9 +282,8 @@ def draw_access(assembly, net, layer, x, y, allow=()):
 
 def spur_between(assembly, net, x, y_from, y_to):
     """A metal-3 spur from a metal-4 strap at y_from down or up to a track at y_to."""
-    reach = rules.VIA3_SIZE // 2 + rules.MET3_ENCLOSE_VIA3_ONE_SIDE + 5
     low, high = sorted((y_from, y_to))
-    rect = Rect(x - SPUR // 2, low - reach, x + SPUR // 2, high + reach)
+    rect = Rect(x - SPUR // 2, low - VIA3_REACH, x + SPUR // 2, high + VIA3_REACH)
     assembly.claim("m3", rect, net)
     assembly.layout.paint("m3", rect)
     assembly.layout.paint("via3", square(x, y_from, rules.VIA3_SIZE))
@@ -329,10 +312,9 @@ def center(rect):
 
 def spur_line(x, y, track):
     """Metal 3 from a pad at y to a via3 on the track, past the via by its one-sided enclosure."""
-    reach = rules.VIA3_SIZE // 2 + rules.MET3_ENCLOSE_VIA3_ONE_SIDE + 5
     low, high = sorted((y, track))
-    y0 = low - (reach if low == track else SPUR // 2)
-    y1 = high + (reach if high == track else SPUR // 2)
+    y0 = low - (VIA3_REACH if low == track else SPUR // 2)
+    y1 = high + (VIA3_REACH if high == track else SPUR // 2)
     least = rules.MET3_AREA // SPUR + 10
     if y1 - y0 < least:
         grow = (least - (y1 - y0) + 9) // 10 * 5
@@ -362,6 +344,7 @@ def jogged(layer, x, y, jog, port):
 def spur(assembly, net, layer, rect, track, block, rightmost=False):
     """Take a port up to metal 3 and run a spur to its track; returns the spur's x."""
     allow = [rect] if layer == "m2" else []
+    reasons = []
     for jog in JOGS:
         points = access_points(rect, track)
         if rightmost:
@@ -373,9 +356,10 @@ def spur(assembly, net, layer, rect, track, block, rightmost=False):
             pads = [(lay, shape) for lay, shape in shapes if lay in ("m2", "m3")]
             y = center([shape for lay, shape in shapes if lay == "m3"][0])[1]
             line = spur_line(x + jog, y, track)
-            if any(assembly.clash(lay, shape, net, allow) for lay, shape in pads):
-                continue
-            if assembly.clash("m3", line, net):
+            found = [assembly.clash(lay, shape, net, allow) for lay, shape in pads]
+            found.append(assembly.clash("m3", line, net))
+            if any(found):
+                reasons += [reason for reason in found if reason][:1]
                 continue
             for shape_layer, shape in shapes:
                 if shape_layer in ("m2", "m3"):
@@ -384,12 +368,5 @@ def spur(assembly, net, layer, rect, track, block, rightmost=False):
             assembly.claim("m3", line, net)
             assembly.layout.paint("m3", line)
             return x + jog
-    reasons = []
-    for x, y in access_points(rect, track)[:3]:
-        pads = [(lay, shape) for lay, shape in access_shapes(layer, x, y) if lay in ("m2", "m3")]
-        low, high = sorted((y, track))
-        line = Rect(x - SPUR // 2, low - SPUR // 2, x + SPUR // 2, high + SPUR // 2)
-        reasons += [assembly.clash(lay, shape, net, allow) for lay, shape in pads]
-        reasons.append(assembly.clash("m3", line, net))
-    found = "; ".join(reason for reason in reasons if reason)
+    found = "; ".join(dict.fromkeys(reasons[:3]))
     raise LayoutError(f"no room for a spur from {block} to {net}'s track: {found}")

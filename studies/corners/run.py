@@ -15,7 +15,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "corners"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "studies"))
 import measure  # noqa: E402
+from corner import corner_text  # noqa: E402
 
 # Passives against transistors, which the locked corners pair the other way round
 CROSSINGS = [("ff", "high", "high"), ("ss", "low", "low")]
@@ -40,19 +42,6 @@ RUNS = [
 LIMITS = {"vout": (1.164, 1.236), "iq_ua": (None, 60), "pm_deg": (45, None),
           "decay_ratio": (None, 0.3), "undershoot_mv": (None, 150), "vout_20us": (1.164, 1.236),
           "ivin_ua": (None, 2), "vout_pp_mv": (None, 5)}
-
-
-def corner_text(fet, res, cap, temp):
-    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    rescap = f"res_{res}__cap_{cap}"
-    parts = [f"parameters_fet_{fet}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
-             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += [f".include {combined}/continuous/{part}.spice" for part in parts]
-    lines += [f".include {combined}/corners/{fet}.spice", f".include {combined}/corners/{fet}/specialized_cells.spice",
-              f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice",
-              f".temp {temp}"]
-    return "\n".join(lines) + "\n"
 
 
 def figure(bench, folder, log, name):

@@ -17,7 +17,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "extracted_study"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "studies"))
 import measure  # noqa: E402
+from corner import corner_text  # noqa: E402
 
 NETLISTS = {
     "schematic": ROOT / "build" / "schematic" / "ldo_core.spice",
@@ -73,24 +75,6 @@ def strap_deck(text):
     prints = [f'echo "finger_node {node} = $&v(xdut.xcore.{node.lower()})"' for node in nodes]
     end = body.index(".endc")
     return title, body[:end] + prints + body[end:]
-
-
-def corner_text(fet, res, cap, temp):
-    """The model include for one corner of the kit's combined library, as studies/corner.sh writes it."""
-    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    rescap = f"res_{res.replace('nom', 'typical')}__cap_{cap.replace('nom', 'typical')}"
-    parts = [f"parameters_fet_{fet}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
-             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += [f".include {combined}/continuous/{part}.spice" for part in parts]
-    lines += [f".include {combined}/corners/{fet}.spice", f".include {combined}/corners/{fet}/specialized_cells.spice",
-              f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice",
-              f".temp {temp}"]
-    for line in lines[1:-1]:
-        path = Path(line.split(" ", 1)[1])
-        if not path.is_file():
-            raise SystemExit(f"no model file {path}")
-    return "\n".join(lines) + "\n"
 
 
 def deck_body(bench):
