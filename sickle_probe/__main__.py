@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import library
+from . import library, reconstruct
 from .blocks import BLOCKS
 from .geometry import LayoutError
 from .magic import MagicError, write_views
@@ -15,11 +15,25 @@ def main(argv=None):
     build.add_argument("cells", nargs="*", help="default: every cell of the library and every block")
     build.add_argument("--build", default="build", type=Path)
     commands.add_parser("cells", help="list the library's cells and blocks")
+    probe = commands.add_parser("reconstruct", help="the probed node's voltage from a test-pin decay")
+    probe.add_argument("decay", type=Path, help="tester's CSV: time and test-pin voltage, units in the header")
+    for kind, pin in reconstruct.MONITOR_PINS.items():
+        probe.add_argument(f"--{pin.lower().replace('_', '-')}", dest=kind, type=Path, required=True,
+                           help=f"{pin} sweep: voltage and current, units in the header")
+    probe.add_argument("--vin", type=float, required=True, help="VIN during the measurement, V")
+    probe.add_argument("--pin-pf", type=float, required=True, help="the test pin's own capacitance, pF")
+    probe.add_argument("--cex-pf", type=float, default=100.0, help="the tester's capacitor, pF")
+    probe.add_argument("--model", choices=["table", "square"], default="table")
+    probe.add_argument("--margin-mv", type=float, default=100.0, help="M1 saturation margin, mV")
+    probe.add_argument("--out", type=Path, help="CSV of every sample with its path voltages")
+    probe.add_argument("--plot", type=Path, help="PNG of the decay with the used window marked")
     args = parser.parse_args(argv)
 
     if args.command == "cells":
         print("\n".join([*library.CELLS, *BLOCKS]))
         return 0
+    if args.command == "reconstruct":
+        return reconstruct_command(args)
 
     try:
         for name in args.cells or [*library.CELLS, *BLOCKS]:
@@ -29,6 +43,32 @@ def main(argv=None):
     except (KeyError, LayoutError, MagicError) as error:
         print(f"sickle-probe: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def reconstruct_command(args):
+    try:
+        if args.vin <= 0 or args.cex_pf <= 0 or args.pin_pf < 0:
+            raise reconstruct.ReconstructionError("VIN and Cex must be positive, the pin capacitance not negative")
+        decay = reconstruct.read_decay(args.decay)
+        monitors = reconstruct.read_monitors({kind: getattr(args, kind) for kind in reconstruct.MONITOR_PINS})
+        models = reconstruct.fit_models(monitors, args.vin)
+        cex_f = (args.cex_pf + args.pin_pf) * 1e-12
+        result = reconstruct.reconstruct(decay, models, cex_f, model=args.model, margin_v=args.margin_mv * 1e-3)
+    except reconstruct.ReconstructionError as error:
+        print(f"sickle-probe reconstruct: {error}", file=sys.stderr)
+        return 1
+
+    # nothing is written until the reconstruction has succeeded
+    if args.out:
+        reconstruct.write_result(result, args.out)
+    if args.plot:
+        reconstruct.plot_result(result, args.plot)
+    first, last = result.window_s
+    print(f"Cex {args.cex_pf:g} pF + test pin {args.pin_pf:g} pF")
+    print(f"M1 saturation margin {args.margin_mv:g} mV, model {args.model}")
+    print(f"samples used {len(result.used)} of {len(result.samples)}, {first * 1e6:.4f} to {last * 1e6:.4f} us")
+    print(f"node {result.node_v:.5f} V (spread {result.spread_v * 1e3:.2f} mV over the samples used)")
     return 0
 
 

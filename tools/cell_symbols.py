@@ -24,6 +24,14 @@ CELLS = [
     "divider_feedback",
 ]
 
+# CELLS OF THE PROBE
+PROBE_CELLS = [
+    "inverter_decode",
+    "transmission_gate_mux",
+    "sense_cell_probe",
+    "probe",
+]
+
 
 PIN_DIRECTIONS = {"I": "in", "O": "out", "B": "inout"}
 
@@ -50,12 +58,12 @@ def symbol(cell, pins, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("cells", nargs="*", help="default: the cells that ldo_core instantiates")
+    parser.add_argument("cells", nargs="*", help="default: the cells that ldo_core instantiates, and the probe cells")
     parser.add_argument("--netlists", type=Path, default=Path("build/schematic"))
     parser.add_argument("--folder", type=Path, default=Path("xschem"))
     args = parser.parse_args(argv)
     try:
-        for cell in args.cells or CELLS:
+        for cell in args.cells or CELLS + PROBE_CELLS:
             netlist = args.netlists / f"{cell}.spice"
             path = args.folder / f"{cell}.sym"
             path.write_text(symbol(cell, subckt_ports(netlist, cell), netlist))

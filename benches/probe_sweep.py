@@ -1,0 +1,176 @@
+"""Reconstructs every decay of a probe_sweep run and compares it with ngspice's own node voltage."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sickle_probe import reconstruct as rec  # noqa: E402
+
+CEX_F = 100e-12
+DROP_V = 0.03                # the deck ends each decay after this fall
+MONITOR_FILES = {"n": "mon_n.txt", "p": "mon_p.txt", "vt": "mon_vt.txt", "vs": "mon_vs.txt"}
+
+
+def read_rows(path, width):
+    path = Path(path)
+    if not path.is_file():
+        raise rec.ReconstructionError(f"{path}: no such data file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise rec.ReconstructionError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != width:
+            raise rec.ReconstructionError(f"{path}:{number}: {len(values)} columns, expected {width}")
+        rows.append(values)
+    if not rows:
+        raise rec.ReconstructionError(f"{path}: empty")
+    return rows
+
+
+def read_decay_table(path):
+    """pass, input, forced level, start and stop time of each decay, as the deck wrote them."""
+    path = Path(path)
+    if not path.is_file():
+        raise rec.ReconstructionError(f"{path}: no such data file")
+    lines = path.read_text().split("\n")
+    decays = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            decays.append((int(float(words[0])), int(float(words[1])), float(words[2]),
+                           float(words[3]), float(words[4])))
+        except (ValueError, IndexError):
+            raise rec.ReconstructionError(f"{path}:{number}: not a decay row: {line.strip()[:60]}") from None
+    if not decays:
+        raise rec.ReconstructionError(f"{path}: no decays")
+    return decays
+
+
+def write_tester_files(folder, inputs=4):
+    """The tester's view of the run: one CSV per decay and one per monitor pin."""
+    folder = Path(folder)
+    for kind, name in MONITOR_FILES.items():
+        rows = read_rows(folder / name, 2)
+        with open(folder / f"{rec.MONITOR_PINS[kind].lower()}.csv", "w") as out:
+            out.write("v [V],i [A]\n")
+            out.writelines(f"{v:.6f},{i:.6e}\n" for v, i in rows)
+
+    waves = read_rows(folder / "tp.txt", 2 * (1 + 2 * inputs))
+    decays = []
+    for pass_number, channel, level, start, stop in read_decay_table(folder / "decays.txt"):
+        rows = [row for row in waves if start <= row[0] <= stop]
+        path = folder / f"decay_{pass_number}_{channel}.csv"
+        with open(path, "w") as out:
+            out.write("time [s],tp [V]\n")
+            out.writelines(f"{row[0] - start:.9e},{row[1]:.7f}\n" for row in rows)
+        decays.append((pass_number, channel, level, start, stop, path))
+    return waves, decays
+
+
+def node_at(waves, channel, time_s):
+    """ngspice's own voltage of the channel's node at time_s, interpolated between its points."""
+    for before, after in zip(waves, waves[1:]):
+        if before[0] <= time_s <= after[0]:
+            fraction = 0 if after[0] == before[0] else (time_s - before[0]) / (after[0] - before[0])
+            column = 3 + 2 * channel
+            return before[column] + fraction * (after[column] - before[column])
+    raise rec.ReconstructionError(f"no node voltage at {time_s:.6g} s")
+
+
+def drain_at(waves, channel, time_s, inputs=4):
+    """ngspice's own voltage of the channel's M1 drain at the last point up to time_s."""
+    before = [row for row in waves if row[0] <= time_s]
+    if not before:
+        raise rec.ReconstructionError(f"no drain voltage at {time_s:.6g} s")
+    return before[-1][3 + 2 * (inputs + channel)]
+
+
+def worst(errors):
+    """The error of greatest magnitude, with its sign."""
+    if not errors:
+        raise rec.ReconstructionError("no errors to judge")
+    return max(errors, key=abs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--margin", type=float, default=0.1, help="M1 saturation margin, V")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+
+    try:
+        vin = float((folder / "vin.txt").read_text().split()[0]) if (folder / "vin.txt").is_file() else None
+        if vin is None:
+            raise rec.ReconstructionError(f"{folder / 'vin.txt'}: no such data file")
+        pin_f = float((folder / "tp_own.txt").read_text().split()[0]) if (folder / "tp_own.txt").is_file() else None
+        if pin_f is None:
+            raise rec.ReconstructionError(f"{folder / 'tp_own.txt'}: no such data file")
+        cex_f = CEX_F + pin_f
+        waves, decays = write_tester_files(folder)
+        monitors = rec.read_monitors({kind: folder / f"{pin.lower()}.csv" for kind, pin in rec.MONITOR_PINS.items()})
+        models = rec.fit_models(monitors, vin)
+    except rec.ReconstructionError as error:
+        print(f"probe_sweep: {error}")
+        return 1
+
+    print(f"tp_own_pf = {pin_f * 1e12:.4f}")
+    print(f"M1 square law: K {models.sense.k * 1e6:.2f} uA/V2, Vt0 {models.sense.vt0:.4f} V, "
+          f"lambda {models.sense.lam:.3f} /V")
+    print(f"PMOS square law: K {models.pmos.k * 1e6:.1f} uA/V2, Vt0 {models.pmos.vt0:.4f} V, "
+          f"gamma {models.pmos.gamma:.3f}, lambda {models.pmos.lam:.3f} /V")
+    print(f"NMOS square law: K {models.nmos.k * 1e6:.1f} uA/V2, Vt0 {models.nmos.vt0:.4f} V, "
+          f"gamma {models.nmos.gamma:.3f}, lambda {models.nmos.lam:.3f} /V")
+    print(f"saturation margin {args.margin * 1e3:.0f} mV")
+
+    errors = {"table": [], "square": []}
+    drains = []
+    failed = 0
+    for pass_number, channel, level, start, stop, path in decays:
+        decay = rec.read_decay(path)
+        fall = decay.tp_v[0] - decay.tp_v[-1]
+        if fall < 0.9 * DROP_V:
+            print(f"probe_sweep: decay {pass_number} of input {channel} fell {fall * 1e3:.1f} mV "
+                  f"before the record ended, not {DROP_V * 1e3:.0f} mV")
+            failed += 1
+            continue
+        drain = drain_at(waves, channel, stop)
+        drains.append(drain)
+        words = [f"decay pass {pass_number} input {channel} at {level:.4f} V: {1e6 * (stop - start):.3f} us, "
+                 f"M1 drain {drain:.4f} V at the end"]
+        for model in errors:
+            try:
+                result = rec.reconstruct(decay, models, cex_f, model=model, margin_v=args.margin)
+            except rec.ReconstructionError as error:
+                words.append(f"{model} failed ({error})")
+                failed += 1
+                continue
+            first, last = result.window_s
+            node = node_at(waves, channel, start + 0.5 * (first + last))
+            error_mv = 1e3 * (result.node_v - node)
+            errors[model].append(error_mv)
+            words.append(f"{model} {result.node_v:.4f} V, error {error_mv:+.2f} mV, "
+                         f"{len(result.used)} of {len(result.samples)} samples")
+        print(", ".join(words))
+
+    if failed:
+        print(f"probe_sweep: {failed} reconstructions failed")
+        return 1
+    print(f"m1_drain_least_v = {min(drains):.4f}")
+    print(f"error_square_mv = {abs(worst(errors['square'])):.3f}")
+    print(f"error_mv = {abs(worst(errors['table'])):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,484 @@
+"""Node voltages from the probe's test-pin decay, by Algorithm 2 of "Noninvasive Voltage
+Measurement Through an On-chip Test Structure" (Practical Implementation).
+
+The decay current is Cex dVc/dt. From the test pin inwards, M2 and the two
+transmission gates are each solved for the voltage on their far side, and the
+selected sense device M1 is inverted for its gate voltage. Every device model
+is fitted from the probe's own monitor sweeps, never from a probed node.
+"""
+
+import bisect
+import csv
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TWO_PHI_V = 0.8              # surface potential in the body-effect term, the same for every fit
+CURRENT_FLOOR_A = 1e-16      # table currents below this are taken as this
+MIN_DECAY_SAMPLES = 8
+MIN_SWEEP_POINTS = 10
+
+# Copies of each device kind on its monitor pin
+COPIES = {"n": 2, "p": 2, "vt": 3, "vs": 1}
+MONITOR_PINS = {"n": "MON_N", "p": "MON_P", "vt": "MON_VT", "vs": "MON_VS"}
+
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9}
+VOLTAGE_UNITS = {"V": 1.0, "mV": 1e-3}
+CURRENT_UNITS = {"A": 1.0, "mA": 1e-3, "uA": 1e-6, "nA": 1e-9, "pA": 1e-12}
+HEADER_FIELD = re.compile(r"^\s*([A-Za-z][\w()]*)\s*\[\s*(\w+)\s*\]\s*$")
+
+
+class ReconstructionError(ValueError):
+    pass
+
+
+# TESTER FILES
+def read_columns(path, units):
+    """Two or more columns of a tester's CSV, scaled to SI by the units in its header.
+
+    units lists, for each column, the table of units that it may carry. Lines
+    starting with '#' before the header are comments.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ReconstructionError(f"{path}: no such file")
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except UnicodeDecodeError:
+        raise ReconstructionError(f"{path}: not a text file") from None
+    if not lines:
+        raise ReconstructionError(f"{path}: empty")
+
+    header = next(csv.reader([lines[0]]))
+    if len(header) != len(units):
+        raise ReconstructionError(f"{path}: header has {len(header)} columns, expected {len(units)}")
+    scales = []
+    for column, (text, table) in enumerate(zip(header, units), start=1):
+        found = HEADER_FIELD.match(text)
+        if not found:
+            raise ReconstructionError(f"{path}: header column {column} '{text.strip()}' names no unit, "
+                                      f"write it as 'name [unit]'")
+        if found[2] not in table:
+            raise ReconstructionError(f"{path}: header column {column} has unit '{found[2]}', "
+                                      f"expected one of {', '.join(table)}")
+        scales.append(table[found[2]])
+
+    columns = [[] for _ in units]
+    for number, row in enumerate(csv.reader(lines[1:]), start=2):
+        if len(row) != len(units):
+            raise ReconstructionError(f"{path}: row {number} has {len(row)} fields, expected {len(units)}")
+        for column, (word, scale) in enumerate(zip(row, scales)):
+            try:
+                value = float(word)
+            except ValueError:
+                raise ReconstructionError(f"{path}: row {number}: '{word.strip()}' is not a number") from None
+            if not math.isfinite(value):
+                raise ReconstructionError(f"{path}: row {number}: value is not finite")
+            columns[column].append(value * scale)
+    return columns
+
+
+def rising(values, path, what):
+    for index in range(1, len(values)):
+        if values[index] <= values[index - 1]:
+            raise ReconstructionError(f"{path}: {what} does not rise at row {index + 2} "
+                                      f"({values[index - 1]:.6g} then {values[index]:.6g})")
+
+
+@dataclass
+class Decay:
+    time_s: list
+    tp_v: list
+
+
+def read_decay(path):
+    time_s, tp_v = read_columns(path, [TIME_UNITS, VOLTAGE_UNITS])
+    if len(time_s) < MIN_DECAY_SAMPLES:
+        raise ReconstructionError(f"{path}: {len(time_s)} samples, at least {MIN_DECAY_SAMPLES} are needed")
+    rising(time_s, path, "time")
+    return Decay(time_s, tp_v)
+
+
+@dataclass
+class Sweep:
+    volts: list
+    amps: list            # per device: the pin's current over its copies
+
+
+def read_sweep(path, kind):
+    volts, amps = read_columns(path, [VOLTAGE_UNITS, CURRENT_UNITS])
+    if len(volts) < MIN_SWEEP_POINTS:
+        raise ReconstructionError(f"{path}: {len(volts)} points, at least {MIN_SWEEP_POINTS} are needed")
+    rising(volts, path, "voltage")
+    return Sweep(volts, [current / COPIES[kind] for current in amps])
+
+
+@dataclass
+class Monitors:
+    n: Sweep              # M1 copies, diode-connected, source at VSS
+    p: Sweep              # M2 and switch PMOS copies, source on the pin, gate and drain at VSS, well at VIN
+    vt: Sweep             # switch NMOS copies, diode-connected, source at VSS
+    vs: Sweep             # the source-bias leg: switch NMOS with gate and drain at VIN, source swept
+
+
+def read_monitors(paths):
+    missing = [kind for kind in COPIES if kind not in paths]
+    if missing:
+        raise ReconstructionError("no sweep for " + ", ".join(MONITOR_PINS[kind] for kind in missing))
+    return Monitors(**{kind: read_sweep(paths[kind], kind) for kind in COPIES})
+
+
+# TABLES
+class Table:
+    """A monotonic current against voltage, interpolated in log current."""
+
+    def __init__(self, volts, amps, name):
+        self.name = name
+        self.volts = list(volts)
+        self.logs = [math.log(max(current, CURRENT_FLOOR_A)) for current in amps]
+        self.increasing = self.logs[-1] > self.logs[0]
+        self.ordered = all(a <= b for a, b in zip(self.logs, self.logs[1:]))
+
+    def current(self, volts):
+        xs, ys = self.volts, self.logs
+        if volts <= xs[0]:
+            index = 1
+        elif volts >= xs[-1]:
+            index = len(xs) - 1
+        else:
+            index = bisect.bisect_right(xs, volts)
+        x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
+        return math.exp(y0 + (y1 - y0) * (volts - x0) / (x1 - x0))
+
+    def voltage(self, amps):
+        """The voltage at which the table carries amps, on its monotonic rise."""
+        if not self.increasing:
+            raise ReconstructionError(f"{self.name}: table does not rise")
+        target = math.log(max(amps, CURRENT_FLOOR_A))
+        if target > self.logs[-1]:
+            raise ReconstructionError(f"{self.name}: {amps:.3g} A is above the sweep's "
+                                      f"{math.exp(self.logs[-1]):.3g} A")
+        # the last crossing from below, so that a flat floor at the bottom is passed over
+        if self.ordered:
+            index = bisect.bisect_left(self.logs, target)
+        else:
+            index = len(self.logs) - 1
+            while index > 0 and self.logs[index - 1] >= target:
+                index -= 1
+        if index == 0:
+            return self.volts[0]
+        x0, x1, y0, y1 = self.volts[index - 1], self.volts[index], self.logs[index - 1], self.logs[index]
+        return x0 + (x1 - x0) * (target - y0) / (y1 - y0)
+
+
+# SQUARE-LAW FITS
+@dataclass
+class SquareLaw:
+    k: float              # A/V^2
+    vt0: float            # V
+    gamma: float = 0.0    # V^0.5
+    lam: float = 0.0      # 1/V
+
+    def vt(self, vsb):
+        return self.vt0 + self.gamma * (math.sqrt(TWO_PHI_V + max(vsb, -0.5 * TWO_PHI_V)) - math.sqrt(TWO_PHI_V))
+
+    def current(self, vgs, vds, vsb=0.0):
+        """Drain current of a device with vds >= 0: triode (2) or saturation (3) of the paper."""
+        overdrive = vgs - self.vt(vsb)
+        if overdrive <= 0 or vds <= 0:
+            return 0.0
+        if vds < overdrive:
+            return self.k * (overdrive * vds - 0.5 * vds * vds) * (1 + self.lam * vds)
+        return 0.5 * self.k * overdrive * overdrive * (1 + self.lam * vds)
+
+
+def line_fit(xs, ys):
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    sxx = sum((x - mean_x) ** 2 for x in xs)
+    if sxx <= 0:
+        raise ReconstructionError("fit over a single voltage")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+    residual = sum((y - mean_y - slope * (x - mean_x)) ** 2 for x, y in zip(xs, ys))
+    return slope, mean_y - slope * mean_x, residual
+
+
+def strong_inversion(sweep, fraction):
+    """Points of a rising sweep whose current is at least fraction of its greatest."""
+    top = max(sweep.amps)
+    points = [(v, i) for v, i in zip(sweep.volts, sweep.amps) if i >= fraction * top]
+    if len(points) < 4 or top <= 0:
+        raise ReconstructionError("too few points in strong inversion to fit a square law")
+    return points
+
+
+def fit_square_law(points, body):
+    """K, Vt0, gamma and lambda of diode data: I = K/2 (V - Vt(body(V)))^2 (1 + lambda V).
+
+    body(V) gives the source-to-body voltage of each point, or None for no body
+    effect. For each gamma and lambda on a grid, sqrt(I / (1 + lambda V)) is a
+    line in V - gamma term, which gives K and Vt0; the best grid point is refined.
+    """
+    gammas = [0.0] if body is None else [0.02 * step for step in range(51)]
+    lambdas = [0.01 * step for step in range(41)]
+
+    def score(gamma, lam):
+        xs, ys = [], []
+        for volts, amps in points:
+            shift = 0.0 if body is None else gamma * (math.sqrt(TWO_PHI_V + body(volts)) - math.sqrt(TWO_PHI_V))
+            xs.append(volts - shift)
+            ys.append(math.sqrt(amps / (1 + lam * volts)))
+        slope, intercept, residual = line_fit(xs, ys)
+        return residual, slope, intercept
+
+    best = min((score(g, l)[0], g, l) for g in gammas for l in lambdas)
+    _, gamma, lam = best
+    step_gamma, step_lambda = (0.02 if body is not None else 0.0), 0.01
+    for _ in range(4):
+        step_gamma, step_lambda = step_gamma / 4, step_lambda / 4
+        candidates = [(max(gamma + a * step_gamma, 0.0), max(lam + b * step_lambda, 0.0))
+                      for a in range(-4, 5) for b in range(-4, 5)]
+        _, gamma, lam = min((score(g, l)[0], g, l) for g, l in candidates)
+    _, slope, intercept = score(gamma, lam)
+    if slope <= 0:
+        raise ReconstructionError("square-law fit gives no positive K")
+    return SquareLaw(k=2 * slope * slope, vt0=-intercept / slope, gamma=gamma, lam=lam)
+
+
+# DEVICE MODELS
+@dataclass
+class Models:
+    """Every device of the decay path, fitted from one set of monitor sweeps."""
+    vin: float
+    sense: SquareLaw                  # M1
+    pmos: SquareLaw                   # M2 and the switch PMOS, |Vt| and VSG
+    nmos: SquareLaw                   # the switch NMOS
+    sense_table: Table = None
+    pmos_table: Table = None          # current with gate at 0 and well at VIN against source voltage
+    nmos_table: Table = None          # current with gate and drain at VIN against source voltage
+    fit_fraction: float = 0.05
+
+
+def fit_models(monitors, vin, fit_fraction=0.05):
+    sense = fit_square_law(strong_inversion(monitors.n, fit_fraction), None)
+    pmos = fit_square_law(strong_inversion(monitors.p, fit_fraction), lambda volts: vin - volts)
+    nmos = fit_square_law(strong_inversion(monitors.vt, fit_fraction), None)
+
+    # the source-bias leg gives the switch NMOS its body effect
+    leg = [(v, i) for v, i in zip(monitors.vs.volts, monitors.vs.amps)
+           if vin - v - nmos.vt0 > 0.1 and i >= fit_fraction * max(monitors.vs.amps)]
+    if len(leg) < 4:
+        raise ReconstructionError(f"{MONITOR_PINS['vs']}: too few points in strong inversion for the body effect")
+    best = None
+    for step in range(101):
+        gamma = 0.01 * step
+        trial = SquareLaw(nmos.k, nmos.vt0, gamma, nmos.lam)
+        error = sum((math.sqrt(trial.current(vin - v, vin - v, v)) - math.sqrt(i)) ** 2 for v, i in leg)
+        if best is None or error < best[0]:
+            best = (error, gamma)
+    nmos.gamma = best[1]
+
+    return Models(vin=vin, sense=sense, pmos=pmos, nmos=nmos,
+                  sense_table=Table(monitors.n.volts, monitors.n.amps, MONITOR_PINS["n"]),
+                  pmos_table=Table(monitors.p.volts, monitors.p.amps, MONITOR_PINS["p"]),
+                  nmos_table=Table(monitors.vs.volts, monitors.vs.amps, MONITOR_PINS["vs"]),
+                  fit_fraction=fit_fraction)
+
+
+# PATH DEVICES
+def pmos_current(models, model, high, low):
+    """M2 or a switch PMOS: gate at VSS, well at VIN, from high to low."""
+    if model == "table":
+        return models.pmos_table.current(high) - models.pmos_table.current(low)
+    return models.pmos.current(high, high - low, models.vin - high)
+
+
+def nmos_current(models, model, high, low):
+    """A switch NMOS with its gate at VIN, body at VSS, from high to low."""
+    if model == "table":
+        return models.nmos_table.current(low) - models.nmos_table.current(high)
+    return models.nmos.current(models.vin - low, high - low, low)
+
+
+def far_side(models, model, high, amps, switch):
+    """The voltage below a series device that carries amps, by Newton-Raphson held in a bracket."""
+    def error(low):
+        current = pmos_current(models, model, high, low)
+        if switch:
+            current += nmos_current(models, model, high, low)
+        return current - amps
+
+    bottom, top = 0.0, high
+    if error(bottom) < 0:
+        raise ReconstructionError(f"a series device cannot carry {amps:.3g} A from {high:.4f} V")
+    low = high - 1e-3
+    for _ in range(100):
+        value = error(low)
+        if abs(value) <= 1e-6 * amps + 1e-15:
+            return low
+        if value > 0:
+            bottom = low
+        else:
+            top = low
+        slope = (error(low - 1e-5) - value) / -1e-5
+        step = low - value / slope if slope < 0 else None
+        low = step if step is not None and bottom < step < top else 0.5 * (bottom + top)
+        if top - bottom < 1e-9:
+            return low
+    raise ReconstructionError(f"no convergence below {high:.4f} V at {amps:.3g} A")
+
+
+def sense_gate(models, model, amps, drain):
+    """M1's gate voltage for amps at this drain voltage, by region (paper, (11) and (12))."""
+    sense = models.sense
+    if model == "table":
+        gate = models.sense_table.voltage(amps)
+        for _ in range(3):
+            # the monitor's drain sits at its gate, M1's at its drain
+            gate = models.sense_table.voltage(amps * (1 + sense.lam * gate) / (1 + sense.lam * drain))
+        return gate
+    boundary = 0.5 * sense.k * drain * drain * (1 + sense.lam * drain)
+    if amps < boundary:
+        return sense.vt0 + math.sqrt(2 * amps / (sense.k * (1 + sense.lam * drain)))
+    return amps / (sense.k * drain) + drain / 2 + sense.vt0
+
+
+# ALGORITHM 2
+@dataclass
+class Sample:
+    time_s: float
+    tp_v: float
+    amps: float = 0.0
+    path_v: tuple = ()    # M2's drain, the first switch's far side, M1's drain
+    gate_v: float = float("nan")
+    margin_v: float = float("nan")
+    used: bool = False
+    reason: str = ""
+
+
+@dataclass
+class Result:
+    node_v: float
+    spread_v: float
+    samples: list
+    cex_f: float
+    margin_v: float
+    model: str
+    used: list = field(default_factory=list)
+
+    @property
+    def window_s(self):
+        return self.used[0].time_s, self.used[-1].time_s
+
+
+def slopes(decay, half_window_v):
+    """dVc/dt at every sample from a straight line over its neighbours within half_window_v."""
+    times, volts = decay.time_s, decay.tp_v
+    count = len(times)
+    origin_t, origin_v = times[0], volts[0]
+    sums = [(0, 0.0, 0.0, 0.0, 0.0)]
+    for t, v in zip(times, volts):
+        t, v = t - origin_t, v - origin_v
+        n, st, sv, stt, stv = sums[-1]
+        sums.append((n + 1, st + t, sv + v, stt + t * t, stv + t * v))
+
+    result, first, last = [], 0, 0
+    for index in range(count):
+        while abs(volts[first] - volts[index]) > half_window_v:
+            first += 1
+        last = max(last, index)
+        while last < count - 1 and abs(volts[last + 1] - volts[index]) <= half_window_v:
+            last += 1
+        low, high = min(first, max(index - 1, 0)), max(last, min(index + 1, count - 1))
+        n = sums[high + 1][0] - sums[low][0]
+        st, sv, stt, stv = (sums[high + 1][k] - sums[low][k] for k in range(1, 5))
+        denominator = n * stt - st * st
+        if denominator <= 0:
+            raise ReconstructionError("two samples at one time")
+        result.append((n * stv - st * sv) / denominator)
+    return result
+
+
+def reconstruct(decay, models, cex_f, model="table", margin_v=0.1, settle_v=2e-3, half_window_v=1e-3):
+    """The node voltage under M1 from one decay.
+
+    Samples before the test pin has fallen settle_v from its first sample are
+    skipped while the path settles; of the rest, only those where M1 is
+    saturated by margin_v are used.
+    """
+    if model not in ("table", "square"):
+        raise ReconstructionError(f"unknown model '{model}'")
+    if cex_f <= 0:
+        raise ReconstructionError("Cex must be positive")
+    start_v = decay.tp_v[0]
+    samples = []
+    for time_s, tp_v, slope in zip(decay.time_s, decay.tp_v, slopes(decay, half_window_v)):
+        sample = Sample(time_s, tp_v, amps=-cex_f * slope)
+        samples.append(sample)
+        if start_v - tp_v < settle_v:
+            sample.reason = "settling"
+            continue
+        if sample.amps <= 0:
+            sample.reason = "not falling"
+            continue
+        try:
+            drain_m2 = far_side(models, model, tp_v, sample.amps, switch=False)
+            first = far_side(models, model, drain_m2, sample.amps, switch=True)
+            drain = far_side(models, model, first, sample.amps, switch=True)
+            gate = sense_gate(models, model, sample.amps, drain)
+        except ReconstructionError as error:
+            sample.reason = str(error)
+            continue
+        sample.path_v = (drain_m2, first, drain)
+        sample.gate_v = gate
+        sample.margin_v = drain - max(gate - models.sense.vt0, 0.0)
+        if sample.margin_v >= margin_v:
+            sample.used = True
+        else:
+            sample.reason = "M1 not saturated by the margin"
+
+    used = [sample for sample in samples if sample.used]
+    if not used:
+        reasons = sorted({sample.reason for sample in samples if sample.reason})
+        raise ReconstructionError(f"no sample with M1 saturated by {margin_v * 1e3:.0f} mV "
+                                  f"({len(samples)} samples: {'; '.join(reasons)})")
+    gates = sorted(sample.gate_v for sample in used)
+    middle = len(gates) // 2
+    node = gates[middle] if len(gates) % 2 else 0.5 * (gates[middle - 1] + gates[middle])
+    return Result(node, gates[-1] - gates[0], samples, cex_f, margin_v, model, used)
+
+
+# CSV OUT
+def write_result(result, path):
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow([f"# node voltage {result.node_v:.6f} V from {len(result.used)} of {len(result.samples)} "
+                      f"samples, model {result.model}, Cex {result.cex_f * 1e12:.4f} pF, "
+                      f"saturation margin {result.margin_v * 1e3:.0f} mV"])
+        out.writerow(["time [s]", "tp [V]", "current [A]", "m2_drain [V]", "switch_a [V]", "m1_drain [V]",
+                      "node [V]", "margin [V]", "used"])
+        for sample in result.samples:
+            path_v = sample.path_v or (float("nan"),) * 3
+            out.writerow([f"{sample.time_s:.9e}", f"{sample.tp_v:.7f}", f"{sample.amps:.6e}",
+                          *(f"{v:.6f}" for v in path_v), f"{sample.gate_v:.6f}", f"{sample.margin_v:.4f}",
+                          "yes" if sample.used else sample.reason or "no"])
+
+
+def plot_result(result, path, title=""):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axis = pyplot.subplots(figsize=(7, 4))
+    times = [sample.time_s * 1e6 for sample in result.samples]
+    axis.plot(times, [sample.tp_v for sample in result.samples], color="black", linewidth=1, label="test pin")
+    start, stop = result.window_s
+    axis.axvspan(start * 1e6, stop * 1e6, color="tab:green", alpha=0.2, label="samples used")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("test pin (V)")
+    axis.set_title(title or f"node {result.node_v:.4f} V from {len(result.used)} samples ({result.model})")
+    axis.legend(loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)

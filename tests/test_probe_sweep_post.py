@@ -1,0 +1,116 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from sickle_probe import reconstruct as rec
+from test_reconstruct import CEX, NMOS, PMOS, SENSE, VIN, sweep_rows
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import probe_sweep  # noqa: E402
+
+LEVELS = [0.9, 1.1, 1.3, 1.5]
+PIN_F = 0.05e-12
+
+
+def path_current(tp_v, gate_v):
+    """The decay current and M1 drain of the square-law devices at this test-pin voltage, by bisection."""
+    models = rec.Models(vin=VIN, sense=SENSE, pmos=PMOS, nmos=NMOS)
+    low, high, drain = 0.0, 1e-3, tp_v
+    for _ in range(50):
+        amps = 0.5 * (low + high)
+        try:
+            drain = tp_v
+            for switch in (False, True, True):
+                drain = rec.far_side(models, "square", drain, amps, switch)
+            excess = SENSE.current(gate_v, drain) - amps
+        except rec.ReconstructionError:
+            excess = -1.0
+        if excess > 0:
+            low = amps
+        else:
+            high = amps
+    return low, drain
+
+
+def write_run(folder, columns=None):
+    """A run folder as the deck writes it, the decays integrated from the square-law devices."""
+    rows, decays, time_s = [], [], 0.0
+    columns = columns or [0, 1, 2, 3]
+    for channel, level in enumerate(LEVELS):
+        tp_v, start = VIN, time_s
+        nodes = [LEVELS[column] for column in columns]
+        drains = [0.0] * 4
+        rows.append((time_s, tp_v, nodes + drains))
+        while VIN - tp_v < probe_sweep.DROP_V:
+            amps, drains[channel] = path_current(tp_v, level)
+            step = 3e-4 * (CEX + PIN_F) / amps
+            tp_v -= amps * step / (CEX + PIN_F)
+            time_s += step
+            rows.append((time_s, tp_v, nodes + drains))
+        decays.append(f"0 {channel} {level} {start} {time_s}")
+        time_s += 2e-6
+    (folder / "tp.txt").write_text("".join(
+        f"{t:.12e} {v:.9f} " + " ".join(f"{t:.12e} {node}" for node in nodes) + "\n" for t, v, nodes in rows))
+    (folder / "decays.txt").write_text("pass input level start stop\n" + "\n".join(decays) + "\n")
+    (folder / "vin.txt").write_text(f"{VIN}\n")
+    (folder / "tp_own.txt").write_text(f"{PIN_F}\n")
+    monitors = {
+        "mon_n.txt": lambda v: 2 * max(SENSE.current(v, v), 1e-15),
+        "mon_p.txt": lambda v: 2 * max(PMOS.current(v, v, VIN - v), 1e-15),
+        "mon_vt.txt": lambda v: 3 * max(NMOS.current(v, v), 1e-15),
+        "mon_vs.txt": lambda v: max(NMOS.current(VIN - v, VIN - v, v), 1e-15),
+    }
+    for name, current in monitors.items():
+        (folder / name).write_text("".join(f"{v:.6e} {i:.9e}\n" for v, i in sweep_rows(current)))
+
+
+def figures(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+
+
+def test_post_script_reads_back_the_forced_levels(tmp_path, capsys):
+    write_run(tmp_path)
+    assert probe_sweep.main([str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["tp_own_pf"] == pytest.approx(0.05)
+    assert found["error_mv"] < 1.0
+    assert found["error_square_mv"] < 1.0
+    # the highest level's drain is the least, at the end of its decay
+    assert found["m1_drain_least_v"] == pytest.approx(path_current(VIN - probe_sweep.DROP_V, LEVELS[-1])[1], abs=2e-3)
+
+
+def test_post_script_compares_with_the_selected_input(tmp_path, capsys):
+    # the node columns in the wrong order: every decay is compared with another input's level
+    write_run(tmp_path, columns=[1, 0, 3, 2])
+    assert probe_sweep.main([str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["error_mv"] == pytest.approx(200, abs=2)
+
+
+@pytest.mark.parametrize("name", ["tp.txt", "decays.txt", "vin.txt", "tp_own.txt", "mon_vs.txt"])
+def test_missing_data_file_fails(tmp_path, capsys, name):
+    write_run(tmp_path)
+    (tmp_path / name).unlink()
+    assert probe_sweep.main([str(tmp_path)]) == 1
+    assert "error_mv" not in capsys.readouterr().out
+
+
+def test_garbled_decay_table_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    (tmp_path / "decays.txt").write_text("pass input level start stop\n0 1 0.9 start 1e-6\n")
+    assert probe_sweep.main([str(tmp_path)]) == 1
+    assert "not a decay row" in capsys.readouterr().out
+
+
+def test_decay_that_stopped_short_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    table = (tmp_path / "decays.txt").read_text().splitlines()
+    words = table[1].split()
+    words[4] = str(float(words[3]) + 0.3 * (float(words[4]) - float(words[3])))
+    table[1] = " ".join(words)
+    (tmp_path / "decays.txt").write_text("\n".join(table) + "\n")
+    assert probe_sweep.main([str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "before the record ended" in out and "error_mv" not in out

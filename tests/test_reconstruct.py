@@ -1,0 +1,214 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from sickle_probe import reconstruct as rec
+from sickle_probe.__main__ import main
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import probe_sweep  # noqa: E402
+
+VIN = 1.6
+CEX = 100e-12
+SENSE = rec.SquareLaw(k=60e-6, vt0=0.45, lam=0.04)
+PMOS = rec.SquareLaw(k=2.5e-3, vt0=1.0, gamma=0.4, lam=0.02)
+NMOS = rec.SquareLaw(k=4e-3, vt0=0.55, gamma=0.25, lam=0.03)
+
+
+# SYNTHETIC TESTER FILES
+def write_csv(path, header, rows):
+    path.write_text(header + "\n" + "".join(",".join(f"{value:.9g}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def sweep_rows(current):
+    return [(0.005 * step, current(0.005 * step)) for step in range(int(VIN / 0.005) + 1)]
+
+
+def monitor_files(folder):
+    def floor(amps):
+        return max(amps, 1e-15)
+    rows = {
+        "n": sweep_rows(lambda v: 2 * floor(SENSE.current(v, v))),
+        "p": sweep_rows(lambda v: 2 * floor(PMOS.current(v, v, VIN - v))),
+        "vt": sweep_rows(lambda v: 3 * floor(NMOS.current(v, v))),
+        "vs": sweep_rows(lambda v: floor(NMOS.current(VIN - v, VIN - v, v))),
+    }
+    return {kind: write_csv(folder / f"{rec.MONITOR_PINS[kind].lower()}.csv", "v [V],i [A]", rows[kind])
+            for kind in rows}
+
+
+def decay_file(folder, amps, drop_v=0.03, count=200, name="decay.csv"):
+    duration = drop_v * CEX / amps
+    rows = [(duration * index / (count - 1), VIN - amps * duration * index / (count - 1) / CEX)
+            for index in range(count)]
+    return write_csv(folder / name, "time [s],tp [V]", rows)
+
+
+@pytest.fixture
+def monitors(tmp_path):
+    return monitor_files(tmp_path)
+
+
+@pytest.fixture
+def models(monitors):
+    return rec.fit_models(rec.read_monitors(monitors), VIN)
+
+
+# HAND CALCULATIONS
+def hand_pmos_drop(high, amps, law):
+    """VSD of a triode PMOS with its gate at 0 and well at VIN, from the quadratic by fixed-point on lambda."""
+    overdrive = high - (law.vt0 + law.gamma * (math.sqrt(0.8 + VIN - high) - math.sqrt(0.8)))
+    drop = 0.0
+    for _ in range(50):
+        effective = amps / (law.k * (1 + law.lam * drop))
+        drop = overdrive - math.sqrt(overdrive * overdrive - 2 * effective)
+    return drop
+
+
+def test_fit_returns_the_square_laws_that_made_the_sweeps(models):
+    assert models.sense.k == pytest.approx(SENSE.k, rel=1e-3)
+    assert models.sense.vt0 == pytest.approx(SENSE.vt0, abs=1e-3)
+    assert models.sense.lam == pytest.approx(SENSE.lam, abs=1e-3)
+    assert models.pmos.vt0 == pytest.approx(PMOS.vt0, abs=2e-3)
+    assert models.pmos.gamma == pytest.approx(PMOS.gamma, abs=0.01)
+    assert models.nmos.gamma == pytest.approx(NMOS.gamma, abs=0.01)
+
+
+def test_square_law_gate_voltage_against_hand_calculation(models):
+    # 10 uA at a 1.40 V drain: 0.45 + sqrt(2 * 10u / (60u * (1 + 0.04 * 1.40))) = 1.011833 V
+    assert rec.sense_gate(models, "square", 10e-6, 1.40) == pytest.approx(1.011833, abs=1e-3)
+
+
+def test_decay_through_m2_and_two_switches_against_hand_drops(tmp_path, models):
+    amps = 20e-6
+    result = rec.reconstruct(rec.read_decay(decay_file(tmp_path, amps)), models, CEX, model="square")
+    sample = result.used[len(result.used) // 2]
+    assert sample.amps == pytest.approx(amps, rel=1e-4)
+
+    # the switch NMOS is off this close to VIN, so each drop is its PMOS's alone
+    drain_m2 = sample.tp_v - hand_pmos_drop(sample.tp_v, amps, PMOS)
+    first = drain_m2 - hand_pmos_drop(drain_m2, amps, PMOS)
+    drain = first - hand_pmos_drop(first, amps, PMOS)
+    assert NMOS.current(VIN - drain, first - drain, drain) == 0
+    assert sample.path_v == pytest.approx((drain_m2, first, drain), abs=2e-4)
+
+    gate = SENSE.vt0 + math.sqrt(2 * amps / (SENSE.k * (1 + SENSE.lam * drain)))
+    assert sample.gate_v == pytest.approx(gate, abs=1e-3)
+    assert result.node_v == pytest.approx(gate, abs=1e-3)
+
+
+def test_table_model_reads_the_same_node(tmp_path, models):
+    result = rec.reconstruct(rec.read_decay(decay_file(tmp_path, 20e-6)), models, CEX, model="table")
+    square = rec.reconstruct(rec.read_decay(decay_file(tmp_path, 20e-6)), models, CEX, model="square")
+    assert result.node_v == pytest.approx(square.node_v, abs=3e-3)
+
+
+# SATURATION MARGIN
+def test_sample_just_inside_and_just_outside_the_margin(tmp_path, models):
+    decay = rec.read_decay(decay_file(tmp_path, 40e-6))
+    everything = rec.reconstruct(decay, models, CEX, model="square", margin_v=0.0)
+    sample = everything.used[len(everything.used) // 2]
+    index = everything.samples.index(sample)
+
+    inside = rec.reconstruct(decay, models, CEX, model="square", margin_v=sample.margin_v - 1e-5)
+    assert inside.samples[index].used
+    outside = rec.reconstruct(decay, models, CEX, model="square", margin_v=sample.margin_v + 1e-5)
+    assert not outside.samples[index].used
+    assert outside.samples[index].reason == "M1 not saturated by the margin"
+
+
+def test_decay_with_no_saturated_sample_fails(tmp_path, models):
+    decay = rec.read_decay(decay_file(tmp_path, 40e-6))
+    with pytest.raises(rec.ReconstructionError, match="no sample with M1 saturated"):
+        rec.reconstruct(decay, models, CEX, model="square", margin_v=1.0)
+
+
+# WORST ERROR
+@pytest.mark.parametrize("errors, worst", [([3.0, -7.0], -7.0), ([-7.0, 3.0], -7.0),
+                                           ([5.0, -4.0], 5.0), ([-4.0, 5.0], 5.0)])
+def test_worst_error_in_both_orders(errors, worst):
+    assert probe_sweep.worst(errors) == worst
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(rec.ReconstructionError):
+        probe_sweep.worst([])
+
+
+# THE COMMAND
+def command(tmp_path, monitors, decay, *extra):
+    out, plot = tmp_path / "out.csv", tmp_path / "decay.png"
+    argv = ["reconstruct", str(decay), "--vin", str(VIN), "--pin-pf", "0.05",
+            *(item for kind, path in monitors.items()
+              for item in (f"--{rec.MONITOR_PINS[kind].lower().replace('_', '-')}", str(path))),
+            "--out", str(out), "--plot", str(plot), *extra]
+    return main(argv), out, plot
+
+
+def test_command_writes_node_samples_and_plot(tmp_path, monitors, capsys):
+    status, out, plot = command(tmp_path, monitors, decay_file(tmp_path, 20e-6))
+    assert status == 0
+    assert "node" in capsys.readouterr().out
+    assert out.read_text().splitlines()[1].startswith("time [s],tp [V]")
+    assert plot.read_bytes()[:4] == b"\x89PNG"
+
+
+def refused(tmp_path, monitors, decay, capsys, message, *extra):
+    status, out, plot = command(tmp_path, monitors, decay, *extra)
+    error = capsys.readouterr().err
+    assert status == 1
+    assert message in error, error
+    assert not out.exists() and not plot.exists()
+
+
+def test_missing_monitor_file_fails(tmp_path, monitors, capsys):
+    monitors["p"].unlink()
+    refused(tmp_path, monitors, decay_file(tmp_path, 20e-6), capsys, "mon_p.csv: no such file")
+
+
+def test_garbled_decay_fails(tmp_path, monitors, capsys):
+    decay = decay_file(tmp_path, 20e-6)
+    lines = decay.read_text().splitlines()
+    lines[5] = "0.0000001,1.59x"
+    decay.write_text("\n".join(lines) + "\n")
+    refused(tmp_path, monitors, decay, capsys, "row 6: '1.59x' is not a number")
+
+
+def test_short_decay_fails(tmp_path, monitors, capsys):
+    refused(tmp_path, monitors, decay_file(tmp_path, 20e-6, count=5), capsys, "5 samples, at least 8")
+
+
+def test_header_without_units_fails(tmp_path, monitors, capsys):
+    decay = decay_file(tmp_path, 20e-6)
+    decay.write_text(decay.read_text().replace("time [s],tp [V]", "time,tp"))
+    refused(tmp_path, monitors, decay, capsys, "names no unit")
+
+
+def test_non_monotonic_time_fails(tmp_path, monitors, capsys):
+    decay = decay_file(tmp_path, 20e-6)
+    lines = decay.read_text().splitlines()
+    lines[10], lines[11] = lines[11], lines[10]
+    decay.write_text("\n".join(lines) + "\n")
+    refused(tmp_path, monitors, decay, capsys, "time does not rise")
+
+
+def test_unsaturated_decay_fails_in_the_command(tmp_path, monitors, capsys):
+    refused(tmp_path, monitors, decay_file(tmp_path, 20e-6), capsys, "no sample with M1 saturated",
+            "--margin-mv", "1000")
+
+
+def test_units_scale_the_columns(tmp_path):
+    path = write_csv(tmp_path / "mv.csv", "time [us],tp [mV]", [(1, 1600), (2, 1599)])
+    time_s, tp_v = rec.read_columns(path, [rec.TIME_UNITS, rec.VOLTAGE_UNITS])
+    assert time_s == pytest.approx([1e-6, 2e-6]) and tp_v == pytest.approx([1.6, 1.599])
+
+
+def test_unknown_unit_fails(tmp_path):
+    path = write_csv(tmp_path / "bad.csv", "time [s],tp [furlong]", [(1, 1.6), (2, 1.5)])
+    with pytest.raises(rec.ReconstructionError, match="unit 'furlong'"):
+        rec.read_columns(path, [rec.TIME_UNITS, rec.VOLTAGE_UNITS])

@@ -35,6 +35,15 @@ make        # netlists every schematic, builds every layout, runs signoff on the
 make test   # pytest, then signoff on signoff/primitives.toml and signoff/ldo.toml
 ```
 
+The probe's decays are turned back into node voltages by
+
+```
+sickle-probe reconstruct DECAY.csv --mon-n F --mon-p F --mon-vt F --mon-vs F --vin V --pin-pf C [--plot PNG]
+```
+
+which reads a tester's CSV files (see doc/reconstruction.md). `--plot` needs
+matplotlib, which the `test` and `plot` extras install.
+
 After editing a source in design/ or benches/, `make schematics` redraws the
 xschem views; pytest fails while they differ.
 
@@ -46,13 +55,13 @@ signoff/pending.
 
 | Path | Contents |
 |---|---|
-| sickle_probe/ | rules, Magic Tcl emitter, finger-row drawer, one module per primitive, the routing and assembly modules, and the LDO core's floorplan (ldo_core_layout.py) |
+| sickle_probe/ | rules, Magic Tcl emitter, finger-row drawer, one module per primitive, the routing and assembly modules, the LDO core's floorplan (ldo_core_layout.py), and the probe's reconstruction (reconstruct.py) |
 | design/ | SPICE sources of the LDO's cells |
-| xschem/ | schematics of every cell; the LDO's and its testbenches' are drawn from design/ and benches/ by tools/spice2sch.py, the matched cells' by tools/draw_matched_sch.py, the dividers' by tools/divider_sch.py, and the library cells' symbols by tools/cell_symbols.py |
-| benches/ | testbench sources (the LDO's, and the library's drive, offset and ratio benches) and the post-processing script (measure.py) |
+| xschem/ | schematics of every cell; the probe, its sub-blocks and the probe_sweep testbench are xschem drawings with no generator; the LDO's and its other testbenches' are drawn from design/ and benches/ by tools/spice2sch.py, the matched cells' by tools/draw_matched_sch.py, the dividers' by tools/divider_sch.py, and the library cells' symbols by tools/cell_symbols.py |
+| benches/ | testbench sources (the LDO's, and the library's drive, offset and ratio benches) and the post-processing scripts (measure.py, and probe_sweep.py for the probe's decays) |
 | studies/ | design runs behind the notes in doc/, each with its run script |
 | signoff/ | sign-off configurations, locked limits and the open items |
-| tests/ | pytest, with our own inputs in tests/cases/ |
+| tests/ | pytest, with our own inputs in tests/cases/ and the planted faults' patches in tests/faults/ |
 | doc/ | design notes, run times, and the layout note with its picture (doc/img/ldo_core.png, written by tools/layout_png.py with `make picture`) |
 
 Build output goes under build/ and is never committed.
