@@ -47,7 +47,7 @@ build/benches/%.spice: xschem/benches/%.sch $(SCHEMATICS) $(wildcard xschem/*.sy
 
 # xschem writes every subcircuit below the top into the netlist, so ldo's holds ldo_core too.
 build/schematic/ldo.spice: xschem/ldo_core.sch xschem/ldo_core.sym
-build/schematic/probe.spice: $(foreach cell,inverter_decode transmission_gate_mux sense_cell_probe,xschem/$(cell).sch xschem/$(cell).sym)
+build/schematic/probe.spice: $(foreach cell,inverter_decode transmission_gate_mux sense_cell_probe low_range_branch,xschem/$(cell).sch xschem/$(cell).sym)
 
 netlists: $(NETLISTS) $(BENCH_NETLISTS)
 

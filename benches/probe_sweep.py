@@ -11,8 +11,10 @@ sys.path.insert(0, str(ROOT))
 from sickle_probe import reconstruct as rec  # noqa: E402
 
 CEX_F = 100e-12
-DROP_V = 0.03                # the deck ends each decay after this fall
-MONITOR_FILES = {"n": "mon_n.txt", "p": "mon_p.txt", "vt": "mon_vt.txt", "vs": "mon_vs.txt"}
+DROP_V = 0.03                # the deck ends each decay after this fall, or after its count of samples
+PASS_GATE = 3
+BRANCHES = ("M1", "M1p")     # C low and C high
+MONITOR_FILES = {"n": "mon_n.txt", "p": "mon_p.txt", "vt": "mon_vt.txt", "vs": "mon_vs.txt", "pl": "mon_pl.txt"}
 
 
 def read_rows(path, width):
@@ -36,7 +38,7 @@ def read_rows(path, width):
 
 
 def read_decay_table(path):
-    """pass, input, forced level, start and stop time of each decay, as the deck wrote them."""
+    """pass, input, forced level, branch, start and stop time of each decay, as the deck wrote them."""
     path = Path(path)
     if not path.is_file():
         raise rec.ReconstructionError(f"{path}: no such data file")
@@ -47,8 +49,10 @@ def read_decay_table(path):
             continue
         words = line.split()
         try:
-            decays.append((int(float(words[0])), int(float(words[1])), float(words[2]),
-                           float(words[3]), float(words[4])))
+            if len(words) != 6:
+                raise ValueError
+            decays.append((int(float(words[0])), int(float(words[1])), float(words[2]), int(float(words[3])),
+                           float(words[4]), float(words[5])))
         except (ValueError, IndexError):
             raise rec.ReconstructionError(f"{path}:{number}: not a decay row: {line.strip()[:60]}") from None
     if not decays:
@@ -67,14 +71,27 @@ def write_tester_files(folder, inputs=4):
 
     waves = read_rows(folder / "tp.txt", 2 * (1 + 2 * inputs))
     decays = []
-    for pass_number, channel, level, start, stop in read_decay_table(folder / "decays.txt"):
+    for pass_number, channel, level, branch, start, stop in read_decay_table(folder / "decays.txt"):
+        if branch not in (0, 1) or (branch and channel != PASS_GATE):
+            raise rec.ReconstructionError(f"decay {pass_number} of input {channel}: no branch {branch}")
         rows = [row for row in waves if start <= row[0] <= stop]
-        path = folder / f"decay_{pass_number}_{channel}.csv"
+        path = folder / f"decay_{pass_number}_{channel}_{BRANCHES[branch]}.csv"
         with open(path, "w") as out:
             out.write("time [s],tp [V]\n")
             out.writelines(f"{row[0] - start:.9e},{row[1]:.7f}\n" for row in rows)
-        decays.append((pass_number, channel, level, start, stop, path))
+        decays.append((pass_number, channel, level, branch, start, stop, path))
     return waves, decays
+
+
+def readings(decays):
+    """The decays grouped into one reading per pass and input, M1's decay first."""
+    grouped = {}
+    for decay in decays:
+        grouped.setdefault((decay[0], decay[1]), [None, None])[decay[3]] = decay
+    for key, pair in grouped.items():
+        if pair[0] is None:
+            raise rec.ReconstructionError(f"pass {key[0]}, input {key[1]}: no decay through M1")
+    return [pair for _, pair in sorted(grouped.items())]
 
 
 def node_at(waves, channel, time_s):
@@ -89,6 +106,7 @@ def node_at(waves, channel, time_s):
 
 def drain_at(waves, channel, time_s, inputs=4):
     """ngspice's own voltage of the channel's M1 drain at the last point up to time_s."""
+    # the pass-gate channel's M1 drain is D3N, behind the switch in its drain leg
     before = [row for row in waves if row[0] <= time_s]
     if not before:
         raise rec.ReconstructionError(f"no drain voltage at {time_s:.6g} s")
@@ -118,7 +136,7 @@ def main(argv=None):
             raise rec.ReconstructionError(f"{folder / 'tp_own.txt'}: no such data file")
         cex_f = CEX_F + pin_f
         waves, decays = write_tester_files(folder)
-        monitors = rec.read_monitors({kind: folder / f"{pin.lower()}.csv" for kind, pin in rec.MONITOR_PINS.items()})
+        monitors = rec.read_monitors({kind: folder / f"{rec.MONITOR_PINS[kind].lower()}.csv" for kind in MONITOR_FILES})
         models = rec.fit_models(monitors, vin)
     except rec.ReconstructionError as error:
         print(f"probe_sweep: {error}")
@@ -136,30 +154,38 @@ def main(argv=None):
     errors = {"table": [], "square": []}
     drains = []
     failed = 0
-    for pass_number, channel, level, start, stop, path in decays:
+    for pair in readings(decays):
+        pass_number, channel, level, _, start, stop, path = pair[0]
         decay = rec.read_decay(path)
         fall = decay.tp_v[0] - decay.tp_v[-1]
-        if fall < 0.9 * DROP_V:
-            print(f"probe_sweep: decay {pass_number} of input {channel} fell {fall * 1e3:.1f} mV "
-                  f"before the record ended, not {DROP_V * 1e3:.0f} mV")
+        if channel != PASS_GATE and fall < rec.MIN_FALL_V:
+            print(f"probe_sweep: reading {pass_number} of input {channel} fell {fall * 1e3:.2f} mV "
+                  f"before its count of samples ended")
             failed += 1
             continue
         drain = drain_at(waves, channel, stop)
         drains.append(drain)
-        words = [f"decay pass {pass_number} input {channel} at {level:.4f} V: {1e6 * (stop - start):.3f} us, "
+        words = [f"reading {pass_number} input {channel} at {level:.4f} V: {1e6 * (stop - start):.3f} us, "
                  f"M1 drain {drain:.4f} V at the end"]
+        m1p = rec.read_decay(pair[1][6]) if pair[1] else None
+        if m1p:
+            words.append(f"M1p decay {1e6 * (pair[1][5] - pair[1][4]):.3f} us")
         for model in errors:
             try:
-                result = rec.reconstruct(decay, models, cex_f, model=model, margin_v=args.margin)
+                if channel == PASS_GATE:
+                    result, branch = rec.pass_gate_node(decay, m1p, models, cex_f, model=model, margin_v=args.margin)
+                else:
+                    result, branch = rec.reconstruct(decay, models, cex_f, model=model, margin_v=args.margin), "M1"
             except rec.ReconstructionError as error:
                 words.append(f"{model} failed ({error})")
                 failed += 1
                 continue
+            origin = start if branch == "M1" else pair[1][4]
             first, last = result.window_s
-            node = node_at(waves, channel, start + 0.5 * (first + last))
+            node = node_at(waves, channel, origin + 0.5 * (first + last))
             error_mv = 1e3 * (result.node_v - node)
             errors[model].append(error_mv)
-            words.append(f"{model} {result.node_v:.4f} V, error {error_mv:+.2f} mV, "
+            words.append(f"{model} {result.node_v:.4f} V through {branch}, error {error_mv:+.2f} mV, "
                          f"{len(result.used)} of {len(result.samples)} samples")
         print(", ".join(words))
 

@@ -18,8 +18,12 @@ def main(argv=None):
     probe = commands.add_parser("reconstruct", help="the probed node's voltage from a test-pin decay")
     probe.add_argument("decay", type=Path, help="tester's CSV: time and test-pin voltage, units in the header")
     for kind, pin in reconstruct.MONITOR_PINS.items():
-        probe.add_argument(f"--{pin.lower().replace('_', '-')}", dest=kind, type=Path, required=True,
+        probe.add_argument(f"--{pin.lower().replace('_', '-')}", dest=kind, type=Path,
+                           required=kind in reconstruct.NEEDED,
                            help=f"{pin} sweep: voltage and current, units in the header")
+    probe.add_argument("--m1p-decay", type=Path,
+                       help="for the pass gate: the decay with C high, through M1p (needs --mon-pl); the "
+                            "positional decay is then the one with C low")
     probe.add_argument("--vin", type=float, required=True, help="VIN during the measurement, V")
     probe.add_argument("--pin-pf", type=float, required=True, help="the test pin's own capacitance, pF")
     probe.add_argument("--cex-pf", type=float, default=100.0, help="the tester's capacitor, pF")
@@ -54,7 +58,14 @@ def reconstruct_command(args):
         monitors = reconstruct.read_monitors({kind: getattr(args, kind) for kind in reconstruct.MONITOR_PINS})
         models = reconstruct.fit_models(monitors, args.vin)
         cex_f = (args.cex_pf + args.pin_pf) * 1e-12
-        result = reconstruct.reconstruct(decay, models, cex_f, model=args.model, margin_v=args.margin_mv * 1e-3)
+        branch = "M1"
+        if args.m1p_decay:
+            if models.low is None:
+                raise reconstruct.ReconstructionError("the M1p decay needs the MON_PL sweep (--mon-pl)")
+            result, branch = reconstruct.pass_gate_node(decay, reconstruct.read_decay(args.m1p_decay), models,
+                                                        cex_f, model=args.model, margin_v=args.margin_mv * 1e-3)
+        else:
+            result = reconstruct.reconstruct(decay, models, cex_f, model=args.model, margin_v=args.margin_mv * 1e-3)
     except reconstruct.ReconstructionError as error:
         print(f"sickle-probe reconstruct: {error}", file=sys.stderr)
         return 1
@@ -68,7 +79,7 @@ def reconstruct_command(args):
     print(f"Cex {args.cex_pf:g} pF + test pin {args.pin_pf:g} pF")
     print(f"M1 saturation margin {args.margin_mv:g} mV, model {args.model}")
     print(f"samples used {len(result.used)} of {len(result.samples)}, {first * 1e6:.4f} to {last * 1e6:.4f} us")
-    print(f"node {result.node_v:.5f} V (spread {result.spread_v * 1e3:.2f} mV over the samples used)")
+    print(f"node {result.node_v:.5f} V through {branch} (spread {result.spread_v * 1e3:.2f} mV over the samples used)")
     return 0
 
 

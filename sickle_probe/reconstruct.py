@@ -20,8 +20,9 @@ MIN_DECAY_SAMPLES = 8
 MIN_SWEEP_POINTS = 10
 
 # Copies of each device kind on its monitor pin
-COPIES = {"n": 2, "p": 2, "vt": 3, "vs": 1}
-MONITOR_PINS = {"n": "MON_N", "p": "MON_P", "vt": "MON_VT", "vs": "MON_VS"}
+COPIES = {"n": 2, "p": 2, "vt": 3, "vs": 1, "pl": 2}
+MONITOR_PINS = {"n": "MON_N", "p": "MON_P", "vt": "MON_VT", "vs": "MON_VS", "pl": "MON_PL"}
+NEEDED = ("n", "p", "vt", "vs")          # MON_PL only where a channel has the low-range branch
 
 TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9}
 VOLTAGE_UNITS = {"V": 1.0, "mV": 1e-3}
@@ -120,13 +121,14 @@ class Monitors:
     p: Sweep              # M2 and switch PMOS copies, source on the pin, gate and drain at VSS, well at VIN
     vt: Sweep             # switch NMOS copies, diode-connected, source at VSS
     vs: Sweep             # the source-bias leg: switch NMOS with gate and drain at VIN, source swept
+    pl: Sweep = None      # M1p copies, source and well on the pin, gate and drain at VSS
 
 
 def read_monitors(paths):
-    missing = [kind for kind in COPIES if kind not in paths]
+    missing = [kind for kind in NEEDED if not paths.get(kind)]
     if missing:
         raise ReconstructionError("no sweep for " + ", ".join(MONITOR_PINS[kind] for kind in missing))
-    return Monitors(**{kind: read_sweep(paths[kind], kind) for kind in COPIES})
+    return Monitors(**{kind: read_sweep(path, kind) for kind, path in paths.items() if path})
 
 
 # TABLES
@@ -257,6 +259,8 @@ class Models:
     sense_table: Table = None
     pmos_table: Table = None          # current with gate at 0 and well at VIN against source voltage
     nmos_table: Table = None          # current with gate and drain at VIN against source voltage
+    low: SquareLaw = None             # M1p of the low-range branch, VSG = VSD on its monitor
+    low_table: Table = None
     fit_fraction: float = 0.05
 
 
@@ -279,11 +283,15 @@ def fit_models(monitors, vin, fit_fraction=0.05):
             best = (error, gamma)
     nmos.gamma = best[1]
 
-    return Models(vin=vin, sense=sense, pmos=pmos, nmos=nmos,
-                  sense_table=Table(monitors.n.volts, monitors.n.amps, MONITOR_PINS["n"]),
-                  pmos_table=Table(monitors.p.volts, monitors.p.amps, MONITOR_PINS["p"]),
-                  nmos_table=Table(monitors.vs.volts, monitors.vs.amps, MONITOR_PINS["vs"]),
-                  fit_fraction=fit_fraction)
+    models = Models(vin=vin, sense=sense, pmos=pmos, nmos=nmos,
+                    sense_table=Table(monitors.n.volts, monitors.n.amps, MONITOR_PINS["n"]),
+                    pmos_table=Table(monitors.p.volts, monitors.p.amps, MONITOR_PINS["p"]),
+                    nmos_table=Table(monitors.vs.volts, monitors.vs.amps, MONITOR_PINS["vs"]),
+                    fit_fraction=fit_fraction)
+    if monitors.pl is not None:
+        models.low = fit_square_law(strong_inversion(monitors.pl, fit_fraction), None)
+        models.low_table = Table(monitors.pl.volts, monitors.pl.amps, MONITOR_PINS["pl"])
+    return models
 
 
 # PATH DEVICES
@@ -344,6 +352,78 @@ def sense_gate(models, model, amps, drain):
     return amps / (sense.k * drain) + drain / 2 + sense.vt0
 
 
+# THE PASS-GATE CHANNEL
+# Its channel holds M1 and the low-range branch M1p, a PMOS with its source and
+# well on M1's drain and its drain at VSS. Their currents add, so one level of
+# current can have two gate voltages; the fit uses how the current changes as
+# the path falls, which moves M1p's and not M1's.
+ANSWERS_APART_V = 0.03           # two fits closer than this are one answer
+NEITHER_RMS = 0.05               # rms error in ln(current) above which no branch fits
+TWO_ANSWERS_RATIO = 3.0          # a second fit within this factor of the best is a second answer
+FIT_SAMPLES = 200
+
+
+def sense_current(models, model, gate, drain):
+    """M1 in saturation at this gate and drain."""
+    if model == "table":
+        lam = models.sense.lam
+        return models.sense_table.current(gate) * (1 + lam * drain) / (1 + lam * gate)
+    return models.sense.current(gate, drain)
+
+
+def low_current(models, model, gate, source):
+    """M1p with its source (and well) at source, gate at gate and drain at VSS."""
+    sg = source - gate
+    if model == "table":
+        lam = models.low.lam
+        return models.low_table.current(sg) * (1 + lam * source) / (1 + lam * max(sg, 0.0))
+    return models.low.current(sg, source)
+
+
+def fit_two_branches(models, model, points, branches="np"):
+    """The gate voltage whose channel current best follows (drain, amps) over the decay.
+
+    branches names the sense devices that conduct: "np" both, "p" M1p alone.
+    Returns (gate, rms of ln current, the runner-up answer and its rms or None).
+    """
+    if models.low is None:
+        raise ReconstructionError(f"the pass-gate channel needs the {MONITOR_PINS['pl']} sweep")
+    step = max(1, len(points) // FIT_SAMPLES)
+    points = points[::step]
+    logs = [math.log(amps) for _, amps in points]
+
+    def rms(gate):
+        total = 0.0
+        for (drain, _), measured in zip(points, logs):
+            current = low_current(models, model, gate, drain)
+            if "n" in branches:
+                current += sense_current(models, model, gate, drain)
+            total += (math.log(max(current, CURRENT_FLOOR_A)) - measured) ** 2
+        return math.sqrt(total / len(points))
+
+    grid = [0.005 * index for index in range(int(models.vin / 0.005) + 1)]
+    costs = [rms(gate) for gate in grid]
+    minima = [index for index in range(len(grid))
+              if (index == 0 or costs[index] <= costs[index - 1])
+              and (index == len(grid) - 1 or costs[index] <= costs[index + 1])]
+
+    answers = []
+    for index in minima:
+        low, high = grid[max(index - 1, 0)], grid[min(index + 1, len(grid) - 1)]
+        for _ in range(30):
+            first, second = low + (high - low) / 3, high - (high - low) / 3
+            if rms(first) < rms(second):
+                high = second
+            else:
+                low = first
+        gate = 0.5 * (low + high)
+        answers.append((rms(gate), gate))
+    answers.sort()
+    best_rms, best = answers[0]
+    others = [(cost, gate) for cost, gate in answers[1:] if abs(gate - best) > ANSWERS_APART_V]
+    return best, best_rms, (others[0] if others else None)
+
+
 # ALGORITHM 2
 @dataclass
 class Sample:
@@ -400,12 +480,15 @@ def slopes(decay, half_window_v):
     return result
 
 
-def reconstruct(decay, models, cex_f, model="table", margin_v=0.1, settle_v=2e-3, half_window_v=1e-3):
+def reconstruct(decay, models, cex_f, model="table", margin_v=0.1, settle_v=2e-3, half_window_v=1e-3,
+                low_branch=False, switches=2, branches="np", offset_a=0.0):
     """The node voltage under M1 from one decay.
 
     Samples before the test pin has fallen settle_v from its first sample are
     skipped while the path settles; of the rest, only those where M1 is
-    saturated by margin_v are used.
+    saturated by margin_v are used. With low_branch, the channel also holds
+    M1p and the node is fitted over the whole decay. offset_a is a current
+    known to flow besides the fitted branches, and is taken off each sample.
     """
     if model not in ("table", "square"):
         raise ReconstructionError(f"unknown model '{model}'")
@@ -414,7 +497,7 @@ def reconstruct(decay, models, cex_f, model="table", margin_v=0.1, settle_v=2e-3
     start_v = decay.tp_v[0]
     samples = []
     for time_s, tp_v, slope in zip(decay.time_s, decay.tp_v, slopes(decay, half_window_v)):
-        sample = Sample(time_s, tp_v, amps=-cex_f * slope)
+        sample = Sample(time_s, tp_v, amps=-cex_f * slope - offset_a)
         samples.append(sample)
         if start_v - tp_v < settle_v:
             sample.reason = "settling"
@@ -423,21 +506,34 @@ def reconstruct(decay, models, cex_f, model="table", margin_v=0.1, settle_v=2e-3
             sample.reason = "not falling"
             continue
         try:
-            drain_m2 = far_side(models, model, tp_v, sample.amps, switch=False)
-            first = far_side(models, model, drain_m2, sample.amps, switch=True)
-            drain = far_side(models, model, first, sample.amps, switch=True)
-            gate = sense_gate(models, model, sample.amps, drain)
+            drain_m2 = far_side(models, model, tp_v, sample.amps + offset_a, switch=False)
+            path = [drain_m2]
+            for _ in range(switches):
+                path.append(far_side(models, model, path[-1], sample.amps + offset_a, switch=True))
+            first, drain = path[1], path[-1]
         except ReconstructionError as error:
             sample.reason = str(error)
             continue
+        try:
+            gate = sense_gate(models, model, sample.amps, drain) if "n" in branches else float("nan")
+        except ReconstructionError as error:
+            if not low_branch:
+                sample.reason = str(error)
+                continue
+            gate = float("nan")
         sample.path_v = (drain_m2, first, drain)
         sample.gate_v = gate
+        if low_branch:
+            sample.used = True
+            continue
         sample.margin_v = drain - max(gate - models.sense.vt0, 0.0)
         if sample.margin_v >= margin_v:
             sample.used = True
         else:
             sample.reason = "M1 not saturated by the margin"
 
+    if low_branch:
+        return fit_channel(samples, models, model, cex_f, margin_v, branches)
     used = [sample for sample in samples if sample.used]
     if not used:
         reasons = sorted({sample.reason for sample in samples if sample.reason})
@@ -447,6 +543,77 @@ def reconstruct(decay, models, cex_f, model="table", margin_v=0.1, settle_v=2e-3
     middle = len(gates) // 2
     node = gates[middle] if len(gates) % 2 else 0.5 * (gates[middle - 1] + gates[middle])
     return Result(node, gates[-1] - gates[0], samples, cex_f, margin_v, model, used)
+
+
+def fit_channel(samples, models, model, cex_f, margin_v, branches="np"):
+    """The pass-gate channel's node from every solved sample of its decay."""
+    solved = [sample for sample in samples if sample.used]
+    if len(solved) < 4:
+        raise ReconstructionError(f"{len(solved)} samples solved through the path, too few to fit")
+    gate, cost, runner_up = fit_two_branches(models, model, [(s.path_v[2], s.amps) for s in solved], branches)
+    if cost > NEITHER_RMS:
+        raise ReconstructionError(f"the decay fits neither branch (best {gate:.4f} V leaves "
+                                  f"{100 * cost:.1f} % rms in the current)")
+    if runner_up and runner_up[0] < TWO_ANSWERS_RATIO * cost + 1e-3:
+        raise ReconstructionError(f"the decay has two answers, {gate:.4f} V ({100 * cost:.2f} % rms) and "
+                                  f"{runner_up[1]:.4f} V ({100 * runner_up[0]:.2f} % rms)")
+    used = []
+    for sample in solved:
+        sample.gate_v = gate
+        # with C high M1 is switched out, and M1p is saturated whenever it conducts
+        sample.margin_v = sample.path_v[2] - max(gate - models.sense.vt0, 0.0) if "n" in branches else sample.path_v[2]
+        sample.used = sample.margin_v >= margin_v
+        if sample.used:
+            used.append(sample)
+        else:
+            sample.reason = "M1 not saturated by the margin"
+    if not used:
+        raise ReconstructionError(f"no sample with M1 saturated by {margin_v * 1e3:.0f} mV at {gate:.4f} V")
+    result = Result(gate, 0.0, samples, cex_f, margin_v, model, used)
+    result.fit_rms = cost
+    result.runner_up = runner_up
+    return result
+
+
+# THE PASS-GATE CHANNEL, READ BY BRANCH
+MIN_FALL_V = 0.005               # a decay that falls less than this carries no reading
+
+
+def median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
+
+
+def pass_gate_node(m1_decay, m1p_decay, models, cex_f, model="table", margin_v=0.1):
+    """The pass gate from its decay through M1 (C low) and, where taken, through M1p (C high).
+
+    Each decay that falls at least MIN_FALL_V is read through its own branch,
+    and the reading whose decay current is the larger is returned with the
+    branch's name. M1's path holds three switches, M1p's two.
+    """
+    readings, notes = [], []
+    for decay, branch in ((m1_decay, "M1"), (m1p_decay, "M1p")):
+        if decay is None:
+            continue
+        fall = decay.tp_v[0] - decay.tp_v[-1]
+        if fall < MIN_FALL_V:
+            notes.append(f"{branch} decay fell {fall * 1e3:.2f} mV")
+            continue
+        try:
+            if branch == "M1":
+                result = reconstruct(decay, models, cex_f, model=model, margin_v=margin_v, switches=3)
+            else:
+                result = reconstruct(decay, models, cex_f, model=model, margin_v=margin_v, low_branch=True,
+                                     branches="p")
+        except ReconstructionError as error:
+            notes.append(f"{branch}: {error}")
+            continue
+        readings.append((median(sample.amps for sample in result.used), branch, result))
+    if not readings:
+        raise ReconstructionError("the decays fit neither branch (" + "; ".join(notes) + ")")
+    readings.sort(key=lambda reading: reading[0], reverse=True)
+    return readings[0][2], readings[0][1]
 
 
 # CSV OUT

@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
@@ -12,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from test_drawn_schematics import xschem_netlist  # noqa: E402
 
-CELLS = ["inverter_decode", "transmission_gate_mux", "sense_cell_probe", "probe"]
+CELLS = ["inverter_decode", "transmission_gate_mux", "sense_cell_probe", "low_range_branch", "probe"]
 KIT_PREFIX = "sky130_fd_pr__"
 
 
@@ -123,3 +124,36 @@ def test_comparer_finds_a_changed_copy(tmp_path, old, new, top):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_subckts(tmp_path / "probe.spice")
+
+
+# DECODE SWAPS
+# Each patch is applied to a copy of the drawing; the selects that the
+# switches see must change exactly as its name says.
+SWAPS = {
+    "select_decode_swapped_ab": {"XIA": ("B", "AB"), "XSA0": ("AB", "B"), "XSA1": ("B", "AB"),
+                                 "XIB": ("A", "BB"), "XSB0": ("BB", "A"), "XSB1": ("A", "BB"),
+                                 "XSB2": ("BB", "A"), "XSB3": ("A", "BB")},
+    "select_decode_swapped_a_inverse": {"XIA": ("A", "AB"), "XSA0": ("A", "AB"), "XSA1": ("AB", "A"),
+                                        "XIB": ("B", "BB"), "XSB0": ("BB", "B"), "XSB1": ("B", "BB"),
+                                        "XSB2": ("BB", "B"), "XSB3": ("B", "BB")},
+}
+
+
+@pytest.mark.parametrize("patch", sorted(SWAPS))
+def test_decode_swap_patch_changes_the_selects(patch, tmp_path, monkeypatch):
+    assert shutil.which("git"), "git is not on PATH"
+    copy = tmp_path / "copy"
+    (copy / "xschem").mkdir(parents=True)
+    shutil.copy(ROOT / "xschem" / "probe.sch", copy / "xschem" / "probe.sch")
+    text = (ROOT / "tests" / "faults" / f"{patch}.patch").read_text()
+    assert text.startswith("Deliberate test bug"), f"{patch}.patch does not say that it is a test bug"
+    done = subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / f"{patch}.patch")], cwd=copy,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    (tmp_path / ".xschem").mkdir()
+    monkeypatch.setenv("HOME", str(tmp_path))
+    probe = read_subckts(xschem_netlist(copy / "xschem" / "probe.sch", tmp_path))["probe"][1]
+    for instance, (first, second) in SWAPS[patch].items():
+        nets = probe[instance][1]
+        selects = nets[:2] if instance.startswith("XI") else nets[2:4]
+        assert selects == (first, second), f"{patch}: {instance} sees {selects}"

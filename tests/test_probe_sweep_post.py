@@ -1,10 +1,11 @@
+import re
 import sys
 from pathlib import Path
 
 import pytest
 
 from sickle_probe import reconstruct as rec
-from test_reconstruct import CEX, NMOS, PMOS, SENSE, VIN, sweep_rows
+from test_reconstruct import CEX, LOW, NMOS, PMOS, SENSE, VIN, forward_current, sweep_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -15,46 +16,49 @@ LEVELS = [0.9, 1.1, 1.3, 1.5]
 PIN_F = 0.05e-12
 
 
-def path_current(tp_v, gate_v):
-    """The decay current and M1 drain of the square-law devices at this test-pin voltage, by bisection."""
-    models = rec.Models(vin=VIN, sense=SENSE, pmos=PMOS, nmos=NMOS)
-    low, high, drain = 0.0, 1e-3, tp_v
-    for _ in range(50):
-        amps = 0.5 * (low + high)
-        try:
-            drain = tp_v
-            for switch in (False, True, True):
-                drain = rec.far_side(models, "square", drain, amps, switch)
-            excess = SENSE.current(gate_v, drain) - amps
-        except rec.ReconstructionError:
-            excess = -1.0
-        if excess > 0:
-            low = amps
-        else:
-            high = amps
-    return low, drain
+def path_current(tp_v, gate_v, channel):
+    """The decay current and M1 drain of the square-law devices; the pass gate's M1 is behind a third switch."""
+    return forward_current(tp_v, gate_v, "M1", switches=3 if channel == probe_sweep.PASS_GATE else 2)
 
 
-def write_run(folder, columns=None):
+def write_run(folder, columns=None, levels=None):
     """A run folder as the deck writes it, the decays integrated from the square-law devices."""
     rows, decays, time_s = [], [], 0.0
     columns = columns or [0, 1, 2, 3]
-    for channel, level in enumerate(LEVELS):
+    levels = levels or LEVELS
+    for channel, level in enumerate(levels):
         tp_v, start = VIN, time_s
-        nodes = [LEVELS[column] for column in columns]
+        nodes = [levels[column] for column in columns]
         drains = [0.0] * 4
         rows.append((time_s, tp_v, nodes + drains))
         while VIN - tp_v < probe_sweep.DROP_V:
-            amps, drains[channel] = path_current(tp_v, level)
+            amps, drains[channel] = path_current(tp_v, level, channel)
+            if amps < 1e-12:
+                # a sense device that is off: the count of samples ends the decay
+                for _ in range(20):
+                    time_s += 5e-6
+                    rows.append((time_s, tp_v, nodes + drains))
+                break
             step = 3e-4 * (CEX + PIN_F) / amps
             tp_v -= amps * step / (CEX + PIN_F)
             time_s += step
             rows.append((time_s, tp_v, nodes + drains))
-        decays.append(f"0 {channel} {level} {start} {time_s}")
+        decays.append(f"0 {channel} {level} 0 {start} {time_s}")
         time_s += 2e-6
+        if channel == probe_sweep.PASS_GATE and VIN - tp_v < probe_sweep.DROP_V:
+            # M1 ended by its count of samples; the deck then reads the pass gate through M1p
+            tp_v, start = VIN, time_s
+            rows.append((time_s, tp_v, nodes + drains))
+            while VIN - tp_v < probe_sweep.DROP_V:
+                amps, _ = forward_current(tp_v, level, "M1p")
+                time_s += 3e-4 * (CEX + PIN_F) / amps
+                tp_v -= 3e-4
+                rows.append((time_s, tp_v, nodes + drains))
+            decays.append(f"0 {channel} {level} 1 {start} {time_s}")
+            time_s += 2e-6
     (folder / "tp.txt").write_text("".join(
         f"{t:.12e} {v:.9f} " + " ".join(f"{t:.12e} {node}" for node in nodes) + "\n" for t, v, nodes in rows))
-    (folder / "decays.txt").write_text("pass input level start stop\n" + "\n".join(decays) + "\n")
+    (folder / "decays.txt").write_text("pass input level branch start stop\n" + "\n".join(decays) + "\n")
     (folder / "vin.txt").write_text(f"{VIN}\n")
     (folder / "tp_own.txt").write_text(f"{PIN_F}\n")
     monitors = {
@@ -62,6 +66,7 @@ def write_run(folder, columns=None):
         "mon_p.txt": lambda v: 2 * max(PMOS.current(v, v, VIN - v), 1e-15),
         "mon_vt.txt": lambda v: 3 * max(NMOS.current(v, v), 1e-15),
         "mon_vs.txt": lambda v: max(NMOS.current(VIN - v, VIN - v, v), 1e-15),
+        "mon_pl.txt": lambda v: 2 * max(LOW.current(v, v), 1e-15),
     }
     for name, current in monitors.items():
         (folder / name).write_text("".join(f"{v:.6e} {i:.9e}\n" for v, i in sweep_rows(current)))
@@ -79,7 +84,16 @@ def test_post_script_reads_back_the_forced_levels(tmp_path, capsys):
     assert found["error_mv"] < 1.0
     assert found["error_square_mv"] < 1.0
     # the highest level's drain is the least, at the end of its decay
-    assert found["m1_drain_least_v"] == pytest.approx(path_current(VIN - probe_sweep.DROP_V, LEVELS[-1])[1], abs=2e-3)
+    assert found["m1_drain_least_v"] == pytest.approx(path_current(VIN - probe_sweep.DROP_V, LEVELS[-1], 3)[1],
+                                                      abs=2e-3)
+
+
+def test_post_script_reads_the_pass_gate_through_m1p(tmp_path, capsys):
+    write_run(tmp_path, levels=[0.9, 1.1, 1.3, 0.2])
+    assert probe_sweep.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"input 3 at 0.2000 V: .* table 0.\d+ V through M1p", out)
+    assert figures(out)["error_mv"] < 1.0
 
 
 def test_post_script_compares_with_the_selected_input(tmp_path, capsys):
@@ -99,7 +113,7 @@ def test_missing_data_file_fails(tmp_path, capsys, name):
 
 def test_garbled_decay_table_fails(tmp_path, capsys):
     write_run(tmp_path)
-    (tmp_path / "decays.txt").write_text("pass input level start stop\n0 1 0.9 start 1e-6\n")
+    (tmp_path / "decays.txt").write_text("pass input level branch start stop\n0 1 0.9 0 start 1e-6\n")
     assert probe_sweep.main([str(tmp_path)]) == 1
     assert "not a decay row" in capsys.readouterr().out
 
@@ -108,9 +122,20 @@ def test_decay_that_stopped_short_fails(tmp_path, capsys):
     write_run(tmp_path)
     table = (tmp_path / "decays.txt").read_text().splitlines()
     words = table[1].split()
-    words[4] = str(float(words[3]) + 0.3 * (float(words[4]) - float(words[3])))
+    words[5] = str(float(words[4]) + 0.1 * (float(words[5]) - float(words[4])))
     table[1] = " ".join(words)
     (tmp_path / "decays.txt").write_text("\n".join(table) + "\n")
     assert probe_sweep.main([str(tmp_path)]) == 1
     out = capsys.readouterr().out
-    assert "before the record ended" in out and "error_mv" not in out
+    assert "before its count of samples ended" in out and "error_mv" not in out
+
+
+def test_decay_with_an_unknown_branch_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    table = (tmp_path / "decays.txt").read_text().splitlines()
+    words = table[1].split()
+    words[3] = "1"
+    table[1] = " ".join(words)
+    (tmp_path / "decays.txt").write_text("\n".join(table) + "\n")
+    assert probe_sweep.main([str(tmp_path)]) == 1
+    assert "no branch 1" in capsys.readouterr().out

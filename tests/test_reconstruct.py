@@ -17,6 +17,7 @@ CEX = 100e-12
 SENSE = rec.SquareLaw(k=60e-6, vt0=0.45, lam=0.04)
 PMOS = rec.SquareLaw(k=2.5e-3, vt0=1.0, gamma=0.4, lam=0.02)
 NMOS = rec.SquareLaw(k=4e-3, vt0=0.55, gamma=0.25, lam=0.03)
+LOW = rec.SquareLaw(k=20e-6, vt0=1.0, lam=0.02)
 
 
 # SYNTHETIC TESTER FILES
@@ -37,6 +38,7 @@ def monitor_files(folder):
         "p": sweep_rows(lambda v: 2 * floor(PMOS.current(v, v, VIN - v))),
         "vt": sweep_rows(lambda v: 3 * floor(NMOS.current(v, v))),
         "vs": sweep_rows(lambda v: floor(NMOS.current(VIN - v, VIN - v, v))),
+        "pl": sweep_rows(lambda v: 2 * floor(LOW.current(v, v))),
     }
     return {kind: write_csv(folder / f"{rec.MONITOR_PINS[kind].lower()}.csv", "v [V],i [A]", rows[kind])
             for kind in rows}
@@ -47,6 +49,42 @@ def decay_file(folder, amps, drop_v=0.03, count=200, name="decay.csv"):
     rows = [(duration * index / (count - 1), VIN - amps * duration * index / (count - 1) / CEX)
             for index in range(count)]
     return write_csv(folder / name, "time [s],tp [V]", rows)
+
+
+def forward_current(tp_v, gate_v, branch="M1", switches=2):
+    """The decay current and sense-device drain (M1p's source) of the square-law devices, by bisection."""
+    models = rec.Models(vin=VIN, sense=SENSE, pmos=PMOS, nmos=NMOS)
+    low, high, drain = 0.0, 1e-3, tp_v
+    for _ in range(50):
+        amps = 0.5 * (low + high)
+        try:
+            drain = rec.far_side(models, "square", tp_v, amps, False)
+            for _ in range(switches):
+                drain = rec.far_side(models, "square", drain, amps, True)
+            device = SENSE.current(gate_v, drain) if branch == "M1" else LOW.current(drain - gate_v, drain)
+            excess = device - amps
+        except rec.ReconstructionError:
+            excess = -1.0
+        if excess > 0:
+            low = amps
+        else:
+            high = amps
+    return low, drain
+
+
+def integrated_decay(gate_v, branch="M1", switches=2, drop_v=0.03, step_v=3e-4):
+    """A decay integrated from the square-law devices, with its M1 drains."""
+    times, volts, drains, time_s, tp_v = [0.0], [VIN], [], 0.0, VIN
+    while VIN - tp_v < drop_v:
+        amps, drain = forward_current(tp_v, gate_v, branch, switches)
+        drains.append(drain)
+        if amps <= 0:
+            break
+        time_s += step_v * CEX / amps
+        tp_v -= step_v
+        times.append(time_s)
+        volts.append(tp_v)
+    return rec.Decay(times, volts), drains
 
 
 @pytest.fixture
@@ -106,6 +144,48 @@ def test_table_model_reads_the_same_node(tmp_path, models):
     result = rec.reconstruct(rec.read_decay(decay_file(tmp_path, 20e-6)), models, CEX, model="table")
     square = rec.reconstruct(rec.read_decay(decay_file(tmp_path, 20e-6)), models, CEX, model="square")
     assert result.node_v == pytest.approx(square.node_v, abs=3e-3)
+
+
+# THE PASS-GATE CHANNEL
+def test_low_branch_model_against_hand_calculation(models):
+    # source 1.5 V, gate 0.2 V: VSG 1.3 V, overdrive 0.3 V, 10u * 0.09 * (1 + 0.02 * 1.5) = 0.927 uA
+    assert rec.low_current(models, "square", 0.2, 1.5) == pytest.approx(0.927e-6, rel=2e-3)
+    assert models.low.vt0 == pytest.approx(LOW.vt0, abs=1e-3)
+
+
+@pytest.mark.parametrize("model", ["square", "table"])
+def test_low_range_decay_reads_the_gate(models, model):
+    decay, _ = integrated_decay(0.2, branch="M1p")
+    flat = rec.Decay([0.0, 1e-4, 2e-4, 3e-4, 4e-4, 5e-4, 6e-4, 7e-4], [VIN - 1e-5 * index for index in range(8)])
+    result, branch = rec.pass_gate_node(flat, decay, models, CEX, model=model)
+    assert branch == "M1p"
+    assert result.node_v == pytest.approx(0.2, abs=3e-3)
+
+
+def test_decay_near_the_crossover_gives_one_value(models):
+    # at 0.48 V both branches carry tens of nanoamperes or more, so both decays fall and both are read
+    m1_amps, _ = forward_current(VIN - 0.015, 0.48, "M1", switches=3)
+    m1p_amps, _ = forward_current(VIN - 0.015, 0.48, "M1p")
+    assert 10e-9 < m1_amps < m1p_amps < 200e-9
+    m1, _ = integrated_decay(0.48, branch="M1", switches=3)
+    m1p, _ = integrated_decay(0.48, branch="M1p")
+    result, branch = rec.pass_gate_node(m1, m1p, models, CEX, model="square")
+    assert branch == "M1p"
+    assert result.node_v == pytest.approx(0.48, abs=2e-3)
+    alone = rec.reconstruct(m1, models, CEX, model="square", switches=3)
+    assert alone.node_v == pytest.approx(0.48, abs=2e-3)
+
+
+def test_decay_that_fits_neither_branch_fails(models):
+    # M1's decay does not fall, and M1p's current rises as the test pin falls, which M1p never does
+    flat = rec.Decay([0.0, 1e-4, 2e-4, 3e-4, 4e-4, 5e-4, 6e-4, 7e-4], [VIN - 1e-5 * index for index in range(8)])
+    times, volts, time_s = [], [], 0.0
+    for index in range(100):
+        volts.append(VIN - 3e-4 * index)
+        times.append(time_s)
+        time_s += 3e-4 * CEX / (0.2e-6 * (1 + 0.05 * index))
+    with pytest.raises(rec.ReconstructionError, match="fit neither branch"):
+        rec.pass_gate_node(flat, rec.Decay(times, volts), models, CEX, model="table")
 
 
 # SATURATION MARGIN

@@ -29,6 +29,7 @@ PROBE_CELLS = [
     "inverter_decode",
     "transmission_gate_mux",
     "sense_cell_probe",
+    "low_range_branch",
     "probe",
 ]
 

@@ -9,16 +9,18 @@ C {devices/iopin.sym} -480 760 0 1 {name=p1 lab=VIN}
 C {devices/iopin.sym} -480 800 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -480 230 0 0 {name=p3 lab=A}
 C {devices/ipin.sym} -480 490 0 0 {name=p4 lab=B}
-C {devices/ipin.sym} 100 -80 0 0 {name=p5 lab=P}
-C {devices/iopin.sym} 100 -120 0 1 {name=p6 lab=TP}
-C {devices/ipin.sym} 700 -30 0 1 {name=p7 lab=IN0}
-C {devices/ipin.sym} 180 700 0 0 {name=p8 lab=IN1}
-C {devices/ipin.sym} 760 700 0 0 {name=p9 lab=IN2}
-C {devices/ipin.sym} 1100 700 0 0 {name=p10 lab=IN3}
-C {devices/iopin.sym} 2100 -60 0 0 {name=p11 lab=MON_N}
-C {devices/iopin.sym} 2100 180 0 0 {name=p12 lab=MON_P}
-C {devices/iopin.sym} 2300 460 0 0 {name=p13 lab=MON_VT}
-C {devices/iopin.sym} 2300 640 0 0 {name=p14 lab=MON_VS}
+C {devices/ipin.sym} -480 620 0 0 {name=p5 lab=C}
+C {devices/ipin.sym} 100 -80 0 0 {name=p6 lab=P}
+C {devices/iopin.sym} 100 -120 0 1 {name=p7 lab=TP}
+C {devices/ipin.sym} 700 -30 0 1 {name=p8 lab=IN0}
+C {devices/ipin.sym} 180 700 0 0 {name=p9 lab=IN1}
+C {devices/ipin.sym} 760 700 0 0 {name=p10 lab=IN2}
+C {devices/ipin.sym} 1000 900 0 0 {name=p11 lab=IN3}
+C {devices/iopin.sym} 2100 -60 0 0 {name=p12 lab=MON_N}
+C {devices/iopin.sym} 2100 180 0 0 {name=p13 lab=MON_P}
+C {devices/iopin.sym} 2300 460 0 0 {name=p14 lab=MON_VT}
+C {devices/iopin.sym} 2300 640 0 0 {name=p15 lab=MON_VS}
+C {devices/iopin.sym} 2100 760 0 0 {name=p16 lab=MON_PL}
 T {SENSE CELL AND MULTIPLEXER} -480 -240 0 0 0.6 0.6 {}
 T {MONITORS} 1640 -160 0 0 0.6 0.6 {}
 C {inverter_decode.sym} 200 0 0 1 {name=XIP}
@@ -60,7 +62,6 @@ C {devices/lab_wire.sym} -120 540 0 0 {name=l26 lab=BB}
 C {devices/lab_wire.sym} 1000 -10 0 0 {name=l27 lab=D0}
 C {devices/lab_wire.sym} 300 600 0 0 {name=l28 lab=D1}
 C {devices/lab_wire.sym} 900 620 3 0 {name=l29 lab=D2}
-C {devices/lab_wire.sym} 1200 600 0 0 {name=l30 lab=D3}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 700 0 0 {name=M11
 L=4
 W=1
@@ -89,7 +90,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 700 0 0 {name=M13
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 900 0 0 {name=M13
 L=4
 W=1
 nf=1
@@ -208,6 +209,45 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 600 0 0 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 2220 520 0 1 {name=l37 lab=VSS}
+C {devices/lab_wire.sym} 1060 650 0 0 {name=l30 lab=D3}
+C {inverter_decode.sym} -340 660 0 1 {name=XIC}
+C {devices/lab_pin.sym} -440 650 0 0 {name=l38 lab=VIN}
+C {devices/lab_pin.sym} -440 670 0 0 {name=l39 lab=VSS}
+C {devices/lab_wire.sym} -120 1040 0 0 {name=l40 lab=CB}
+C {low_range_branch.sym} 1220 680 0 0 {name=XLB}
+C {devices/lab_pin.sym} 1320 680 0 1 {name=l41 lab=VIN}
+C {devices/lab_pin.sym} 1320 700 0 1 {name=l42 lab=VSS}
+C {devices/lab_wire.sym} 1160 840 0 0 {name=l43 lab=D3N}
+C {devices/lab_pin.sym} 1240 980 0 0 {name=l44 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 820 0 0 {name=MPL1
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 820 0 0 {name=MPL2
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 900 0 0 {name=l45 lab=VSS}
 N 100 -120 380 -120 {lab=TP}
 N 380 -120 380 -30 {lab=TP}
 N 380 -30 400 -30 {lab=TP}
@@ -276,10 +316,10 @@ N 880 480 880 540 {lab=BB}
 N 1260 440 1320 440 {lab=BB}
 N 1320 440 1320 540 {lab=BB}
 N 60 460 100 460 {lab=D0}
-N 100 460 100 840 {lab=D0}
-N 100 840 1400 840 {lab=D0}
-N 1400 840 1400 -10 {lab=D0}
-N 1400 -10 600 -10 {lab=D0}
+N 100 460 100 1080 {lab=D0}
+N 100 1080 1460 1080 {lab=D0}
+N 1460 1080 1460 -10 {lab=D0}
+N 1460 -10 600 -10 {lab=D0}
 N 260 460 220 460 {lab=D1}
 N 220 460 220 600 {lab=D1}
 N 220 600 320 600 {lab=D1}
@@ -288,25 +328,17 @@ N 860 460 900 460 {lab=D2}
 N 900 460 900 670 {lab=D2}
 N 1060 460 1020 460 {lab=D3}
 N 1020 460 1020 600 {lab=D3}
-N 1020 600 1240 600 {lab=D3}
-N 1240 600 1240 670 {lab=D3}
 N 320 730 320 780 {lab=VSS}
 N 320 700 420 700 {lab=VSS}
 N 420 700 420 780 {lab=VSS}
 N 900 730 900 780 {lab=VSS}
 N 900 700 1000 700 {lab=VSS}
 N 1000 700 1000 780 {lab=VSS}
-N 1240 730 1240 780 {lab=VSS}
-N 1240 700 1340 700 {lab=VSS}
-N 1340 700 1340 780 {lab=VSS}
 N 180 700 280 700 {lab=IN1}
 N 760 700 860 700 {lab=IN2}
-N 1100 700 1200 700 {lab=IN3}
 N 320 780 420 780 {lab=VSS}
 N 420 780 900 780 {lab=VSS}
 N 900 780 1000 780 {lab=VSS}
-N 1000 780 1240 780 {lab=VSS}
-N 1240 780 1340 780 {lab=VSS}
 N 1680 0 1680 -60 {lab=MON_N}
 N 1720 -30 1720 -60 {lab=MON_N}
 N 1720 30 1720 80 {lab=VSS}
@@ -361,3 +393,49 @@ N 1920 600 2020 600 {lab=VSS}
 N 2120 520 2220 520 {lab=VSS}
 N 2120 550 2120 640 {lab=MON_VS}
 N 2120 640 2300 640 {lab=MON_VS}
+N 1020 600 1020 650 {lab=D3}
+N 1020 650 1120 650 {lab=D3}
+N 1120 670 1060 670 {lab=IN3}
+N 1060 670 1060 900 {lab=IN3}
+N 1000 900 1060 900 {lab=IN3}
+N 1060 900 1200 900 {lab=IN3}
+N 1120 690 1080 690 {lab=D3N}
+N 1080 690 1080 840 {lab=D3N}
+N 1080 840 1240 840 {lab=D3N}
+N 1240 840 1240 870 {lab=D3N}
+N 1240 930 1240 980 {lab=VSS}
+N 1240 900 1340 900 {lab=VSS}
+N 1340 900 1340 980 {lab=VSS}
+N 1240 980 1340 980 {lab=VSS}
+N -480 620 -220 620 {lab=C}
+N -220 620 -220 650 {lab=C}
+N -240 650 -220 650 {lab=C}
+N -220 650 -160 650 {lab=C}
+N -160 650 -160 1020 {lab=C}
+N -160 1020 1380 1020 {lab=C}
+N 1380 1020 1380 800 {lab=C}
+N 1380 800 1100 800 {lab=C}
+N 1100 800 1100 710 {lab=C}
+N 1100 710 1120 710 {lab=C}
+N -240 670 -200 670 {lab=CB}
+N -200 670 -200 1040 {lab=CB}
+N -200 1040 1420 1040 {lab=CB}
+N 1420 1040 1420 660 {lab=CB}
+N 1420 660 1320 660 {lab=CB}
+N 1720 790 1720 760 {lab=MON_PL}
+N 1720 820 1800 820 {lab=MON_PL}
+N 1800 820 1800 760 {lab=MON_PL}
+N 1920 790 1920 760 {lab=MON_PL}
+N 1920 820 2000 820 {lab=MON_PL}
+N 2000 820 2000 760 {lab=MON_PL}
+N 1720 760 1800 760 {lab=MON_PL}
+N 1800 760 1920 760 {lab=MON_PL}
+N 1920 760 2000 760 {lab=MON_PL}
+N 2000 760 2100 760 {lab=MON_PL}
+N 1680 820 1680 900 {lab=VSS}
+N 1720 850 1720 900 {lab=VSS}
+N 1880 820 1880 900 {lab=VSS}
+N 1920 850 1920 900 {lab=VSS}
+N 1680 900 1720 900 {lab=VSS}
+N 1720 900 1880 900 {lab=VSS}
+N 1880 900 1920 900 {lab=VSS}

@@ -33,5 +33,5 @@ EOF
 
   make -C "$copy" build/schematic/probe.spice build/benches/probe_sweep.spice PYTHON="$root/build/venv/bin/python" >/dev/null
   echo "== $name ($corner)"
-  (cd "$copy" && signoff sim swap.toml probe_sweep --schematic --corner "$corner" --samples 0) | grep -E "error_mv|decay pass" || true
+  (cd "$copy" && signoff sim swap.toml probe_sweep --schematic --corner "$corner" --samples 0) | grep -E "error_mv" || true
 done

@@ -41,7 +41,8 @@ The probe's decays are turned back into node voltages by
 sickle-probe reconstruct DECAY.csv --mon-n F --mon-p F --mon-vt F --mon-vs F --vin V --pin-pf C [--plot PNG]
 ```
 
-which reads a tester's CSV files (see doc/reconstruction.md). `--plot` needs
+which reads a tester's CSV files (see doc/reconstruction.md); for the pass gate,
+`--m1p-decay F --mon-pl F` add its decay through the low-range branch. `--plot` needs
 matplotlib, which the `test` and `plot` extras install.
 
 After editing a source in design/ or benches/, `make schematics` redraws the
