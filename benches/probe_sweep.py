@@ -10,31 +10,14 @@ sys.path.insert(0, str(ROOT))
 
 from sickle_probe import reconstruct as rec  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import MeasureError, read_columns  # noqa: E402
+
 CEX_F = 100e-12
 DROP_V = 0.03                # the deck ends each decay after this fall, or after its count of samples
 PASS_GATE = 3
 BRANCHES = ("M1", "M1p")     # C low and C high
 MONITOR_FILES = {"n": "mon_n.txt", "p": "mon_p.txt", "vt": "mon_vt.txt", "vs": "mon_vs.txt", "pl": "mon_pl.txt"}
-
-
-def read_rows(path, width):
-    path = Path(path)
-    if not path.is_file():
-        raise rec.ReconstructionError(f"{path}: no such data file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise rec.ReconstructionError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != width:
-            raise rec.ReconstructionError(f"{path}:{number}: {len(values)} columns, expected {width}")
-        rows.append(values)
-    if not rows:
-        raise rec.ReconstructionError(f"{path}: empty")
-    return rows
 
 
 def read_decay_table(path):
@@ -64,12 +47,12 @@ def write_tester_files(folder, inputs=4):
     """The tester's view of the run: one CSV per decay and one per monitor pin."""
     folder = Path(folder)
     for kind, name in MONITOR_FILES.items():
-        rows = read_rows(folder / name, 2)
+        rows = read_columns(folder / name, 2)
         with open(folder / f"{rec.MONITOR_PINS[kind].lower()}.csv", "w") as out:
             out.write("v [V],i [A]\n")
             out.writelines(f"{v:.6f},{i:.6e}\n" for v, i in rows)
 
-    waves = read_rows(folder / "tp.txt", 2 * (1 + 2 * inputs))
+    waves = read_columns(folder / "tp.txt", 2 * (1 + 2 * inputs))
     decays = []
     for pass_number, channel, level, branch, start, stop in read_decay_table(folder / "decays.txt"):
         if branch not in (0, 1) or (branch and channel != PASS_GATE):
@@ -138,7 +121,7 @@ def main(argv=None):
         waves, decays = write_tester_files(folder)
         monitors = rec.read_monitors({kind: folder / f"{rec.MONITOR_PINS[kind].lower()}.csv" for kind in MONITOR_FILES})
         models = rec.fit_models(monitors, vin)
-    except rec.ReconstructionError as error:
+    except (rec.ReconstructionError, MeasureError) as error:
         print(f"probe_sweep: {error}")
         return 1
 

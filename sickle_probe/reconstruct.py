@@ -11,6 +11,7 @@ import bisect
 import csv
 import math
 import re
+import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -446,6 +447,8 @@ class Result:
     margin_v: float
     model: str
     used: list = field(default_factory=list)
+    fit_rms: float = 0.0          # fitted channels: rms error in ln(current)
+    runner_up: tuple = None       # fitted channels: the second answer and its rms
 
     @property
     def window_s(self):
@@ -539,10 +542,8 @@ def reconstruct(decay, models, cex_f, model="table", margin_v=0.1, settle_v=2e-3
         reasons = sorted({sample.reason for sample in samples if sample.reason})
         raise ReconstructionError(f"no sample with M1 saturated by {margin_v * 1e3:.0f} mV "
                                   f"({len(samples)} samples: {'; '.join(reasons)})")
-    gates = sorted(sample.gate_v for sample in used)
-    middle = len(gates) // 2
-    node = gates[middle] if len(gates) % 2 else 0.5 * (gates[middle - 1] + gates[middle])
-    return Result(node, gates[-1] - gates[0], samples, cex_f, margin_v, model, used)
+    gates = [sample.gate_v for sample in used]
+    return Result(statistics.median(gates), max(gates) - min(gates), samples, cex_f, margin_v, model, used)
 
 
 def fit_channel(samples, models, model, cex_f, margin_v, branches="np"):
@@ -557,11 +558,15 @@ def fit_channel(samples, models, model, cex_f, margin_v, branches="np"):
     if runner_up and runner_up[0] < TWO_ANSWERS_RATIO * cost + 1e-3:
         raise ReconstructionError(f"the decay has two answers, {gate:.4f} V ({100 * cost:.2f} % rms) and "
                                   f"{runner_up[1]:.4f} V ({100 * runner_up[0]:.2f} % rms)")
+    # with C high M1 is switched out, and M1p, its drain at VSS, is saturated whenever it conducts
+    if "n" not in branches:
+        for sample in solved:
+            sample.gate_v = gate
+        return Result(gate, 0.0, samples, cex_f, margin_v, model, solved, cost, runner_up)
     used = []
     for sample in solved:
         sample.gate_v = gate
-        # with C high M1 is switched out, and M1p is saturated whenever it conducts
-        sample.margin_v = sample.path_v[2] - max(gate - models.sense.vt0, 0.0) if "n" in branches else sample.path_v[2]
+        sample.margin_v = sample.path_v[2] - max(gate - models.sense.vt0, 0.0)
         sample.used = sample.margin_v >= margin_v
         if sample.used:
             used.append(sample)
@@ -569,20 +574,11 @@ def fit_channel(samples, models, model, cex_f, margin_v, branches="np"):
             sample.reason = "M1 not saturated by the margin"
     if not used:
         raise ReconstructionError(f"no sample with M1 saturated by {margin_v * 1e3:.0f} mV at {gate:.4f} V")
-    result = Result(gate, 0.0, samples, cex_f, margin_v, model, used)
-    result.fit_rms = cost
-    result.runner_up = runner_up
-    return result
+    return Result(gate, 0.0, samples, cex_f, margin_v, model, used, cost, runner_up)
 
 
 # THE PASS-GATE CHANNEL, READ BY BRANCH
 MIN_FALL_V = 0.005               # a decay that falls less than this carries no reading
-
-
-def median(values):
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
 
 
 def pass_gate_node(m1_decay, m1p_decay, models, cex_f, model="table", margin_v=0.1):
@@ -609,7 +605,7 @@ def pass_gate_node(m1_decay, m1p_decay, models, cex_f, model="table", margin_v=0
         except ReconstructionError as error:
             notes.append(f"{branch}: {error}")
             continue
-        readings.append((median(sample.amps for sample in result.used), branch, result))
+        readings.append((statistics.median(sample.amps for sample in result.used), branch, result))
     if not readings:
         raise ReconstructionError("the decays fit neither branch (" + "; ".join(notes) + ")")
     readings.sort(key=lambda reading: reading[0], reverse=True)

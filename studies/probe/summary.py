@@ -38,22 +38,17 @@ def main(argv=None):
 
     # worst error and longest decay for each process and level
     worst = defaultdict(lambda: [0.0, 0.0, 0.0])
-    samples = defaultdict(list)
+    # spread over the Monte Carlo samples, level by level
+    spread = defaultdict(list)
     for log in logs:
         point = log.parent.name
         process = point.split("_")[0] if "sample" not in point else "tt Monte Carlo"
-        for level, time_us, table, square, _ in read_run(log, args.count):
+        for level, time_us, table, square, branch in read_run(log, args.count):
             entry = worst[(process, level)]
             entry[0] = max(entry[0], time_us)
             entry[1] = table if abs(table) > abs(entry[1]) else entry[1]
             entry[2] = square if abs(square) > abs(entry[2]) else entry[2]
-            samples[process].append(table)
-
-    # spread over the Monte Carlo samples, level by level
-    spread = defaultdict(list)
-    for log in logs:
-        if "sample" in log.parent.name:
-            for level, _, table, _, branch in read_run(log, args.count):
+            if "sample" in point:
                 spread[(level, branch)].append(table)
 
     levels = sorted({level for _, level in worst})
