@@ -1,6 +1,6 @@
 * EN at 0.7 VIN: VOUT over the last 80 us of 100 us from the operating point, and the start-up node
 .param iload=0
-xdut vin 0 vref en vout vout 0 0 0 tp mon_n mon_p mon_vt ldo
+xdut vin 0 vref en vout vout 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 {vdd}
 vref vref 0 0.6
 ven en 0 {0.7*vdd}
@@ -10,7 +10,7 @@ cload vout 0 100p
 * SOLVER
 * The same clamp and starting guesses as the regulation bench.
 bclamp 0 vout i=1m*max(-v(vout),0)
-.nodeset v(vout)=1.2 v(xdut.xcore.fb)=0.6
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6
 
 * Both the least and the greatest VOUT of the window are printed as vout, so
 * the row's window judges each.

@@ -1,5 +1,5 @@
 * VIN to VOUT rejection at 10 kHz, 2 mA
-xdut vin 0 vref en vout vout 0 0 0 tp mon_n mon_p mon_vt ldo
+xdut vin 0 vref en vout vout 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 dc {vdd} ac 1
 vref vref 0 0.6
 ven en 0 {vdd}
@@ -10,11 +10,11 @@ cload vout 0 100p
 * The same clamp, starting guesses and source-stepping fallback as the
 * regulation bench.
 bclamp 0 vout i=1m*max(-v(vout),0)
-.nodeset v(vout)=1.2 v(xdut.xcore.fb)=0.6
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6
 
 .control
 op
-if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.xcore.fb) < -0.1 | v(xdut.xcore.fb) > v(vin) + 0.1
+if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(vin) + 0.1
   option gminsteps=0
 end
 ac lin 1 10k 10k

@@ -1,6 +1,6 @@
 * VIN current with EN low and no load: the block starts, then EN falls to en_frac VIN
 .param en_frac=0
-xdut vin 0 vref en vout vout 0 0 0 tp mon_n mon_p mon_vt ldo
+xdut vin 0 vref en vout vout 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 pwl(0 0 1u {vdd})
 vref vref 0 0.6
 ven en 0 pwl(0 0 1u {vdd} 30u {vdd} 31u {en_frac*vdd})

@@ -1,7 +1,7 @@
 * 200 uA load step with a 100 ns edge at 5 us, towards the middle of the load range
 .param iload=0
 .param istep={iload < 1.9m ? 200u : -200u}
-xdut vin 0 vref en vout vout 0 0 0 tp mon_n mon_p mon_vt ldo
+xdut vin 0 vref en vout vout 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 {vdd}
 vref vref 0 0.6
 ven en 0 {vdd}
@@ -14,11 +14,11 @@ cload vout 0 100p
 * at -4 to -11 V), so such a point is solved again by source stepping, which
 * alone fails at others (125 C, no load).
 bclamp 0 vout i=1m*max(-v(vout),0)
-.nodeset v(vout)=1.2 v(xdut.xcore.fb)=0.6
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6
 
 .control
 op
-if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.xcore.fb) < -0.1 | v(xdut.xcore.fb) > v(vin) + 0.1
+if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(vin) + 0.1
   option gminsteps=0
   op
 end

@@ -1,5 +1,5 @@
 * start-up from all nodes at 0 V, VIN and EN rising together over 1 us, 2 mA load
-xdut vin 0 vref en vout vout 0 0 0 tp mon_n mon_p mon_vt ldo
+xdut vin 0 vref en vout vout 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 pwl(0 0 1u {vdd})
 vref vref 0 0.6
 ven en 0 pwl(0 0 1u {vdd})

@@ -1,5 +1,5 @@
 * start-up with VIN up and settled while EN was low, then again after an EN low pulse, 2 mA load
-xdut vin 0 vref en vout vout 0 0 0 tp mon_n mon_p mon_vt ldo
+xdut vin 0 vref en vout vout 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 pwl(0 0 200u {vdd})
 vref vref 0 0.6
 ven en 0 pwl(0 0 300u 0 300.1u {vdd} 350u {vdd} 350.1u 0 400u 0 400.1u {vdd})

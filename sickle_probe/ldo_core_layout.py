@@ -20,9 +20,9 @@ PMOS = [
     ("MI1", "pfet_01v8", 4, 1, 1, "enb", "EN", "VIN"),
     ("MI3", "pfet_01v8", 0.42, 0.15, 1, "eni", "enb", "VIN"),
     ("ME2", "pfet_01v8", 0.42, 0.15, 1, "pb", "eni", "VIN"),
-    ("ME3", "pfet_01v8", 1, 0.15, 1, "gate", "eni", "VIN"),
-    ("MSE", "pfet_01v8", 0.42, 0.5, 1, "tail", "gate", "VIN"),
-    ("MPD", "pfet_01v8", 1.22, 0.18, 1, "gate", "gate", "VIN"),
+    ("ME3", "pfet_01v8", 1, 0.15, 1, "GATE", "eni", "VIN"),
+    ("MSE", "pfet_01v8", 0.42, 0.5, 1, "tail", "GATE", "VIN"),
+    ("MPD", "pfet_01v8", 1.22, 0.18, 1, "GATE", "GATE", "VIN"),
 ]
 NMOS = [
     ("MB1", "nfet_01v8", 2, 2, 1, "nb", "nb", "VSS"),
@@ -39,22 +39,25 @@ NMOS = [
 # block, library cell, port: net
 CELLS = {
     "XPB": ("mirror_pfet_pb", {"IN": "pb", "OUT1": "nb", "OUT2": "tail", "OUT3": "dtail",
-                               "OUT4": "gate", "S": "VIN", "BULK": "VIN"}),
-    "XEA": ("diff_pair_pfet_lvt_ea", {"DA": "da", "DB": "ea", "GA": "fb", "GB": "VREF",
+                               "OUT4": "GATE", "S": "VIN", "BULK": "VIN"}),
+    "XEA": ("diff_pair_pfet_lvt_ea", {"DA": "da", "DB": "EA", "GA": "FB", "GB": "VREF",
                                       "S": "tail", "BULK": "VIN"}),
-    "XDRV": ("diff_pair_pfet_lvt_driver", {"DA": "db", "DB": "VSS", "GA": "ea", "GB": "VREF",
+    "XDRV": ("diff_pair_pfet_lvt_driver", {"DA": "db", "DB": "VSS", "GA": "EA", "GB": "VREF",
                                            "S": "dtail", "BULK": "VIN"}),
-    "XLOAD": ("mirror_nfet_ea_load", {"IN": "da", "OUT": "ea", "S": "VSS", "BULK": "VSS"}),
-    "XDMIR": ("mirror_nfet_driver", {"IN": "db", "OUT": "gate", "S": "VSS", "BULK": "VSS"}),
-    "XDIV": ("divider_feedback", {"TOP": "SENSE", "TAP": "fb", "BOT": "VSS", "SUB": "VSS"}),
-    "XPASS": ("pass_array_ldo_ring", {"D": "VOUT", "G": "gate", "S": "VIN"}),
-    "XCC": ("mim_cap_cc", {"TOP": "ea", "BOT": "VOUT"}),
+    "XLOAD": ("mirror_nfet_ea_load", {"IN": "da", "OUT": "EA", "S": "VSS", "BULK": "VSS"}),
+    "XDMIR": ("mirror_nfet_driver", {"IN": "db", "OUT": "GATE", "S": "VSS", "BULK": "VSS"}),
+    "XDIV": ("divider_feedback", {"TOP": "SENSE", "TAP": "FB", "BOT": "VSS", "SUB": "VSS"}),
+    "XPASS": ("pass_array_ldo_ring", {"D": "VOUT", "G": "GATE", "S": "VIN"}),
+    "XCC": ("mim_cap_cc", {"TOP": "EA", "BOT": "VOUT"}),
 }
 RB = ("XRB", 8, {"P": "rs", "M": "VSS", "SUB": "VSS"})
 
 # Tracks in the channel, bottom up; the supplies sit at the edges.
-CHANNEL_NETS = ["VSS", "EN", "eni", "enb", "su", "rs", "nb", "db", "da", "fb", "VREF", "ea",
-                "tail", "dtail", "pb", "gate", "VIN"]
+CHANNEL_NETS = ["VSS", "EN", "eni", "enb", "su", "rs", "nb", "db", "da", "FB", "VREF", "EA",
+                "tail", "dtail", "pb", "GATE", "VIN"]
+# Tracks that run to the left edge and end in a pin there; FB, EA and GATE
+# are the probe's taps.
+EDGE_PINS = ("VSS", "VREF", "EN", "FB", "EA", "GATE")
 
 
 def place_row(assembly, blocks, x, y, right=None):
@@ -170,7 +173,7 @@ def ldo_core(name="ldo_core"):
     # PASS ARRAY AND CC
     right = max(pmos_inner.x1, nmos_inner.x1) + TAP_WIDTH + 6000
     assembly.place("XPASS", draw(CELLS["XPASS"][0]), right, channel_y1 + 2000)
-    connect("XPASS", {"G": "gate"})
+    connect("XPASS", {"G": "GATE"})
     pass_box = assembly.blocks["XPASS"].bbox
     assembly.place("XCC", draw(CELLS["XCC"][0]), right, pass_box.y1 + 8000)
     cc_box = assembly.blocks["XCC"].bbox
@@ -219,7 +222,7 @@ def ldo_core(name="ldo_core"):
     # The gate net runs to the pass array at the right, so its spurs are taken
     # at the right end of each port.
     for _, net, layer, rect, block in accesses:
-        x = spur(assembly, net, layer, rect, track_y[net], block, rightmost=net == "gate")
+        x = spur(assembly, net, layer, rect, track_y[net], block, rightmost=net == "GATE")
         spans.setdefault(net, []).append(x)
 
     # CC BOTTOM PLATE TO VOUT
@@ -234,10 +237,10 @@ def ldo_core(name="ldo_core"):
     stub_y = top_plate.y0 + 3000
     ea_x = right - 3000
     stub = Rect(ea_x - TRACK // 2, stub_y - TRACK // 2, top_plate.x0 + 10, stub_y + TRACK // 2)
-    assembly.claim("m4", stub, "ea", allow=[top_plate])
+    assembly.claim("m4", stub, "EA", allow=[top_plate])
     assembly.layout.paint("m4", stub)
-    spur_between(assembly, "ea", ea_x, stub_y, track_y["ea"])
-    spans["ea"].append(ea_x)
+    spur_between(assembly, "EA", ea_x, stub_y, track_y["EA"])
+    spans["EA"].append(ea_x)
 
     # SENSE TO THE DIVIDER TOP
     layer, top_rail = assembly.port("XDIV", "TOP")
@@ -256,7 +259,7 @@ def ldo_core(name="ldo_core"):
     for net, xs in spans.items():
         x_low = min(xs) - TRACK // 2
         x_high = max(xs) + TRACK // 2
-        if net in ("VSS", "VREF", "EN"):
+        if net in EDGE_PINS:
             x_low = edge_x0
         least = rules.MET4_AREA // TRACK + 10
         if x_high - x_low < least:
@@ -268,7 +271,7 @@ def ldo_core(name="ldo_core"):
         for x in xs:
             for layer, shape in track_via_shapes(x, track_y[net]):
                 assembly.layout.paint(layer, shape)
-        if net in ("VSS", "VREF", "EN"):
+        if net in EDGE_PINS:
             assembly.layout.port(net, "m4", Rect(edge_x0, rect.y0, edge_x0 + PIN_DEPTH, rect.y1))
     return assembly.layout
 

@@ -94,7 +94,7 @@ def core():
 
 
 def test_core_pins_are_its_ports_on_metal4_at_the_edge(core):
-    assert sorted(port.text for port in core.ports) == sorted(["VIN", "VSS", "VREF", "EN", "VOUT", "SENSE"])
+    assert sorted(port.text for port in core.ports) == sorted(["VIN", "VSS", "VREF", "EN", "VOUT", "SENSE", "FB", "EA", "GATE"])
     box = core.bbox()
     for port in core.ports:
         assert port.layer == "m4"

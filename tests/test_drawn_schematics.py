@@ -66,7 +66,7 @@ def test_committed_cell_symbols_match_the_cells_netlists(tmp_path, monkeypatch):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     (tmp_path / ".xschem").mkdir()
     monkeypatch.setenv("HOME", str(tmp_path))
-    for cell in cell_symbols.CELLS + cell_symbols.PROBE_CELLS:
+    for cell in cell_symbols.CELLS + cell_symbols.PROBE_CELLS + cell_symbols.BLOCK_CELLS:
         pins = cell_symbols.subckt_ports(xschem_netlist(ROOT / "xschem" / f"{cell}.sch", tmp_path), cell)
         committed = ROOT / "xschem" / f"{cell}.sym"
         assert committed.is_file(), f"{committed} is missing"

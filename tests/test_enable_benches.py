@@ -17,26 +17,26 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 # VIN draws ion while EN is above half of 1.8 V, and ioff plus slope x V(EN) below it.
 SUPPLY_STANDIN = """
-.subckt ldo VIN VSS VREF EN VOUT SENSE A B P TP MON_N MON_P MON_VT
+.subckt ldo VIN VSS VREF EN VOUT SENSE A B C P TP MON_N MON_P MON_VT MON_VS MON_PL
 XCORE VIN VSS EN VOUT SENSE core_standin
+rfb FB VSS 1meg
 .ends
 .subckt core_standin VIN VSS EN VOUT SENSE
 bsupply VIN VSS i = v(EN) > 0.9 ? {ion} : {ioff} + {slope} * v(EN)
 rout VOUT VSS 1meg
-rfb fb VSS 1meg
 .ends
 """
 
 # VOUT sits at 0.9 V for the first 10 us, then at 1.2 V with a sine of the given
 # amplitude at 100 kHz; the start-up node is held at su_volts.
 OUTPUT_STANDIN = """
-.subckt ldo VIN VSS VREF EN VOUT SENSE A B P TP MON_N MON_P MON_VT
+.subckt ldo VIN VSS VREF EN VOUT SENSE A B C P TP MON_N MON_P MON_VT MON_VS MON_PL
 XCORE VIN VSS EN VOUT SENSE core_standin
+rfb FB VSS 1meg
 .ends
 .subckt core_standin VIN VSS EN VOUT SENSE
 bout VOUT VSS v = time < 10u ? 0.9 : 1.2 + {amp} * sin(2 * 3.14159265 * 100k * time)
 vsu su VSS {su_volts}
-rfb fb VSS 1meg
 .ends
 """
 

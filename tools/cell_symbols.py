@@ -33,6 +33,9 @@ PROBE_CELLS = [
     "probe",
 ]
 
+# THE BLOCK
+BLOCK_CELLS = ["ldo"]
+
 
 PIN_DIRECTIONS = {"I": "in", "O": "out", "B": "inout"}
 
@@ -59,12 +62,12 @@ def symbol(cell, pins, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("cells", nargs="*", help="default: the cells that ldo_core instantiates, and the probe cells")
+    parser.add_argument("cells", nargs="*", help="default: the cells that ldo_core instantiates, the probe cells and the block")
     parser.add_argument("--netlists", type=Path, default=Path("build/schematic"))
     parser.add_argument("--folder", type=Path, default=Path("xschem"))
     args = parser.parse_args(argv)
     try:
-        for cell in args.cells or CELLS + PROBE_CELLS:
+        for cell in args.cells or CELLS + PROBE_CELLS + BLOCK_CELLS:
             netlist = args.netlists / f"{cell}.spice"
             path = args.folder / f"{cell}.sym"
             path.write_text(symbol(cell, subckt_ports(netlist, cell), netlist))
