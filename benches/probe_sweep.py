@@ -1,4 +1,4 @@
-"""Reconstructs every decay of a probe_sweep run and compares it with ngspice's own node voltage."""
+"""Reconstructs every decay of a probe_sweep or probe_ldo run and compares it with ngspice's own node voltage."""
 
 import argparse
 import os
@@ -107,8 +107,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--margin", type=float, default=0.1, help="M1 saturation margin, V")
+    parser.add_argument("--blank-us", type=float, default=0.0, help="samples this soon after P rises are not used")
+    parser.add_argument("--nodes", help="names of IN0 to IN3, comma separated; each node's voltage and error "
+                                        "are then printed as figures (one reading per input)")
+    parser.add_argument("--bench", default="probe_sweep", help="name in messages")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
+    bench = args.bench
+    names = args.nodes.split(",") if args.nodes else None
+    if names is not None and len(names) != 4:
+        print(f"{bench}: --nodes needs four names, got {args.nodes}")
+        return 2
+    blank_s = args.blank_us * 1e-6
 
     try:
         vin = float((folder / "vin.txt").read_text().split()[0]) if (folder / "vin.txt").is_file() else None
@@ -122,7 +132,7 @@ def main(argv=None):
         monitors = rec.read_monitors({kind: folder / f"{rec.MONITOR_PINS[kind].lower()}.csv" for kind in MONITOR_FILES})
         models = rec.fit_models(monitors, vin)
     except (rec.ReconstructionError, MeasureError) as error:
-        print(f"probe_sweep: {error}")
+        print(f"{bench}: {error}")
         return 1
 
     print(f"tp_own_pf = {pin_f * 1e12:.4f}")
@@ -132,9 +142,10 @@ def main(argv=None):
           f"gamma {models.pmos.gamma:.3f}, lambda {models.pmos.lam:.3f} /V")
     print(f"NMOS square law: K {models.nmos.k * 1e6:.1f} uA/V2, Vt0 {models.nmos.vt0:.4f} V, "
           f"gamma {models.nmos.gamma:.3f}, lambda {models.nmos.lam:.3f} /V")
-    print(f"saturation margin {args.margin * 1e3:.0f} mV")
+    print(f"saturation margin {args.margin * 1e3:.0f} mV, blanking {args.blank_us:g} us after P rises")
 
     errors = {"table": [], "square": []}
+    per_node = {}
     drains = []
     failed = 0
     for pair in readings(decays):
@@ -142,7 +153,7 @@ def main(argv=None):
         decay = rec.read_decay(path)
         fall = decay.tp_v[0] - decay.tp_v[-1]
         if channel != PASS_GATE and fall < rec.MIN_FALL_V:
-            print(f"probe_sweep: reading {pass_number} of input {channel} fell {fall * 1e3:.2f} mV "
+            print(f"{bench}: reading {pass_number} of input {channel} fell {fall * 1e3:.2f} mV "
                   f"before its count of samples ended")
             failed += 1
             continue
@@ -156,9 +167,11 @@ def main(argv=None):
         for model in errors:
             try:
                 if channel == PASS_GATE:
-                    result, branch = rec.pass_gate_node(decay, m1p, models, cex_f, model=model, margin_v=args.margin)
+                    result, branch = rec.pass_gate_node(decay, m1p, models, cex_f, model=model, margin_v=args.margin,
+                                                        blank_s=blank_s)
                 else:
-                    result, branch = rec.reconstruct(decay, models, cex_f, model=model, margin_v=args.margin), "M1"
+                    result = rec.reconstruct(decay, models, cex_f, model=model, margin_v=args.margin, blank_s=blank_s)
+                    branch = "M1"
             except rec.ReconstructionError as error:
                 words.append(f"{model} failed ({error})")
                 failed += 1
@@ -168,13 +181,24 @@ def main(argv=None):
             node = node_at(waves, channel, origin + 0.5 * (first + last))
             error_mv = 1e3 * (result.node_v - node)
             errors[model].append(error_mv)
+            if model == "table":
+                per_node.setdefault(channel, []).append((node, error_mv))
             words.append(f"{model} {result.node_v:.4f} V through {branch}, error {error_mv:+.2f} mV, "
                          f"{len(result.used)} of {len(result.samples)} samples")
         print(", ".join(words))
 
     if failed:
-        print(f"probe_sweep: {failed} reconstructions failed")
+        print(f"{bench}: {failed} reconstructions failed")
         return 1
+    if names is not None:
+        for channel, name in enumerate(names):
+            found = per_node.get(channel, [])
+            if len(found) != 1:
+                print(f"{bench}: input {channel} ({name}) has {len(found)} readings, not one")
+                return 1
+            node, error_mv = found[0]
+            print(f"{name}_v = {node:.4f}")
+            print(f"{name}_error_mv = {error_mv:.3f}")
     print(f"m1_drain_least_v = {min(drains):.4f}")
     print(f"error_square_mv = {abs(worst(errors['square'])):.3f}")
     print(f"error_mv = {abs(worst(errors['table'])):.3f}")

@@ -29,6 +29,8 @@ def main(argv=None):
     probe.add_argument("--cex-pf", type=float, default=100.0, help="the tester's capacitor, pF")
     probe.add_argument("--model", choices=["table", "square"], default="table")
     probe.add_argument("--margin-mv", type=float, default=100.0, help="M1 saturation margin, mV")
+    probe.add_argument("--blank-us", type=float, default=0.0,
+                       help="samples this soon after P rises are not used, us")
     probe.add_argument("--out", type=Path, help="CSV of every sample with its path voltages")
     probe.add_argument("--plot", type=Path, help="PNG of the decay with the used window marked")
     args = parser.parse_args(argv)
@@ -63,9 +65,11 @@ def reconstruct_command(args):
             if models.low is None:
                 raise reconstruct.ReconstructionError("the M1p decay needs the MON_PL sweep (--mon-pl)")
             result, branch = reconstruct.pass_gate_node(decay, reconstruct.read_decay(args.m1p_decay), models,
-                                                        cex_f, model=args.model, margin_v=args.margin_mv * 1e-3)
+                                                        cex_f, model=args.model, margin_v=args.margin_mv * 1e-3,
+                                                        blank_s=args.blank_us * 1e-6)
         else:
-            result = reconstruct.reconstruct(decay, models, cex_f, model=args.model, margin_v=args.margin_mv * 1e-3)
+            result = reconstruct.reconstruct(decay, models, cex_f, model=args.model, margin_v=args.margin_mv * 1e-3,
+                                             blank_s=args.blank_us * 1e-6)
     except reconstruct.ReconstructionError as error:
         print(f"sickle-probe reconstruct: {error}", file=sys.stderr)
         return 1

@@ -484,11 +484,12 @@ def slopes(decay, half_window_v):
 
 
 def reconstruct(decay, models, cex_f, model="table", margin_v=0.1, settle_v=2e-3, half_window_v=1e-3,
-                low_branch=False, switches=2, branches="np", offset_a=0.0):
+                low_branch=False, switches=2, branches="np", offset_a=0.0, blank_s=0.0):
     """The node voltage under M1 from one decay.
 
-    Samples before the test pin has fallen settle_v from its first sample are
-    skipped while the path settles; of the rest, only those where M1 is
+    Samples before the test pin has fallen settle_v from its first sample, or
+    within blank_s of it, are skipped while the path and the node settle after
+    P rises; of the rest, only those where M1 is
     saturated by margin_v are used. With low_branch, the channel also holds
     M1p and the node is fitted over the whole decay. offset_a is a current
     known to flow besides the fitted branches, and is taken off each sample.
@@ -497,12 +498,14 @@ def reconstruct(decay, models, cex_f, model="table", margin_v=0.1, settle_v=2e-3
         raise ReconstructionError(f"unknown model '{model}'")
     if cex_f <= 0:
         raise ReconstructionError("Cex must be positive")
-    start_v = decay.tp_v[0]
+    if blank_s < 0:
+        raise ReconstructionError("the blanking time must not be negative")
+    start_t, start_v = decay.time_s[0], decay.tp_v[0]
     samples = []
     for time_s, tp_v, slope in zip(decay.time_s, decay.tp_v, slopes(decay, half_window_v)):
         sample = Sample(time_s, tp_v, amps=-cex_f * slope - offset_a)
         samples.append(sample)
-        if start_v - tp_v < settle_v:
+        if start_v - tp_v < settle_v or time_s - start_t < blank_s:
             sample.reason = "settling"
             continue
         if sample.amps <= 0:
@@ -581,7 +584,7 @@ def fit_channel(samples, models, model, cex_f, margin_v, branches="np"):
 MIN_FALL_V = 0.005               # a decay that falls less than this carries no reading
 
 
-def pass_gate_node(m1_decay, m1p_decay, models, cex_f, model="table", margin_v=0.1):
+def pass_gate_node(m1_decay, m1p_decay, models, cex_f, model="table", margin_v=0.1, blank_s=0.0):
     """The pass gate from its decay through M1 (C low) and, where taken, through M1p (C high).
 
     Each decay that falls at least MIN_FALL_V is read through its own branch,
@@ -598,10 +601,11 @@ def pass_gate_node(m1_decay, m1p_decay, models, cex_f, model="table", margin_v=0
             continue
         try:
             if branch == "M1":
-                result = reconstruct(decay, models, cex_f, model=model, margin_v=margin_v, switches=3)
+                result = reconstruct(decay, models, cex_f, model=model, margin_v=margin_v, switches=3,
+                                     blank_s=blank_s)
             else:
                 result = reconstruct(decay, models, cex_f, model=model, margin_v=margin_v, low_branch=True,
-                                     branches="p")
+                                     branches="p", blank_s=blank_s)
         except ReconstructionError as error:
             notes.append(f"{branch}: {error}")
             continue

@@ -139,3 +139,50 @@ def test_decay_with_an_unknown_branch_fails(tmp_path, capsys):
     (tmp_path / "decays.txt").write_text("\n".join(table) + "\n")
     assert probe_sweep.main([str(tmp_path)]) == 1
     assert "no branch 1" in capsys.readouterr().out
+
+
+# ONE READING PER NODE (probe_ldo)
+NODES = "vout,fb,ea,gate"
+
+
+def test_each_node_is_printed_beside_its_error(tmp_path, capsys):
+    write_run(tmp_path)
+    assert probe_sweep.main([str(tmp_path), "--bench", "probe_ldo", "--nodes", NODES]) == 0
+    found = figures(capsys.readouterr().out)
+    for name, level in zip(NODES.split(","), LEVELS):
+        assert found[f"{name}_v"] == pytest.approx(level, abs=1e-4)
+        assert abs(found[f"{name}_error_mv"]) < 1.0
+    assert found["error_mv"] == pytest.approx(max(abs(found[f"{name}_error_mv"]) for name in NODES.split(",")),
+                                              abs=1e-3)
+
+
+def test_node_errors_follow_their_own_columns(tmp_path, capsys):
+    # vout and fb swapped in the node columns: each is compared with the other's level, 200 mV apart
+    write_run(tmp_path, columns=[1, 0, 2, 3])
+    assert probe_sweep.main([str(tmp_path), "--nodes", NODES]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["vout_error_mv"] == pytest.approx(-200, abs=2)
+    assert found["fb_error_mv"] == pytest.approx(200, abs=2)
+    assert abs(found["ea_error_mv"]) < 1.0
+
+
+def test_wrong_count_of_node_names_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    assert probe_sweep.main([str(tmp_path), "--nodes", "vout,fb,ea"]) == 2
+    assert "four names" in capsys.readouterr().out
+
+
+def test_two_readings_of_one_node_fail(tmp_path, capsys):
+    write_run(tmp_path)
+    table = (tmp_path / "decays.txt").read_text().splitlines()
+    table.append(table[1].replace("0 0 ", "1 0 ", 1))
+    (tmp_path / "decays.txt").write_text("\n".join(table) + "\n")
+    assert probe_sweep.main([str(tmp_path), "--nodes", NODES]) == 1
+    out = capsys.readouterr().out
+    assert "has 2 readings" in out and "vout_v" not in out
+
+
+def test_blanking_longer_than_a_decay_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    assert probe_sweep.main([str(tmp_path), "--nodes", NODES, "--blank-us", "1000"]) == 1
+    assert "error_mv" not in capsys.readouterr().out

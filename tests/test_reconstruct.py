@@ -146,6 +146,52 @@ def test_table_model_reads_the_same_node(tmp_path, models):
     assert result.node_v == pytest.approx(square.node_v, abs=3e-3)
 
 
+# BLANKING AFTER P RISES
+def kicked_decay(folder, kick_s=1.5e-6, settled_amps=8e-6, kicked_amps=12e-6, step_s=10e-9, end_s=2.5e-6):
+    """A decay whose current is kicked_amps until kick_s and settled_amps after it."""
+    rows, tp_v = [], VIN
+    for index in range(int(round(end_s / step_s)) + 1):
+        time_s = index * step_s
+        rows.append((time_s, tp_v))
+        tp_v -= (kicked_amps if time_s < kick_s - 1e-12 else settled_amps) * step_s / CEX
+    return rec.read_decay(write_csv(folder / "kicked.csv", "time [s],tp [V]", rows))
+
+
+def hand_gate(amps, drain):
+    return SENSE.vt0 + math.sqrt(2 * amps / (SENSE.k * (1 + SENSE.lam * drain)))
+
+
+def test_blanking_reads_the_settled_node(tmp_path, models):
+    decay = kicked_decay(tmp_path)
+    blanked = rec.reconstruct(decay, models, CEX, model="square", blank_s=1.55e-6)
+    assert min(sample.time_s for sample in blanked.used) >= 1.55e-6
+    drain = blanked.used[len(blanked.used) // 2].path_v[2]
+    assert blanked.node_v == pytest.approx(hand_gate(8e-6, drain), abs=2e-3)
+
+    # without blanking most used samples carry the kick, and the reading is the kicked current's
+    unblanked = rec.reconstruct(decay, models, CEX, model="square")
+    drain = unblanked.used[len(unblanked.used) // 2].path_v[2]
+    assert unblanked.node_v == pytest.approx(hand_gate(12e-6, drain), abs=2e-3)
+
+
+def test_sample_just_inside_and_just_outside_the_blanking(tmp_path, models):
+    decay = kicked_decay(tmp_path)
+    result = rec.reconstruct(decay, models, CEX, model="square", blank_s=2e-6)
+    assert min(sample.time_s for sample in result.used) == pytest.approx(2e-6, abs=1e-12)
+    result = rec.reconstruct(decay, models, CEX, model="square", blank_s=2e-6 + 1e-12)
+    assert min(sample.time_s for sample in result.used) == pytest.approx(2.01e-6, abs=1e-12)
+
+
+def test_blanking_the_whole_decay_fails(tmp_path, models):
+    with pytest.raises(rec.ReconstructionError, match="no sample"):
+        rec.reconstruct(kicked_decay(tmp_path), models, CEX, blank_s=5e-6)
+
+
+def test_negative_blanking_fails(tmp_path, models):
+    with pytest.raises(rec.ReconstructionError, match="blanking"):
+        rec.reconstruct(kicked_decay(tmp_path), models, CEX, blank_s=-1e-9)
+
+
 # THE PASS-GATE CHANNEL
 def test_low_branch_model_against_hand_calculation(models):
     # source 1.5 V, gate 0.2 V: VSG 1.3 V, overdrive 0.3 V, 10u * 0.09 * (1 + 0.02 * 1.5) = 0.927 uA

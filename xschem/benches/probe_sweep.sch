@@ -126,7 +126,7 @@ C {devices/code_shown.sym} 1500 -200 0 0 {name=control only_toplevel=true value=
 set noaskquit
 let drop = 0.03
 let precharge = 2u
-let count_limit = 50u
+let count_limit = 25u
 let low_range = @vlow[dc]
 
 * TEST-PIN CAPACITANCE
@@ -136,7 +136,7 @@ echo \\"$&tp_own\\" > tp_own.txt
 
 * DECAYS
 * Each decay is held until the test pin has fallen by drop or for count_limit
-* (10,000 samples at 5 ns, 2,500 at 20 ns), then P falls, the selects and
+* (5,000 samples at 5 ns, 1,250 at 20 ns), then P falls, the selects and
 * levels change and TP is precharged for a fixed time. The pass gate is read through M1 with C
 * low, and also through M1p with C high when the M1 decay took over 20 us.
 stop when time > 1u

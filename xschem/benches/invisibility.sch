@@ -1,0 +1,154 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/code_shown.sym} 60 -300 0 0 {name=title only_toplevel=true place=header value="* ldo with P low against ldo_core alone, each loaded and probed alike"}
+T {LDO WITH PROBE} 60 -200 0 0 0.6 0.6 {}
+C {ldo.sym} 1100 0 0 0 {name=xdut}
+N 990 -70 60 -70 {lab=vin}
+N 60 -70 60 170 {lab=vin}
+C {devices/vsource.sym} 60 200 0 0 {name=vin value="\{vdd\}" savecurrent=false}
+C {devices/gnd.sym} 60 230 0 0 {name=l1 lab=0}
+C {devices/lab_pin.sym} 60 170 0 0 {name=l2 sig_type=std_logic lab=vin}
+N 990 -30 160 -30 {lab=vref}
+N 160 -30 160 170 {lab=vref}
+C {devices/vsource.sym} 160 200 0 0 {name=vref value="0.6" savecurrent=false}
+C {devices/gnd.sym} 160 230 0 0 {name=l3 lab=0}
+C {devices/lab_pin.sym} 160 170 0 0 {name=l4 sig_type=std_logic lab=vref}
+N 990 -10 260 -10 {lab=en}
+N 260 -10 260 170 {lab=en}
+C {devices/vsource.sym} 260 200 0 0 {name=ven value="\{vdd\}" savecurrent=false}
+C {devices/gnd.sym} 260 230 0 0 {name=l5 lab=0}
+C {devices/lab_pin.sym} 260 170 0 0 {name=l6 sig_type=std_logic lab=en}
+N 990 -50 960 -50 {lab=0}
+C {devices/gnd.sym} 960 -50 1 0 {name=l7 lab=0}
+N 990 10 380 10 {lab=vout}
+N 990 30 950 30 {lab=sense}
+C {devices/capa.sym} 380 200 0 0 {name=cload m=1 value=100p}
+C {devices/gnd.sym} 380 230 0 0 {name=l8 lab=0}
+C {devices/lab_pin.sym} 380 170 0 0 {name=l9 sig_type=std_logic lab=vout}
+C {devices/bsource.sym} 500 200 2 1 {name=bclamp VAR=i FUNC=1m*max(-v(vout),0) m=1}
+C {devices/gnd.sym} 500 230 0 0 {name=l10 lab=0}
+C {devices/bsource.sym} 830 400 0 1 {name=bload VAR=i FUNC=(\{iload\}+\{istep\}*min(max((time-5u)/100n,0),1))*tanh(max(v(vout),0)/50m) m=1}
+C {devices/gnd.sym} 830 430 0 0 {name=l11 lab=0}
+N 380 10 380 170 {lab=vout}
+N 500 10 500 170 {lab=vout}
+N 830 10 830 370 {lab=vout}
+N 890 10 890 570 {lab=vout}
+C {devices/vsource.sym} 890 600 0 1 {name=vprobe value="dc 0 ac 0" savecurrent=false}
+C {devices/isource.sym} 1020 600 2 0 {name=iprobe value="dc 0 ac 0"}
+C {devices/gnd.sym} 1020 630 0 0 {name=l12 lab=0}
+N 890 630 890 660 {lab=sense}
+N 890 660 950 660 {lab=sense}
+N 950 30 950 660 {lab=sense}
+N 1020 570 1020 540 {lab=sense}
+N 1020 540 950 540 {lab=sense}
+C {devices/lab_pin.sym} 950 660 0 1 {name=l13 sig_type=std_logic lab=sense}
+N 990 50 970 50 {lab=0}
+N 990 70 970 70 {lab=0}
+N 970 50 970 70 {lab=0}
+C {devices/gnd.sym} 970 70 0 0 {name=l14 lab=0}
+N 1210 -70 1290 -70 {lab=0}
+N 1210 -50 1290 -50 {lab=0}
+N 1210 -10 1290 -10 {lab=0}
+N 1210 10 1290 10 {lab=0}
+N 1210 30 1290 30 {lab=0}
+N 1210 50 1290 50 {lab=0}
+N 1210 70 1290 70 {lab=0}
+N 1290 -70 1290 70 {lab=0}
+C {devices/gnd.sym} 1290 70 0 0 {name=l15 lab=0}
+N 1210 -30 1260 -30 {lab=tp}
+C {devices/lab_pin.sym} 1260 -30 0 0 {name=l16 sig_type=std_logic lab=tp}
+T {LDO CORE ALONE} 1400 -200 0 0 0.6 0.6 {}
+C {ldo_core.sym} 2100 0 0 0 {name=xcore}
+N 2000 -40 1960 -40 {lab=vin}
+C {devices/lab_pin.sym} 1960 -40 0 0 {name=l17 sig_type=std_logic lab=vin}
+N 2000 0 1960 0 {lab=vref}
+C {devices/lab_pin.sym} 1960 0 0 0 {name=l18 sig_type=std_logic lab=vref}
+N 2000 20 1960 20 {lab=en}
+C {devices/lab_pin.sym} 1960 20 0 0 {name=l19 sig_type=std_logic lab=en}
+N 2000 -20 1980 -20 {lab=0}
+C {devices/gnd.sym} 1980 -20 1 0 {name=l20 lab=0}
+N 2000 40 1400 40 {lab=vout_core}
+N 2200 -30 2300 -30 {lab=sense_core}
+C {devices/capa.sym} 1400 200 0 0 {name=cload_core m=1 value=100p}
+C {devices/gnd.sym} 1400 230 0 0 {name=l21 lab=0}
+C {devices/lab_pin.sym} 1400 170 0 0 {name=l22 sig_type=std_logic lab=vout_core}
+C {devices/bsource.sym} 1520 200 2 1 {name=bclamp_core VAR=i FUNC=1m*max(-v(vout_core),0) m=1}
+C {devices/gnd.sym} 1520 230 0 0 {name=l23 lab=0}
+C {devices/bsource.sym} 1850 400 0 1 {name=bload_core VAR=i FUNC=(\{iload\}+\{istep\}*min(max((time-5u)/100n,0),1))*tanh(max(v(vout_core),0)/50m) m=1}
+C {devices/gnd.sym} 1850 430 0 0 {name=l24 lab=0}
+N 1400 40 1400 170 {lab=vout_core}
+N 1520 40 1520 170 {lab=vout_core}
+N 1850 40 1850 370 {lab=vout_core}
+N 1910 40 1910 570 {lab=vout_core}
+C {devices/vsource.sym} 1910 600 0 1 {name=vprobe_core value="dc 0 ac 0" savecurrent=false}
+C {devices/isource.sym} 2370 600 2 0 {name=iprobe_core value="dc 0 ac 0"}
+C {devices/gnd.sym} 2370 630 0 0 {name=l25 lab=0}
+N 1910 630 1910 660 {lab=sense_core}
+N 1910 660 2300 660 {lab=sense_core}
+N 2300 -30 2300 660 {lab=sense_core}
+N 2370 570 2370 540 {lab=sense_core}
+N 2370 540 2300 540 {lab=sense_core}
+C {devices/lab_pin.sym} 2300 660 0 1 {name=l26 sig_type=std_logic lab=sense_core}
+N 2200 -10 2220 -10 {lab=fb_core}
+C {devices/lab_pin.sym} 2220 -10 0 1 {name=l27 sig_type=std_logic lab=fb_core}
+N 2200 10 2220 10 {lab=ea_core}
+C {devices/lab_pin.sym} 2220 10 0 1 {name=l28 sig_type=std_logic lab=ea_core}
+N 2200 30 2220 30 {lab=gate_core}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l29 sig_type=std_logic lab=gate_core}
+C {devices/code_shown.sym} 60 780 0 0 {name=cards only_toplevel=true value=".param iload=0
+.param istep=\{iload < 1.9m ? 200u : -200u\}
+.param step=0
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(vout_core)=1.2 v(fb_core)=0.6"}
+C {devices/code_shown.sym} 1400 780 0 0 {name=control only_toplevel=true value=".control
+* The small steps are run only where the bench's step parameter is 1.
+let step_on = @vstep[dc]
+echo \\"$&step_on\\" > step_on.txt
+
+* SOLVER
+* A point that gmin stepping leaves outside the rails is solved again by
+* source stepping, as in the loop and small-step benches.
+op
+if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(vin) + 0.1 | v(vout_core) < -0.1 | v(vout_core) > v(vin) + 0.1 | v(fb_core) < -0.1 | v(fb_core) > v(vin) + 0.1
+  option gminsteps=0
+  op
+end
+wrdata op.txt v(vin) v(vout) v(vout_core)
+
+* LOOP GAIN
+* Both probes are excited in the same sweep. The two blocks share only ideal
+* sources, which are AC grounds.
+alter vprobe acmag=1
+alter vprobe_core acmag=1
+ac dec 40 10 1g
+alter vprobe acmag=0
+alter vprobe_core acmag=0
+alter iprobe acmag=1
+alter iprobe_core acmag=1
+ac dec 40 10 1g
+let v1 = ac1.v(vout)
+let i1 = ac1.i(vprobe)
+let v2 = ac2.v(vout)
+let i2 = ac2.i(vprobe)
+wrdata loop.txt v1 i1 v2 i2
+let v1 = ac1.v(vout_core)
+let i1 = ac1.i(vprobe_core)
+let v2 = ac2.v(vout_core)
+let i2 = ac2.i(vprobe_core)
+wrdata loop_core.txt v1 i1 v2 i2
+
+* SMALL STEP
+if step_on > 0.5
+  tran 10n 45u
+  wrdata step.txt v(vout)
+  wrdata step_core.txt v(vout_core)
+end
+.endc"}
+C {devices/vsource.sym} 2600 200 0 0 {name=vstep value="\{step\}" savecurrent=false}
+C {devices/gnd.sym} 2600 230 0 0 {name=l_vstep lab=0}
+N 2600 170 2600 140 {lab=stepn}
+C {devices/lab_pin.sym} 2600 140 0 0 {name=l_stepn sig_type=std_logic lab=stepn}
