@@ -202,9 +202,10 @@ end
 wrdata tp.txt v(tp) v(vout) v(xdut.fb) v(xdut.ea) v(xdut.gate) v(xdut.xprobe.d0) v(xdut.xprobe.d1) v(xdut.xprobe.d2) v(xdut.xprobe.d3n)
 
 * MONITOR SWEEPS
-* A DC sweep solves the whole LDO again at every point, so the monitor pins
-* are ramped from 0 to VIN over 2 ms in a second transient instead. A 100 fF
-* pin then draws 0.08 nA. MON_VS is ramped last, with MON_VT held at VIN.
+* A DC sweep of this deck needs gmin stepping at nearly every point, about
+* 0.4 s a point with the LDO in it, so the monitor pins are ramped from 0 to
+* VIN over 2 ms in a second transient instead. A 100 fF pin then draws
+* 0.08 nA. MON_VS is ramped last, with MON_VT held at VIN.
 delete all
 set supply = $&vdd
 alter @vmn[pwl] = [ 0 0 2m $supply ]

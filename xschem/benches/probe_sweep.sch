@@ -61,27 +61,27 @@ C {devices/gnd.sym} 1110 230 0 0 {name=l_vn3 lab=0}
 C {devices/lab_pin.sym} 1110 170 0 1 {name=lvn3 sig_type=std_logic lab=in3}
 N 710 -10 1040 -10 {lab=mon_n}
 N 1040 -10 1040 170 {lab=mon_n}
-C {devices/vsource.sym} 1040 200 0 0 {name=vmn value="0" savecurrent=false}
+C {devices/vsource.sym} 1040 200 0 0 {name=vmn value="pwl(0 0 1 0)" savecurrent=false}
 C {devices/gnd.sym} 1040 230 0 0 {name=l_vmn lab=0}
 C {devices/lab_pin.sym} 1040 170 0 1 {name=lvmn sig_type=std_logic lab=mon_n}
 N 710 10 970 10 {lab=mon_p}
 N 970 10 970 170 {lab=mon_p}
-C {devices/vsource.sym} 970 200 0 0 {name=vmp value="0" savecurrent=false}
+C {devices/vsource.sym} 970 200 0 0 {name=vmp value="pwl(0 0 1 0)" savecurrent=false}
 C {devices/gnd.sym} 970 230 0 0 {name=l_vmp lab=0}
 C {devices/lab_pin.sym} 970 170 0 1 {name=lvmp sig_type=std_logic lab=mon_p}
 N 710 30 900 30 {lab=mon_vt}
 N 900 30 900 170 {lab=mon_vt}
-C {devices/vsource.sym} 900 200 0 0 {name=vmv value="0" savecurrent=false}
+C {devices/vsource.sym} 900 200 0 0 {name=vmv value="pwl(0 0 1 0)" savecurrent=false}
 C {devices/gnd.sym} 900 230 0 0 {name=l_vmv lab=0}
 C {devices/lab_pin.sym} 900 170 0 1 {name=lvmv sig_type=std_logic lab=mon_vt}
 N 710 50 830 50 {lab=mon_vs}
 N 830 50 830 170 {lab=mon_vs}
-C {devices/vsource.sym} 830 200 0 0 {name=vms value="0" savecurrent=false}
+C {devices/vsource.sym} 830 200 0 0 {name=vms value="pwl(0 0 1 0)" savecurrent=false}
 C {devices/gnd.sym} 830 230 0 0 {name=l_vms lab=0}
 C {devices/lab_pin.sym} 830 170 0 1 {name=lvms sig_type=std_logic lab=mon_vs}
 N 710 70 760 70 {lab=mon_pl}
 N 760 70 760 170 {lab=mon_pl}
-C {devices/vsource.sym} 760 200 0 0 {name=vmpl value="0" savecurrent=false}
+C {devices/vsource.sym} 760 200 0 0 {name=vmpl value="pwl(0 0 1 0)" savecurrent=false}
 C {devices/gnd.sym} 760 230 0 0 {name=l_vmpl lab=0}
 C {devices/lab_pin.sym} 760 170 0 1 {name=lvmpl sig_type=std_logic lab=mon_pl}
 C {devices/vsource.sym} 1400 200 0 0 {name=vlow value="\{low_range\}" savecurrent=false}
@@ -222,17 +222,36 @@ end
 wrdata tp.txt v(tp) v(in0) v(in1) v(in2) v(in3) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3n)
 
 * MONITOR SWEEPS
+* A DC sweep of this deck needs gmin stepping at nearly every point, so the
+* monitor pins are ramped from 0 to VIN over 2 ms in a second transient
+* instead. A 100 fF pin then draws 0.08 nA. MON_VS is ramped last, with MON_VT
+* held at VIN.
 delete all
 set supply = $&vdd
-dc vmn 0 $supply 0.005
+alter @vmn[pwl] = [ 0 0 2m $supply ]
+alter @vmp[pwl] = [ 0 0 2m $supply ]
+alter @vmv[pwl] = [ 0 0 2m $supply ]
+alter @vmpl[pwl] = [ 0 0 2m $supply ]
+tran 1u 2m 0 4u
+let sweep = v(mon_n)
+setscale sweep
 wrdata mon_n.txt -i(vmn)
-dc vmp 0 $supply 0.005
+let sweep = v(mon_p)
+setscale sweep
 wrdata mon_p.txt -i(vmp)
-dc vmv 0 $supply 0.005
+let sweep = v(mon_vt)
+setscale sweep
 wrdata mon_vt.txt -i(vmv)
-alter vmv dc = $supply
-dc vms 0 $supply 0.005
-wrdata mon_vs.txt i(vms)
-dc vmpl 0 $supply 0.005
+let sweep = v(mon_pl)
+setscale sweep
 wrdata mon_pl.txt -i(vmpl)
+alter @vmn[pwl] = [ 0 0 1 0 ]
+alter @vmp[pwl] = [ 0 0 1 0 ]
+alter @vmv[pwl] = [ 0 $supply 1 $supply ]
+alter @vmpl[pwl] = [ 0 0 1 0 ]
+alter @vms[pwl] = [ 0 0 2m $supply ]
+tran 1u 2m 0 4u
+let sweep = v(mon_vs)
+setscale sweep
+wrdata mon_vs.txt i(vms)
 .endc"}
