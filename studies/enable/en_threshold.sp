@@ -4,7 +4,7 @@
 .include cells.spice
 .csparam half={vdd/2}
 .csparam vsup={vdd}
-xdut vin 0 vref en vout vout 0 0 0 tp mon_n mon_p mon_vt ldo
+xdut vin 0 vref en vout vout 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 {vdd}
 vref vref 0 0.6
 ven en 0 pwl(0 0 10u 0 110u {vdd} 130u {vdd} 230u 0)

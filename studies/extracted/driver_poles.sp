@@ -1,5 +1,5 @@
 * driver gain and bandwidth at the operating point, closed loop, 2 mA
-xdut vin 0 vref en vout sense 0 0 0 tp mon_n mon_p mon_vt ldo
+xdut vin 0 vref en vout sense 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 {vdd}
 vref vref 0 0.6
 ven en 0 {vdd}
@@ -7,7 +7,7 @@ bload vout 0 i={iload}*tanh(max(v(vout),0)/50m)
 cload vout 0 100p
 vprobe vout sense dc 0 ac 1
 bclamp 0 vout i=1m*max(-v(vout),0)
-.nodeset v(vout)=1.2 v(xdut.xcore.fb)=0.6
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6
 
 * The pass device's gm is read from the schematic's device; the extracted
 * netlist splits it into fingers, so there it prints nothing.
@@ -17,7 +17,7 @@ let gm_pass = @m.xdut.xcore.xpass.xm1.msky130_fd_pr__pfet_01v8[gm]
 let gm_pass_ms = gm_pass * 1000
 echo "gm_pass_ms = $&gm_pass_ms"
 ac dec 40 100 10g
-let driver = v(xdut.xcore.gate) / v(xdut.xcore.ea)
+let driver = v(xdut.gate) / v(xdut.ea)
 let driver_db = db(driver)
 meas ac driver_gain_db find driver_db at=1k
 let corner_db = driver_gain_db - 3

@@ -108,7 +108,7 @@ def run(job):
     (folder / "corner.spice").write_text(corner_text(fet, res, cap, temp))
     title, body = deck_body(bench)
     deck = [title, ".include corner.spice", f".param vdd={vdd} iload={load or '0'}",
-            f".include {NETLISTS[netlist]}", f".include {ROOT}/design/ldo.spice"] + body
+            f".include {NETLISTS[netlist]}", f".include {ROOT}/studies/core_as_ldo.spice"] + body
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     start = time.monotonic()

@@ -2,7 +2,7 @@
 .include corner.spice
 .include params.spice
 .include cells.spice
-xdut vin 0 vref en vout sense 0 0 0 tp mon_n mon_p mon_vt ldo
+xdut vin 0 vref en vout sense 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 {vdd}
 vref vref 0 0.6
 ven en 0 {vdd}
@@ -16,7 +16,7 @@ bclamp 0 vout i=1m*max(-v(vout),0)
 op
 let gm_pass = @m.xdut.xcore.xpass.xm1.msky130_fd_pr__pfet_01v8[gm]
 ac dec 40 100 10g
-let driver = v(xdut.xcore.gate) / v(xdut.xcore.ea)
+let driver = v(xdut.gate) / v(xdut.ea)
 let driver_db = db(driver)
 meas ac driver_gain_db find driver_db at=1k
 let corner_db = driver_gain_db - 3

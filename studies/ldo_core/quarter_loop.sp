@@ -2,7 +2,7 @@
 .include corner.spice
 .include params.spice
 .include cells.spice
-xdut vin 0 vref en vout sense 0 0 0 tp mon_n mon_p mon_vt ldo
+xdut vin 0 vref en vout sense 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 {vdd}
 vref vref 0 0.6
 ven en 0 {vdd}

@@ -31,8 +31,10 @@ def main(argv=None):
     parser.add_argument("spec", type=Path, help="the bench's folder under build/signoff/NAME/spec/")
     parser.add_argument("--count", type=int, default=16, help="readings in each run")
     parser.add_argument("--only", default="", help="only run folders whose name holds this")
+    parser.add_argument("--skip", help="no run folder whose name holds this")
     args = parser.parse_args(argv)
-    logs = sorted(log for log in args.spec.glob("*/post.log") if args.only in log.parent.name)
+    logs = sorted(log for log in args.spec.glob("*/post.log")
+                  if args.only in log.parent.name and not (args.skip and args.skip in log.parent.name))
     if not logs:
         raise SystemExit(f"{args.spec}: no post.log under it")
 

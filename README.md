@@ -42,7 +42,9 @@ sickle-probe reconstruct DECAY.csv --mon-n F --mon-p F --mon-vt F --mon-vs F --v
 ```
 
 which reads a tester's CSV files (see doc/reconstruction.md); for the pass gate,
-`--m1p-decay F --mon-pl F` add its decay through the low-range branch. `--plot` needs
+`--m1p-decay F --mon-pl F` add its decay through the low-range branch, and
+`--blank-us T` leaves out the samples of the first T microseconds after P rises
+(1 us on the running LDO). `--plot` needs
 matplotlib, which the `test` and `plot` extras install.
 
 After editing a source in design/ or benches/, `make schematics` redraws the
@@ -57,9 +59,9 @@ signoff/pending.
 | Path | Contents |
 |---|---|
 | sickle_probe/ | rules, Magic Tcl emitter, finger-row drawer, one module per primitive, the routing and assembly modules, the LDO core's floorplan (ldo_core_layout.py), and the probe's reconstruction (reconstruct.py) |
-| design/ | SPICE sources of the LDO's cells |
-| xschem/ | schematics of every cell; the probe, its sub-blocks and the probe_sweep testbench are xschem drawings with no generator; the LDO's and its other testbenches' are drawn from design/ and benches/ by tools/spice2sch.py, the matched cells' by tools/draw_matched_sch.py, the dividers' by tools/divider_sch.py, and the library cells' symbols by tools/cell_symbols.py |
-| benches/ | testbench sources (the LDO's, and the library's drive, offset and ratio benches) and the post-processing scripts (measure.py, and probe_sweep.py for the probe's decays) |
+| design/ | SPICE source of ldo_core |
+| xschem/ | schematics of every cell; ldo, the probe, its sub-blocks and the probe_sweep, probe_ldo and invisibility testbenches are xschem drawings with no generator; ldo_core's and the other testbenches' are drawn from design/ and benches/ by tools/spice2sch.py, the matched cells' by tools/draw_matched_sch.py, the dividers' by tools/divider_sch.py, and the library cells' symbols by tools/cell_symbols.py |
+| benches/ | testbench sources (the LDO's, and the library's drive, offset and ratio benches) and the post-processing scripts (measure.py, probe_sweep.py for the probe's decays in probe_sweep and probe_ldo, invisibility.py) |
 | studies/ | design runs behind the notes in doc/, each with its run script |
 | signoff/ | sign-off configurations, locked limits and the open items |
 | tests/ | pytest, with our own inputs in tests/cases/ and the planted faults' patches in tests/faults/ |

@@ -99,7 +99,7 @@ extracted figures come from a study run outside signoff:
 `studies/extracted/run.py` runs each bench on xschem's schematic netlist of
 ldo_core and on build/extracted/ldo_core.spice (`signoff extract
 signoff/ldo.toml ldo_core`, wire resistance and capacitance), each inside
-design/ldo.spice, at tt, 27 C, 1.8 V and at the worst point of the row in
+a wrapper that gives ldo_core the block's ports without the probe (now studies/core_as_ldo.spice), at tt, 27 C, 1.8 V and at the worst point of the row in
 the schematic-level sign-off run, one ngspice thread a run (extracted study
 run).
 

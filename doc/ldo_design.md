@@ -8,8 +8,9 @@ design/ldo_core.spice, and xschem/ldo_core.sch is drawn from it by
 tools/spice2sch.py. The matched devices, the pass array, Cc and the divider
 are instances of the library's cells (XEA, XLOAD, XDRV, XDMIR, XPB, XPASS,
 XCC, XDIV), so the schematic holds the same dummies and units as the layout
-(see the layout note). ldo is ldo_core with the probe's ports, which have no
-circuit yet.
+(see the layout note). ldo is ldo_core and the probe, whose sense devices sit
+on VOUT and on ldo_core's pins FB, EA and GATE (reconstruction note); every
+bench below runs on ldo with the probe idle.
 
 Figures below come from three runs on this machine, all on the core with
 the mended enable input and the 55 um pass array at L = 0.18 um, with the
@@ -365,6 +366,7 @@ Quiescent current by branch at no load (study run, iq_branches):
 | Start-up pull-up | | 0.54 uA | 0.80 uA | 0.76 uA | 0.29 uA |
 | Pass (divider and feedback) | 5 / 7 uA | 4.81 uA | 5.69 uA | 4.84 uA | 4.18 uA |
 | Total VIN current | 25 / 39.5 uA | 23.1 uA | 34.4 uA | 28.2 uA | 16.5 uA |
+| Probe with P low, monitors at VSS (quiescent bench, probe_leak_na) | under 0.5 uA | 0.041 nA (tt, 27 C, 1.6 V) | 0.854 nA | 0.115 nA | 0.041 nA (1.6 V) |
 
 The gate pull-up is a line that the plan's budget does not have, and the
 driver tail is over its budget at the hot corners because it was widened for

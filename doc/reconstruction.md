@@ -7,9 +7,9 @@ any sense device. With P high, M3 is off, M2 is on, and the tester's capacitor C
 discharges through M2, two transmission gates and the selected sense device M1. The Python in
 `sickle_probe/reconstruct.py` turns the sampled decay back into the node voltage by Algorithm 2 of the paper.
 
-This note covers the probe cell at schematic level: the four NMOS channels, and the pass-gate channel's
-low-range branch that reads the gate below 0.5 V. The probe on the running LDO comes later, and is listed in
-signoff/pending.
+This note covers the probe at schematic level: the probe cell with its four NMOS channels, the pass-gate
+channel's low-range branch that reads the gate below 0.5 V, and the probe on the running LDO. The layout comes
+later, and is listed in signoff/pending.
 
 ## The probe cell
 
@@ -89,7 +89,9 @@ the threshold of the switch NMOS, and the MON_VS sweep adds the body effect.
    Newton-Raphson, held in a bracket. M2 is a PMOS with its gate at VSS and its n-well at VIN, so the unknown is
    its drain. A transmission gate is its NMOS and PMOS in parallel.
 3. M1 is inverted for its gate voltage, by region in the square-law model.
-4. Samples before the test pin has fallen 2 mV are skipped while the path settles. Of the rest, only those where
+4. Samples before the test pin has fallen 2 mV, or within the blanking time after P rises, are skipped while the
+   path and the node settle. The blanking time is 0 on the probe cell and 1 us on the running LDO (see below).
+   Of the rest, only those where
    M1's drain is above its overdrive by the saturation margin (100 mV, printed) are used. A decay with no such
    sample is an error. The node voltage is the median over the samples used.
 
@@ -108,7 +110,8 @@ The command reads the tester's files and writes the node voltage with the sample
 
 ```
 sickle-probe reconstruct decay.csv --mon-n mon_n.csv --mon-p mon_p.csv --mon-vt mon_vt.csv --mon-vs mon_vs.csv \
-    --vin 1.6 --pin-pf 0.14 [--model table|square] [--margin-mv 100] [--out samples.csv] [--plot decay.png]
+    --vin 1.6 --pin-pf 0.14 [--model table|square] [--margin-mv 100] [--blank-us 0] [--out samples.csv] \
+    [--plot decay.png]
 ```
 
 For the pass gate, the decay with C low is given as the positional file and the one with C high as
@@ -124,10 +127,14 @@ xschem/benches/probe_sweep.sch holds the probe cell with Cex on TP. The four inp
 1.233 and 1.6 V, rotated over four passes, so each input covers 0.5 to 1.6 V and a wrong selection errs by at
 least 367 mV. The decays of one point run in one transient. Before each decay the selects and levels change
 with P low, and TP is precharged for 2 us. Then P rises and the decay is held until TP has fallen 30 mV or
-until 50 us have passed (10,000 samples at the 5 ns maximum step), when ngspice stops, P falls and the next
+until 25 us have passed (5,000 samples at the 5 ns maximum step), when ngspice stops, P falls and the next
 decay begins. The pass gate is read with C low first; when that decay took over 20 us, it is read again with C
-high. After the transient the five monitor pins are swept in the same run, so the Monte Carlo samples see the
-same mismatch in the decays and the sweeps.
+high. After the decays the five monitor pins are ramped from 0 to VIN over 2 ms in a second transient of the
+same run, so the Monte Carlo samples see the same mismatch in the decays and the sweeps. A 100 fF pin draws
+0.08 nA on that ramp. A DC sweep of the same pins needed gmin stepping at nearly every point and took half the
+bench's time. Over the bench's 100 runs the ramp moved error_mv by at most 0.16 mV and error_square_mv by at
+most 0.30 mV against the DC sweep (two `signoff sim signoff/ldo.toml probe_sweep --schematic` runs, one with
+each form of the sweep).
 
 With the parameter low_range = 1 the same bench forces the pass-gate input to 0.15, 0.2, 0.25, 0.3, 0.35, 0.4,
 0.45 and 0.5 V, with the other inputs at 0.8, 1.0 and 1.2 V, and reads only the pass gate. Its maximum step is
@@ -141,39 +148,43 @@ falls less than 5 mV fails the run; on the pass gate such a decay is read as car
 
 ## First error figures
 
-From `signoff sim signoff/ldo.toml probe_sweep --schematic`, tabulated by `python3 studies/probe/summary.py
-build/signoff/ldo.sim.probe_sweep/spec/probe_sweep`. Each row is the worst over -40, 27 and 125 C and both ends
-of VIN; the Monte Carlo row is the 20 fixed-seed samples at tt.
+From `signoff sim signoff/ldo.toml probe_sweep --schematic` with the 25 us count and the ramped monitors,
+tabulated by `python3 studies/probe/summary.py build/signoff/ldo.sim.probe_sweep/spec/probe_sweep --skip
+low_range`. Each row is the worst over -40, 27 and 125 C and both ends of VIN; the Monte Carlo row is the 20
+fixed-seed samples at tt. A decay time of 50.00 us is a pass-gate reading whose M1 decay ran to its count and
+was followed by the M1p decay.
 
 | Points | Level (V) | Longest decay (us) | Worst error, table (mV) | Worst error, square law (mV) |
 |---|---|---|---|---|
-| ff | 0.500 | 20.06 | +10.1 | -21.2 |
-| ff | 0.867 | 0.56 | +8.3 | +7.6 |
+| ff | 0.500 | 20.06 | +10.1 | -21.0 |
+| ff | 0.867 | 0.56 | +8.4 | +8.0 |
 | ff | 1.233 | 0.21 | +6.1 | +14.0 |
-| ff | 1.600 | 0.11 | +3.1 | -11.8 |
-| fs | 0.500 | 72.99 | +12.3 | +38.0 |
-| fs | 0.867 | 0.74 | +7.9 | +6.9 |
-| fs | 1.233 | 0.25 | +5.9 | +13.0 |
-| fs | 1.600 | 0.13 | +3.0 | -10.7 |
-| sf | 0.500 | 17.54 | +10.0 | -20.2 |
-| sf | 0.867 | 0.58 | +8.3 | +7.7 |
-| sf | 1.233 | 0.21 | +6.1 | +13.8 |
-| sf | 1.600 | 0.12 | +3.1 | -11.9 |
-| ss | 0.500 | 61.39 | +11.6 | +34.4 |
-| ss | 0.867 | 0.75 | +8.0 | +7.0 |
-| ss | 1.233 | 0.26 | +5.9 | +12.8 |
-| ss | 1.600 | 0.14 | +3.0 | -10.6 |
-| tt | 0.500 | 34.33 | +10.6 | +24.6 |
-| tt | 0.867 | 0.65 | +8.1 | +7.4 |
+| ff | 1.600 | 0.11 | -3.4 | -13.0 |
+| fs | 0.500 | 50.00 | +12.0 | +38.2 |
+| fs | 0.867 | 0.74 | +7.9 | +7.7 |
+| fs | 1.233 | 0.25 | +6.0 | +13.0 |
+| fs | 1.600 | 0.13 | +3.0 | -11.5 |
+| sf | 0.500 | 17.53 | +10.0 | -20.4 |
+| sf | 0.867 | 0.57 | +8.3 | +7.8 |
+| sf | 1.233 | 0.22 | +6.1 | +13.8 |
+| sf | 1.600 | 0.12 | -5.3 | -14.2 |
+| ss | 0.500 | 50.00 | +11.6 | +34.6 |
+| ss | 0.867 | 0.75 | +8.3 | +7.3 |
+| ss | 1.233 | 0.26 | +5.9 | +12.7 |
+| ss | 1.600 | 0.14 | -3.1 | -11.8 |
+| tt | 0.500 | 50.00 | +10.6 | +24.7 |
+| tt | 0.867 | 0.65 | +8.3 | +7.7 |
 | tt | 1.233 | 0.23 | +6.0 | +13.4 |
-| tt | 1.600 | 0.12 | +3.0 | -11.1 |
-| tt, Monte Carlo | 0.500 | 16.12 | +15.8 | +6.2 |
-| tt, Monte Carlo | 0.867 | 0.60 | +14.4 | +10.9 |
-| tt, Monte Carlo | 1.233 | 0.18 | +13.0 | +19.0 |
-| tt, Monte Carlo | 1.600 | 0.09 | +10.9 | +10.0 |
+| tt | 1.600 | 0.12 | -3.2 | -12.3 |
+| tt Monte Carlo | 0.500 | 16.04 | +15.7 | +6.2 |
+| tt Monte Carlo | 0.867 | 0.60 | +14.4 | +10.9 |
+| tt Monte Carlo | 1.233 | 0.18 | +13.0 | +19.0 |
+| tt Monte Carlo | 1.600 | 0.09 | +11.0 | +10.1 |
 
-Row 5 allows 30 mV. probe_sweep's worst is 12.3 mV (fs, -40 C, 1.95 V) and probe_sweep_mismatch's 15.8 mV
-(sample 12). With the low-range branch built, the same run gives 12.0 mV and 15.7 mV. Both stay in signoff/pending until the probe has a layout.
+Row 5 allows 30 mV. probe_sweep's worst is 12.0 mV (fs, -40 C, 1.95 V) and probe_sweep_mismatch's 15.7 mV
+(sample 12). At the 1.6 V level the pass-gate input, whose M1 reads through a third switch, errs by down to
+-5.4 mV (sf, -40 C, 1.6 V): its M1 drain ends at 1.12 V and only 13 of its 24 samples are saturated by the
+margin. Both rows stay in signoff/pending until the probe has a layout.
 
 ### Error terms
 
@@ -184,7 +195,7 @@ Row 5 allows 30 mV. probe_sweep's worst is 12.3 mV (fs, -40 C, 1.95 V) and probe
 - **Mismatch.** Over the 20 samples, the table error at the 0.5 V level has a standard deviation of 3.28 mV. By
   hand, the kit's 5.46 mV um for nfet_01v8_lvt gives 2.73 mV for one 4 um2 device, and M1 against the mean of
   its two monitor copies gives 2.73 x sqrt(1.5) = 3.34 mV. At the higher levels the spread grows to 3.5, 3.9
-  and 4.5 mV, as current-factor mismatch and the switches' drops add to it.
+  and 4.4 mV, as current-factor mismatch and the switches' drops add to it.
 - **Square law against table.** The square law is fitted to the strong-inversion part of each sweep, so it
   errs most at the 0.5 V level, where M1 is in weak or moderate inversion: +34 to +38 mV cold at ss and fs,
   -20 to -21 mV at sf and ff. Between 0.867 and 1.6 V it errs by 7 to 14 mV, against 3 to 8 mV for the table.
@@ -289,79 +300,78 @@ with "the decays fit neither branch", and a decay through M1p whose current does
 ### probe_sweep_low
 
 Our own rows probe_sweep_low and probe_sweep_low_mismatch hold the pass gate, forced from 0.15 to 0.5 V, to row
-5's 30 mV at every locked corner and over 20 fixed-seed samples. From `signoff sim signoff/ldo.toml probe_sweep
---schematic`, tabulated by `python3 studies/probe/summary.py build/signoff/ldo.sim.probe_sweep/spec/probe_sweep
---count 8 --only low_range` (each row the worst over temperature and VIN; the decay time is the sum of both
-decays of a reading):
+5's 30 mV at every locked corner and over 20 fixed-seed samples. From the same run, tabulated by `python3
+studies/probe/summary.py build/signoff/ldo.sim.probe_sweep/spec/probe_sweep --count 8 --only low_range` (each
+row the worst over temperature and VIN; the decay time is the sum of both decays of a reading):
 
 | Points | Level (V) | Longest decay (us) | Worst error, table (mV) | Worst error, square law (mV) |
 |---|---|---|---|---|
-| ff | 0.150 | 51.94 | +4.3 | +3.6 |
-| ff | 0.200 | 52.54 | +4.8 | +4.3 |
-| ff | 0.250 | 53.48 | +5.0 | +4.9 |
-| ff | 0.300 | 55.06 | +5.0 | +5.5 |
-| ff | 0.350 | 57.99 | +4.9 | +5.9 |
-| ff | 0.400 | 64.09 | +12.8 | -11.2 |
-| ff | 0.450 | 78.86 | +10.7 | -19.8 |
-| ff | 0.500 | 19.63 | +10.1 | -20.9 |
-| fs | 0.150 | 51.70 | +3.9 | +3.3 |
-| fs | 0.200 | 52.17 | +4.3 | +3.8 |
-| fs | 0.250 | 52.90 | +4.5 | +4.3 |
-| fs | 0.300 | 54.02 | +4.6 | +4.9 |
-| fs | 0.350 | 55.99 | +4.5 | +5.3 |
-| fs | 0.400 | 59.72 | +4.3 | +5.5 |
-| fs | 0.450 | 67.81 | +4.0 | +4.9 |
-| fs | 0.500 | 88.18 | +9.2 | -21.5 |
-| sf | 0.150 | 52.73 | +6.4 | +5.5 |
-| sf | 0.200 | 53.76 | +7.2 | +6.5 |
-| sf | 0.250 | 55.49 | +7.6 | +7.6 |
-| sf | 0.300 | 58.70 | +7.6 | +8.5 |
-| sf | 0.350 | 65.45 | +7.4 | +8.8 |
-| sf | 0.400 | 81.90 | +12.0 | -12.7 |
-| sf | 0.450 | 100.00 | +10.2 | +35.8 |
-| sf | 0.500 | 17.10 | +10.0 | -20.0 |
-| ss | 0.150 | 52.35 | +5.3 | +4.5 |
-| ss | 0.200 | 53.12 | +5.9 | +5.3 |
-| ss | 0.250 | 54.35 | +6.3 | +6.2 |
-| ss | 0.300 | 56.48 | +6.4 | +6.9 |
-| ss | 0.350 | 60.58 | +6.2 | +7.4 |
-| ss | 0.400 | 69.53 | +6.1 | +7.2 |
-| ss | 0.450 | 92.10 | +5.9 | +7.5 |
-| ss | 0.500 | 100.00 | +9.1 | +34.3 |
-| tt | 0.150 | 52.13 | +4.8 | +4.0 |
-| tt | 0.200 | 52.82 | +5.3 | +4.8 |
-| tt | 0.250 | 53.90 | +5.6 | +5.5 |
-| tt | 0.300 | 55.73 | +5.7 | +6.2 |
-| tt | 0.350 | 59.18 | +5.5 | +6.7 |
-| tt | 0.400 | 66.56 | +5.2 | +6.4 |
-| tt | 0.450 | 84.83 | +10.2 | -18.2 |
-| tt | 0.500 | 83.56 | +9.4 | +24.5 |
-| tt Monte Carlo | 0.150 | 50.83 | +6.2 | +6.0 |
-| tt Monte Carlo | 0.200 | 50.97 | +6.0 | -5.7 |
-| tt Monte Carlo | 0.250 | 51.13 | +5.6 | -5.9 |
-| tt Monte Carlo | 0.300 | 51.36 | -5.6 | -6.0 |
-| tt Monte Carlo | 0.350 | 51.65 | -5.7 | -5.9 |
-| tt Monte Carlo | 0.400 | 52.05 | -5.8 | -5.7 |
-| tt Monte Carlo | 0.450 | 44.80 | -5.9 | +5.5 |
-| tt Monte Carlo | 0.500 | 15.72 | +13.9 | -5.9 |
+| ff | 0.150 | 26.93 | +4.5 | +3.8 |
+| ff | 0.200 | 27.54 | +5.0 | +4.5 |
+| ff | 0.250 | 28.49 | +5.2 | +5.1 |
+| ff | 0.300 | 30.07 | +5.3 | +5.8 |
+| ff | 0.350 | 32.99 | +5.2 | +6.2 |
+| ff | 0.400 | 39.11 | +12.9 | -10.9 |
+| ff | 0.450 | 50.00 | +10.6 | -19.6 |
+| ff | 0.500 | 19.62 | +10.1 | -20.7 |
+| fs | 0.150 | 26.70 | +3.8 | +3.2 |
+| fs | 0.200 | 27.17 | +4.2 | +3.7 |
+| fs | 0.250 | 27.90 | +4.4 | +4.2 |
+| fs | 0.300 | 29.02 | +4.5 | +4.8 |
+| fs | 0.350 | 30.99 | +4.4 | +5.2 |
+| fs | 0.400 | 34.72 | +4.2 | +5.4 |
+| fs | 0.450 | 42.83 | +3.9 | +4.8 |
+| fs | 0.500 | 50.00 | +9.2 | -21.5 |
+| sf | 0.150 | 27.73 | +6.3 | +5.4 |
+| sf | 0.200 | 28.76 | +7.1 | +6.5 |
+| sf | 0.250 | 30.49 | +7.5 | +7.6 |
+| sf | 0.300 | 33.70 | +7.6 | +8.5 |
+| sf | 0.350 | 40.47 | +7.3 | +8.8 |
+| sf | 0.400 | 50.00 | +12.1 | -12.7 |
+| sf | 0.450 | 50.00 | +10.2 | +35.9 |
+| sf | 0.500 | 17.10 | +10.0 | -20.2 |
+| ss | 0.150 | 27.35 | +5.3 | +4.6 |
+| ss | 0.200 | 28.13 | +6.0 | +5.4 |
+| ss | 0.250 | 29.36 | +6.3 | +6.2 |
+| ss | 0.300 | 31.48 | +6.4 | +7.0 |
+| ss | 0.350 | 35.58 | +6.3 | +7.4 |
+| ss | 0.400 | 44.52 | +6.0 | +7.1 |
+| ss | 0.450 | 50.00 | +5.7 | +7.3 |
+| ss | 0.500 | 50.00 | +9.1 | +34.5 |
+| tt | 0.150 | 27.13 | +4.9 | +4.2 |
+| tt | 0.200 | 27.82 | +5.5 | +4.9 |
+| tt | 0.250 | 28.90 | +5.8 | +5.7 |
+| tt | 0.300 | 30.73 | +5.9 | +6.4 |
+| tt | 0.350 | 34.18 | +5.7 | +6.8 |
+| tt | 0.400 | 41.56 | +5.4 | +6.6 |
+| tt | 0.450 | 50.00 | +10.2 | -18.2 |
+| tt | 0.500 | 50.00 | +9.4 | +24.8 |
+| tt Monte Carlo | 0.150 | 25.83 | +6.2 | +6.0 |
+| tt Monte Carlo | 0.200 | 25.97 | +5.9 | -5.7 |
+| tt Monte Carlo | 0.250 | 26.15 | +5.6 | -6.0 |
+| tt Monte Carlo | 0.300 | 26.35 | -5.6 | -6.0 |
+| tt Monte Carlo | 0.350 | 26.65 | -5.7 | -5.9 |
+| tt Monte Carlo | 0.400 | 27.04 | -5.8 | -5.7 |
+| tt Monte Carlo | 0.450 | 27.61 | -5.9 | +5.5 |
+| tt Monte Carlo | 0.500 | 15.67 | +13.8 | -5.9 |
 
 | Level (V) | Read through | Readings | Mean error (mV) | Standard deviation (mV) |
 |---|---|---|---|---|
-| 0.150 | M1p | 20 | +1.60 | 2.95 |
-| 0.200 | M1p | 20 | +1.43 | 2.90 |
-| 0.250 | M1p | 20 | +1.18 | 2.88 |
-| 0.300 | M1p | 20 | +1.00 | 2.86 |
-| 0.350 | M1p | 20 | +0.83 | 2.85 |
-| 0.400 | M1p | 20 | +0.68 | 2.83 |
-| 0.450 | M1p | 20 | +0.55 | 2.81 |
-| 0.500 | M1 | 20 | +8.84 | 3.82 |
+| 0.150 | M1p | 20 | +1.60 | 2.93 |
+| 0.200 | M1p | 20 | +1.41 | 2.91 |
+| 0.250 | M1p | 20 | +1.17 | 2.89 |
+| 0.300 | M1p | 20 | +0.99 | 2.86 |
+| 0.350 | M1p | 20 | +0.82 | 2.85 |
+| 0.400 | M1p | 20 | +0.67 | 2.83 |
+| 0.450 | M1p | 20 | +0.53 | 2.81 |
+| 0.500 | M1 | 20 | +8.92 | 3.80 |
 
-probe_sweep_low's worst is 12.7 mV (ff, 125 C, 1.95 V, at 0.4 V) and probe_sweep_low_mismatch's 13.9 mV
+probe_sweep_low's worst is 12.9 mV (ff, 125 C, 1.95 V, at 0.4 V) and probe_sweep_low_mismatch's 13.9 mV
 (sample 2). Through M1p the reading errs by +4 to +8 mV at every corner, the drain-voltage term of M1p: its
 monitor's VSD sits at its VSG, in use VSD is larger by the gate voltage.
 
 Mismatch by hand: the kit's 5.856 mV um for pfet_01v8 gives 2.93 mV for M1p's 4 um2, and M1p against the mean of
-its two monitor copies 2.93 x sqrt(1.5) = 3.59 mV. The 20 samples give 2.81 to 2.95 mV at every level read
+its two monitor copies 2.93 x sqrt(1.5) = 3.59 mV. The 20 samples give 2.81 to 2.93 mV at every level read
 through M1p, 0.8 of the hand figure, which is within the spread of a 20-sample estimate and far from a factor
 of 2.
 
@@ -377,8 +387,190 @@ project before netlisting and running probe_sweep at tt (-40, 27 and 125 C, both
 
 Both err far beyond the 200 mV that the decode check needs. Their [[fault]] entries come with the probe's layout.
 
+## The probe on the running LDO
+
+ldo (xschem/ldo.sch) is drawn from the symbols of ldo_core and probe. IN0 is on VOUT, IN1 on the divider tap,
+IN2 on the EA output and IN3 on the pass gate. ldo_core brings the three inner nodes out as the pins FB, EA and
+GATE: their metal 4 tracks run to the left edge of the channel and end in pins there, and ldo_core's DRC, LVS
+and extraction pass with them (`signoff run signoff/ldo.toml --only drc,lvs,pex`).
+
+| Port | Function |
+|---|---|
+| VIN, VSS, VREF, EN, VOUT, SENSE | as ldo_core (LDO core design note) |
+| A, B, C, P, TP | the probe's selects, pulse and test pin |
+| MON_N, MON_P, MON_VT, MON_VS, MON_PL | the probe's monitor pins |
+
+Every other LDO bench ties A, B, C and P low and the monitor pins to VSS, and leaves TP on a net of its own, so
+all of them run with the probe idle on the four nodes.
+
+### The probe_ldo bench
+
+xschem/benches/probe_ldo.sch holds ldo with 100 pF and the load on VOUT, SENSE on VOUT, Cex on TP, and a lone
+probe for the test pin's own capacitance, as on the probe cell. From the LDO's operating point the four nodes
+are read in turn in one transient, with the precharge, drop, count and M1p rule of probe_sweep, and the monitor
+pins are ramped afterwards. The post script prints each node's voltage beside its error (vout_v and
+vout_error_mv, and so on for fb, ea and gate), and error_mv, the worst of the four. Every node is counted at
+every point, whatever its voltage. At every point the nodes sat within 0.28 mV of their operating point when P
+rose, so the select changes and the previous decays had settled within the 2 us precharge.
+
+P's rise kicks the probed node. The selected M1's drain rises from VSS to near VIN within tens of
+nanoseconds, M1 leaves the linear region and its channel charge leaves the gate; on the pass-gate channel the
+source and n-well of M1p swing with the path as well. How far each node moved from its value at P's rise, over
+the 60 points of the probe_ldo run:
+
+| Node | Load | Largest move in the first microsecond | Largest move after it, to the decay's end |
+|---|---|---|---|
+| VOUT | 0 and 2 mA | 0.1 mV | under 0.01 mV |
+| divider tap | 0 / 2 mA | 29.6 / 24.4 mV | 0.16 / 0.23 mV |
+| EA output | 0 / 2 mA | 1.8 / 1.3 mV | 0.09 / 0.01 mV |
+| pass gate, read through M1 | 0 mA | 467 mV (ss, 27 C, 1.95 V) | 2.9 mV |
+| pass gate, read through M1 | 2 mA | 157 mV | 0.10 mV |
+| pass gate, read through M1p | 2 mA | 37 mV | 0.02 mV |
+
+The pass gate at no load is held by a few microamperes and settles within 0.1 to 0.56 us, but at its higher
+voltages a 30 mV decay lasts only 0.1 to 0.2 us, all inside the kick. A run of the same bench without blanking
+read the pass gate at no load with errors of +12 to +47 mV, over 30 mV at 7 of the 60 points (worst ff, 27 C,
+1.95 V).
+
+Each decay on the running LDO is therefore held for 1 us after P rises before its 30 mV is counted, and the
+samples of that microsecond are not used (`--blank-us 1`). The count of 25 us still runs from P's rise. On the
+probe cell the inputs are ideal sources, so probe_sweep is not blanked.
+
+### Error figures on the running LDO
+
+From the probe_ldo run at every locked corner, -40, 27 and 125 C, both ends of VIN and 0 and 2 mA, tabulated by
+`python3 studies/probe/ldo_summary.py` on its folder (each row the worst over temperature and VIN):
+
+| Node | Load (mA) | Corner | Node (V) | Worst error, table (mV) | Worst error, square law (mV) | Read through |
+|---|---|---|---|---|---|---|
+| VOUT | 0 | ff | 1.202 to 1.208 | +5.2 | +11.8 | M1 |
+| VOUT | 0 | fs | 1.201 to 1.214 | +5.2 | +11.4 | M1 |
+| VOUT | 0 | sf | 1.202 to 1.205 | +5.2 | +11.6 | M1 |
+| VOUT | 0 | ss | 1.201 to 1.205 | +5.3 | +11.3 | M1 |
+| VOUT | 0 | tt | 1.202 to 1.206 | +5.2 | +11.5 | M1 |
+| VOUT | 2 | ff | 1.196 to 1.198 | +5.3 | +11.8 | M1 |
+| VOUT | 2 | fs | 1.191 to 1.196 | +5.3 | +11.3 | M1 |
+| VOUT | 2 | sf | 1.197 to 1.198 | +5.3 | +11.6 | M1 |
+| VOUT | 2 | ss | 1.196 to 1.197 | +5.3 | +11.3 | M1 |
+| VOUT | 2 | tt | 1.196 to 1.198 | +5.3 | +11.5 | M1 |
+| feedback tap | 0 | ff | 0.601 to 0.604 | +8.8 | -16.9 | M1 |
+| feedback tap | 0 | fs | 0.601 to 0.607 | +8.8 | -18.3 | M1 |
+| feedback tap | 0 | sf | 0.601 to 0.602 | +8.8 | -15.1 | M1 |
+| feedback tap | 0 | ss | 0.601 to 0.602 | +8.8 | -17.2 | M1 |
+| feedback tap | 0 | tt | 0.601 to 0.603 | +8.7 | -16.0 | M1 |
+| feedback tap | 2 | ff | 0.598 to 0.599 | +8.8 | -16.9 | M1 |
+| feedback tap | 2 | fs | 0.596 to 0.598 | +8.9 | -18.9 | M1 |
+| feedback tap | 2 | sf | 0.598 to 0.599 | +8.8 | -15.1 | M1 |
+| feedback tap | 2 | ss | 0.598 to 0.599 | +8.9 | -17.6 | M1 |
+| feedback tap | 2 | tt | 0.598 to 0.599 | +8.7 | -15.9 | M1 |
+| EA output | 0 | ff | 0.711 to 0.777 | +8.3 | -13.0 | M1 |
+| EA output | 0 | fs | 0.731 to 0.791 | +8.0 | -14.1 | M1 |
+| EA output | 0 | sf | 0.704 to 0.764 | +8.4 | -11.8 | M1 |
+| EA output | 0 | ss | 0.723 to 0.779 | +8.2 | -13.0 | M1 |
+| EA output | 0 | tt | 0.718 to 0.777 | +8.2 | -13.1 | M1 |
+| EA output | 2 | ff | 0.521 to 0.595 | +9.1 | -14.4 | M1 |
+| EA output | 2 | fs | 0.536 to 0.601 | +9.5 | +20.6 | M1 |
+| EA output | 2 | sf | 0.506 to 0.585 | +9.2 | +13.8 | M1 |
+| EA output | 2 | ss | 0.522 to 0.593 | +9.6 | +24.1 | M1 |
+| EA output | 2 | tt | 0.524 to 0.594 | +9.3 | -16.1 | M1 |
+| pass gate | 0 | ff | 0.771 to 1.549 | +5.3 | +11.6 | M1 |
+| pass gate | 0 | fs | 0.807 to 1.585 | +5.1 | +11.3 | M1 |
+| pass gate | 0 | sf | 0.668 to 1.451 | +6.0 | +10.7 | M1 |
+| pass gate | 0 | ss | 0.706 to 1.486 | +5.8 | +10.8 | M1 |
+| pass gate | 0 | tt | 0.738 to 1.518 | +5.6 | +11.2 | M1 |
+| pass gate | 2 | ff | 0.243 to 0.831 | +9.1 | -16.6 | M1, M1p |
+| pass gate | 2 | fs | 0.257 to 0.843 | +8.3 | -17.1 | M1, M1p |
+| pass gate | 2 | sf | 0.118 to 0.713 | +9.7 | -12.0 | M1, M1p |
+| pass gate | 2 | ss | 0.137 to 0.729 | +8.4 | -13.5 | M1, M1p |
+| pass gate | 2 | tt | 0.189 to 0.779 | +8.8 | -14.9 | M1, M1p |
+
+probe_ldo's worst is 9.7 mV (sf, -40 C, 1.95 V, 2 mA, the pass gate at 0.511 V through M1) against 30 mV. At
+2 mA the pass gate reads through M1p where M1's decay ran to its count, from 0.118 V (sf, -40 C, 1.6 V) up to
+0.529 V (ss, -40 C, 1.95 V), with +3.1 to +6.8 mV, and through M1 from 0.511 to 0.843 V.
+
+The table model errs positive on every node, by +6 to +10 mV at 0.5 to 0.85 V and +5 mV at VOUT, more at
+VIN = 1.95 V than at 1.6 V (the divider tap +6.3 against +8.7 mV). This is M1's drain-voltage term: its monitor's
+drain sits at its gate, M1's near VIN. The square law errs by 11 to 12 mV at VOUT and on the pass gate at no
+load, by -15 to -19 mV at the divider tap and -12 to +24 mV on the EA output, where M1 is in moderate
+inversion; through M1p both models agree within 1 mV.
+
+### Error budget
+
+The plan's budget for row 5 against what the runs measured:
+
+| Term | Budget | Measured | Run |
+|---|---|---|---|
+| M1 against its monitor copies, threshold mismatch | 3.5 mV sigma, 10 mV at the worst of 80 | 3.28 mV sigma at 0.5 V, 3.50, 3.87 and 4.44 mV at 0.867, 1.233 and 1.6 V | probe_sweep, 20 samples (probe_ldo's locked row has no samples) |
+| Current model against the device in saturation | 8 mV | +5.1 to +5.3 mV at VOUT, +8.7 to +8.9 mV at the divider tap, +8.0 to +9.6 mV on the EA output, +0.3 to +9.7 mV on the pass gate through M1, all terms together | probe_ldo |
+| Switch and M2 drop model | 4 mV | no effect on the reading: the fitted lambda is 0, so M1's gate is solved from the current alone, and the solved drain only selects the samples that pass the saturation margin | |
+| Cex and the test pin's capacitance | 3 mV | the pin adds 0.137 to 0.143 pF, 0.14 % of Cex, which by hand moves a reading by 0.06 mV in weak inversion and 0.6 mV at VOUT | probe_ldo (tp_own_pf) |
+| Slope estimate | 2 mV | not measured apart, inside the figures above | |
+| P's kick on the probed node (not in the plan) | none | up to +47 mV on the pass gate at no load without blanking; with 1 us of blanking its residue is inside the figures above | probe_ldo with and without blanking |
+| Pass gate below 0.5 V through M1p | the channel's sum under 30 mV | +3.1 to +6.8 mV on the running LDO; 2.81 to 2.93 mV sigma over 20 samples against 3.59 mV by hand | probe_ldo, probe_sweep_low_mismatch |
+| Sum, taken linearly | 27 mV | worst single reading 9.7 mV on the running LDO, 15.7 mV on the probe cell with mismatch | |
+
+The drain-voltage term is the largest systematic error and stays uncorrected: the diode sweeps cannot separate
+lambda from the shape of the curve. It is under the current model's 8 mV at VOUT and on the pass gate at no
+load, and 0.7 to 1.7 mV over it at 0.5 to 0.85 V.
+
+### Invisibility
+
+xschem/benches/invisibility.sch holds ldo with P low and ldo_core alone under the same conditions, each with its
+own load, 100 pF and Tian probe between VOUT and SENSE, and no mismatch. The post script (benches/invisibility.py)
+prints dvout_mv and dpm_deg as magnitudes, each block's VOUT and phase margin, and where the bench's step
+parameter is 1 both blocks' small-step decay ratios (the 200 uA step of the ringing rows).
+
+| Row | Limit | Worst | Where | Range |
+|---|---|---|---|---|
+| probe_dvout | at most 2 mV | 0 mV | every point | 0 |
+| probe_dpm | at most 2 deg | 0.478 deg | sf, -40 C, 1.95 V, 2 mA | 0.176 to 0.478 deg |
+| probe_ringing (own row, ff and fs, 125 C) | at most 0.3 | 0 | every point | 0 |
+
+From `signoff sim signoff/ldo.toml invisibility --schematic` (68 runs). With P low the probe touches the four
+nodes only with gates, and the models draw no DC gate current, so the two outputs agree to every printed digit.
+The phase margin of ldo is below ldo_core's at every point, as the gate capacitance on the EA output and the
+pass gate would make it. The lowest margins are 75.87 deg (ldo) and 76.19 deg (ldo_core). At ff, 125 C, 1.95 V,
+2 mA and sf, -40 C, 1.95 V, 2 mA, pm_ldo_deg equals what the loop bench gives for the same point (86.009 and
+85.581 deg).
+
+Small-step decay ratio at 125 C, ldo / ldo_core:
+
+| Corner | 1.6 V, 0 mA | 1.6 V, 2 mA | 1.95 V, 0 mA | 1.95 V, 2 mA |
+|---|---|---|---|---|
+| ff | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| fs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+
+Neither block shows a second extremum after the step at these corners, so the probe's gates leave the inner
+loop without ringing that the decay ratio can see.
+
+### Probe leakage
+
+The quiescent bench runs ldo_core beside ldo, each on its own VIN source, and prints probe_leak_na, the
+difference of their VIN currents (P low, monitors at VSS). From `signoff sim` of the quiescent bench:
+
+| Corner | -40 C, 1.6 / 1.95 V | 27 C, 1.6 / 1.95 V | 125 C, 1.6 / 1.95 V |
+|---|---|---|---|
+| tt | 0.041 / 0.057 nA | 0.041 / 0.058 nA | 0.176 / 0.232 nA |
+| ss | 0.041 / 0.058 nA | 0.041 / 0.058 nA | 0.068 / 0.093 nA |
+| ff | 0.041 / 0.056 nA | 0.047 / 0.065 nA | 0.653 / 0.854 nA |
+| sf | 0.041 / 0.057 nA | 0.045 / 0.062 nA | 0.498 / 0.642 nA |
+| fs | 0.041 / 0.057 nA | 0.041 / 0.057 nA | 0.086 / 0.115 nA |
+
+A lone probe on its own VIN source, its inputs held at the LDO's node voltages, draws 0.85433 nA at ff, 125 C,
+1.95 V and 0.11500 nA at fs, 125 C, 1.95 V, against 0.85432 and 0.11499 nA by the difference. The floor of
+0.04 to 0.06 nA, the same at every corner cold, is ngspice's gmin of 1e-12 S across the probe's junctions: at a
+gmin of 1e-15 S, ff at -40 C falls to 0.0075 nA. The plan allowed the probe 0.5 uA of the quiescent current.
+
 ## Run time
 
-One probe_sweep run takes 8 to 22 s of ngspice with one thread and 0.7 to 3.8 s of post-processing, the longest
-at fs and ss, -40 C, where the 0.5 V decays last 61 to 73 us at a 5 ns step (timed on this machine, pinned to one
-core, on the run folders of the signoff run above). The two rows make 50 runs.
+User time of `signoff sim -j 6` on this machine, one ngspice thread a run, post scripts included:
+
+| Bench | Runs | User time | Each |
+|---|---|---|---|
+| probe_sweep, monitors ramped, 25 us count | 100 | 17.3 min | 10.4 s |
+| probe_sweep, monitors swept by DC, 25 us count | 100 | 44.5 min | 26.7 s |
+| probe_ldo | 60 | 20.0 min | 20.0 s |
+| invisibility, 8 of them with the small steps | 68 | 3.4 min | 3.0 s |
+
+The DC sweeps of the five monitor pins took more than half of probe_sweep's time, which is why both probe
+benches ramp them in a transient instead.
