@@ -103,6 +103,11 @@ C {devices/lab_pin.sym} 2220 30 0 1 {name=l29 sig_type=std_logic lab=gate_core}
 C {devices/code_shown.sym} 60 780 0 0 {name=cards only_toplevel=true value=".param iload=0
 .param istep=\{iload < 1.9m ? 200u : -200u\}
 .param step=0
+
+* In the sign-off run ldo_core has a layout, so both blocks run on its
+* extracted netlist. KLU and a longer first Newton run keep that operating
+* point out of gmin stepping (3 s against 16 s at tt).
+.options klu itl1=500
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(vout_core)=1.2 v(fb_core)=0.6"}
 C {devices/code_shown.sym} 1400 780 0 0 {name=control only_toplevel=true value=".control
 * The small steps are run only where the bench's step parameter is 1.
@@ -124,12 +129,12 @@ wrdata op.txt v(vin) v(vout) v(vout_core)
 * sources, which are AC grounds.
 alter vprobe acmag=1
 alter vprobe_core acmag=1
-ac dec 40 10 1g
+ac dec 20 1k 100meg
 alter vprobe acmag=0
 alter vprobe_core acmag=0
 alter iprobe acmag=1
 alter iprobe_core acmag=1
-ac dec 40 10 1g
+ac dec 20 1k 100meg
 let v1 = ac1.v(vout)
 let i1 = ac1.i(vprobe)
 let v2 = ac2.v(vout)

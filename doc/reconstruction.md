@@ -520,20 +520,31 @@ own load, 100 pF and Tian probe between VOUT and SENSE, and no mismatch. The pos
 prints dvout_mv and dpm_deg as magnitudes, each block's VOUT and phase margin, and where the bench's step
 parameter is 1 both blocks' small-step decay ratios (the 200 uA step of the ringing rows).
 
+In the sign-off run ldo_core has a layout, so signoff hands the bench ldo_core's extracted netlist. It comes
+first in the cells file and ngspice keeps the first definition of a subcircuit, so ldo's own core is the
+extracted one too, and the two blocks still differ only by the probe. That netlist made a run take 2.5 min, 16 s
+of it in an operating point that fell into gmin stepping. The deck therefore uses KLU and 500 iterations for
+the first Newton run, and sweeps the loop gain from 1 kHz to 100 MHz at 20 points a decade, which brings a run
+to 20 s. On the extracted netlist at tt, 27 C, 1.6 V, 2 mA, KLU gave the same figures as the default solver to
+every printed digit, and the shorter sweep moved dpm_deg from 0.3017 to 0.3016 deg against 10 Hz to 1 GHz at 40
+points a decade.
+
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| probe_dvout | at most 2 mV | 0 mV | every point | 0 |
-| probe_dpm | at most 2 deg | 0.478 deg | sf, -40 C, 1.95 V, 2 mA | 0.176 to 0.478 deg |
-| probe_ringing (own row, ff and fs, 125 C) | at most 0.3 | 0 | every point | 0 |
+| probe_dvout | at most 2 mV | 0.0023 mV | tt, -40 C, 1.6 V, 2 mA | 0 to 0.0023 mV |
+| probe_dpm | at most 2 deg | 0.479 deg | sf, -40 C, 1.95 V, 2 mA | 0.176 to 0.479 deg |
 
-From `signoff sim signoff/ldo.toml invisibility --schematic` (68 runs). With P low the probe touches the four
-nodes only with gates, and the models draw no DC gate current, so the two outputs agree to every printed digit.
+From `signoff sim signoff/ldo.toml invisibility --schematic` (60 runs). With P low the probe touches the four
+nodes only with gates, and the models draw no DC gate current, so the two outputs agree within the solver's
+2.3 uV.
 The phase margin of ldo is below ldo_core's at every point, as the gate capacitance on the EA output and the
 pass gate would make it. The lowest margins are 75.87 deg (ldo) and 76.19 deg (ldo_core). At ff, 125 C, 1.95 V,
 2 mA and sf, -40 C, 1.95 V, 2 mA, pm_ldo_deg equals what the loop bench gives for the same point (86.009 and
 85.581 deg).
 
-Small-step decay ratio at 125 C, ldo / ldo_core:
+Small-step decay ratio at 125 C, ldo / ldo_core, from `signoff sim signoff/ldo.toml invisibility --schematic
+--corner ff --at temp=125 --at step=1` and the same at fs (no row sets step, because a small step of both
+blocks on the extracted core takes many minutes, and ldo's own steps are judged by the ringing rows):
 
 | Corner | 1.6 V, 0 mA | 1.6 V, 2 mA | 1.95 V, 0 mA | 1.95 V, 2 mA |
 |---|---|---|---|---|
@@ -545,8 +556,9 @@ loop without ringing that the decay ratio can see.
 
 ### Probe leakage
 
-The quiescent bench runs ldo_core beside ldo, each on its own VIN source, and prints probe_leak_na, the
-difference of their VIN currents (P low, monitors at VSS). From `signoff sim` of the quiescent bench:
+The quiescent bench holds a second, lone probe on its own VIN source. After the LDO's operating point its four
+inputs are set to the LDO's node voltages and the bench prints that probe's VIN current as probe_leak_na (P
+low, monitors at VSS). From `signoff sim signoff/ldo.toml quiescent --schematic`:
 
 | Corner | -40 C, 1.6 / 1.95 V | 27 C, 1.6 / 1.95 V | 125 C, 1.6 / 1.95 V |
 |---|---|---|---|
@@ -556,8 +568,10 @@ difference of their VIN currents (P low, monitors at VSS). From `signoff sim` of
 | sf | 0.041 / 0.057 nA | 0.045 / 0.062 nA | 0.498 / 0.642 nA |
 | fs | 0.041 / 0.057 nA | 0.041 / 0.057 nA | 0.086 / 0.115 nA |
 
-A lone probe on its own VIN source, its inputs held at the LDO's node voltages, draws 0.85433 nA at ff, 125 C,
-1.95 V and 0.11500 nA at fs, 125 C, 1.95 V, against 0.85432 and 0.11499 nA by the difference. The floor of
+A second method gave the same: the difference between the VIN currents of ldo and of ldo_core alone under the
+same conditions was 0.85432 nA at ff, 125 C, 1.95 V and 0.11499 nA at fs, 125 C, 1.95 V, against 0.85433 and
+0.11500 nA from the lone probe. The bench does not use the difference, because ldo_core alone runs on its
+extracted netlist in the sign-off run, which made each quiescent run take minutes. The floor of
 0.04 to 0.06 nA, the same at every corner cold, is ngspice's gmin of 1e-12 S across the probe's junctions: at a
 gmin of 1e-15 S, ff at -40 C falls to 0.0075 nA. The plan allowed the probe 0.5 uA of the quiescent current.
 
@@ -570,7 +584,8 @@ User time of `signoff sim -j 6` on this machine, one ngspice thread a run, post 
 | probe_sweep, monitors ramped, 25 us count | 100 | 17.3 min | 10.4 s |
 | probe_sweep, monitors swept by DC, 25 us count | 100 | 44.5 min | 26.7 s |
 | probe_ldo | 60 | 20.0 min | 20.0 s |
-| invisibility, 8 of them with the small steps | 68 | 3.4 min | 3.0 s |
+| invisibility on the schematic, 8 of them with the small steps | 68 | 3.4 min | 3.0 s |
+| invisibility with ldo_core extracted, KLU, 1 kHz to 100 MHz | 1 | | 20 s |
 
 The DC sweeps of the five monitor pins took more than half of probe_sweep's time, which is why both probe
 benches ramp them in a transient instead.
