@@ -429,7 +429,7 @@ the 60 points of the probe_ldo run:
 
 The pass gate at no load is held by a few microamperes and settles within 0.1 to 0.56 us, but at its higher
 voltages a 30 mV decay lasts only 0.1 to 0.2 us, all inside the kick. A run of the same bench without blanking
-read the pass gate at no load with errors of +12 to +47 mV, over 30 mV at 7 of the 60 points (worst ff, 27 C,
+read the pass gate at no load with errors of +5.5 to +47 mV, over 30 mV at 7 of the 60 points (worst ff, 27 C,
 1.95 V).
 
 Each decay on the running LDO is therefore held for 1 us after P rises before its 30 mV is counted, and the
