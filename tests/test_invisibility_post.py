@@ -27,13 +27,16 @@ def one_pole(f):
 
 # RUN FOLDER
 def write_loop(path, gain):
-    """v1 i1 v2 i2 as wrdata writes them, 10 Hz to 1 GHz at 40 points a decade."""
+    """v(vout) and v(sense) as wrdata writes them, 10 Hz to 1 GHz at 40 points a decade.
+
+    The probe holds v(vout) - v(sense) at 1, so a loop gain T puts v(vout) at
+    T / (T + 1) and v(sense) at -1 / (T + 1).
+    """
     rows = []
     for k in range(281):
         f = 10 ** (1 + k / 40)
-        # equal voltage and current ratios X combine to a loop gain of (X - 1) / 2
-        ratio = 2 * gain(f) + 1
-        columns = [ratio / (ratio + 1), 0, 0, -ratio / (ratio + 1)]
+        t = gain(f)
+        columns = [t / (t + 1), -1 / (t + 1)]
         rows.append(" ".join(f"{f:.9e} {complex(c).real:.12e} {complex(c).imag:.12e}" for c in columns))
     path.write_text("\n".join(rows) + "\n")
 
@@ -150,8 +153,10 @@ def test_missing_file_fails(tmp_path, capsys, name):
     ("op.txt", f"{VIN} {VIN} {VIN} 1.2\n"),
     ("op.txt", f"{VIN} {VIN} {VIN} nan {VIN} 1.2\n"),
     ("op.txt", f"{VIN} {VIN} {VIN} 1.2 {VIN} 1.2\n{VIN} {VIN} {VIN} 1.2 {VIN} 1.2\n"),
-    ("loop.txt", "Error: no such vector v1\n"),
+    ("loop.txt", "Error: no such vector vout\n"),
     ("loop_core.txt", "1e1 2 0 1e1 0 0 1e1 0 0\n"),
+    ("loop.txt", "1e1 2 0 1e1 -1 0\n1e2 2 0 2e2 -1 0\n1e3 2 0 1e3 -1 0\n"),
+    ("loop_core.txt", "1e1 2 0 1e1 -1 0\n1e2 2 0 1e2 0 0\n1e3 2 0 1e3 -1 0\n"),
     ("step.txt", "0 1.2\n1e-8 x\n"),
     ("step_core.txt", "0 1.2 0\n"),
     ("step_on.txt", "2\n"),

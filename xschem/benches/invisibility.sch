@@ -39,13 +39,9 @@ N 500 10 500 170 {lab=vout}
 N 830 10 830 370 {lab=vout}
 N 890 10 890 570 {lab=vout}
 C {devices/vsource.sym} 890 600 0 1 {name=vprobe value="dc 0 ac 0" savecurrent=false}
-C {devices/isource.sym} 1020 600 2 0 {name=iprobe value="dc 0 ac 0"}
-C {devices/gnd.sym} 1020 630 0 0 {name=l12 lab=0}
 N 890 630 890 660 {lab=sense}
 N 890 660 950 660 {lab=sense}
 N 950 30 950 660 {lab=sense}
-N 1020 570 1020 540 {lab=sense}
-N 1020 540 950 540 {lab=sense}
 C {devices/lab_pin.sym} 950 660 0 1 {name=l13 sig_type=std_logic lab=sense}
 N 990 50 970 50 {lab=0}
 N 990 70 970 70 {lab=0}
@@ -86,13 +82,9 @@ N 1520 40 1520 170 {lab=vout_core}
 N 1850 40 1850 370 {lab=vout_core}
 N 1910 40 1910 570 {lab=vout_core}
 C {devices/vsource.sym} 1910 600 0 1 {name=vprobe_core value="dc 0 ac 0" savecurrent=false}
-C {devices/isource.sym} 2370 600 2 0 {name=iprobe_core value="dc 0 ac 0"}
-C {devices/gnd.sym} 2370 630 0 0 {name=l25 lab=0}
 N 1910 630 1910 660 {lab=sense_core}
 N 1910 660 2300 660 {lab=sense_core}
 N 2300 -30 2300 660 {lab=sense_core}
-N 2370 570 2370 540 {lab=sense_core}
-N 2370 540 2300 540 {lab=sense_core}
 C {devices/lab_pin.sym} 2300 660 0 1 {name=l26 sig_type=std_logic lab=sense_core}
 N 2200 -10 2220 -10 {lab=fb_core}
 C {devices/lab_pin.sym} 2220 -10 0 1 {name=l27 sig_type=std_logic lab=fb_core}
@@ -105,50 +97,48 @@ C {devices/code_shown.sym} 60 780 0 0 {name=cards only_toplevel=true value=".par
 .param step=0
 
 * In the sign-off run ldo_core has a layout, so both blocks run on its
-* extracted netlist. KLU and a longer first Newton run keep that operating
-* point out of gmin stepping (3 s against 16 s at tt).
-.options klu itl1=500
+* extracted netlist. With ngspice's default gmin of 1e-12 S, Newton's method
+* fails on that operating point at about half the points, and gmin stepping
+* then takes 20 to 40 s. At 3e-12 S it converges directly at two thirds of
+* them: at tt, -40 C, 1.6 V and no load in 1.2 s against 22 s, with VOUT
+* 1 uV from the default's answer. Both blocks carry the same gmin.
+* keepopinfo keeps the AC sweep's operating point, so the run solves it once.
+.options klu itl1=500 gmin=3e-12 keepopinfo
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(vout_core)=1.2 v(fb_core)=0.6"}
 C {devices/code_shown.sym} 1400 780 0 0 {name=control only_toplevel=true value=".control
 * The small steps are run only where the bench's step parameter is 1.
 let step_on = @vstep[dc]
 echo \\"$&step_on\\" > step_on.txt
 
-* SOLVER
+* LOOP GAIN
+* Voltage injection alone, in one sweep: T = -v(vout) / v(sense). The
+* divider's input impedance is megaohms against the output's ohms, so the
+* current injection of the loop bench moves the phase margin by at most
+* 0.25 deg and the difference between the blocks by at most 0.006 deg (the
+* invisibility design note gives the comparison). Both probes are excited in
+* the same sweep; the two blocks share only ideal sources, which are AC
+* grounds.
 * A point that gmin stepping leaves outside the rails is solved again by
 * source stepping, as in the loop and small-step benches.
-op
-if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(vin) + 0.1 | v(vout_core) < -0.1 | v(vout_core) > v(vin) + 0.1 | v(fb_core) < -0.1 | v(fb_core) > v(vin) + 0.1
-  option gminsteps=0
-  op
-end
-wrdata op.txt v(vin) v(vout) v(vout_core)
-
-* LOOP GAIN
-* Both probes are excited in the same sweep. The two blocks share only ideal
-* sources, which are AC grounds.
+set acplot = ac1
 alter vprobe acmag=1
 alter vprobe_core acmag=1
 ac dec 20 1k 100meg
-alter vprobe acmag=0
-alter vprobe_core acmag=0
-alter iprobe acmag=1
-alter iprobe_core acmag=1
-ac dec 20 1k 100meg
-let v1 = ac1.v(vout)
-let i1 = ac1.i(vprobe)
-let v2 = ac2.v(vout)
-let i2 = ac2.i(vprobe)
-wrdata loop.txt v1 i1 v2 i2
-let v1 = ac1.v(vout_core)
-let i1 = ac1.i(vprobe_core)
-let v2 = ac2.v(vout_core)
-let i2 = ac2.i(vprobe_core)
-wrdata loop_core.txt v1 i1 v2 i2
+setplot op1
+if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(vin) + 0.1 | v(vout_core) < -0.1 | v(vout_core) > v(vin) + 0.1 | v(fb_core) < -0.1 | v(fb_core) > v(vin) + 0.1
+  option gminsteps=0
+  ac dec 20 1k 100meg
+  setplot op2
+  set acplot = ac2
+end
+wrdata op.txt v(vin) v(vout) v(vout_core)
+setplot $acplot
+wrdata loop.txt v(vout) v(sense)
+wrdata loop_core.txt v(vout_core) v(sense_core)
 
 * SMALL STEP
 if step_on > 0.5
-  tran 10n 45u
+  tran 20n 45u
   wrdata step.txt v(vout)
   wrdata step_core.txt v(vout_core)
 end
