@@ -516,34 +516,53 @@ load, and 0.7 to 1.7 mV over it at 0.5 to 0.85 V.
 ### Invisibility
 
 xschem/benches/invisibility.sch holds ldo with P low and ldo_core alone under the same conditions, each with its
-own load, 100 pF and Tian probe between VOUT and SENSE, and no mismatch. The post script (benches/invisibility.py)
-prints dvout_mv and dpm_deg as magnitudes, each block's VOUT and phase margin, and where the bench's step
-parameter is 1 both blocks' small-step decay ratios (the 200 uA step of the ringing rows).
+own load, 100 pF and a voltage source between VOUT and SENSE, and no mismatch. One AC sweep excites both sources
+at once, and each block's loop gain is T = -v(VOUT) / v(SENSE), voltage injection alone. The post script
+(benches/invisibility.py) prints dvout_mv and dpm_deg as magnitudes, each block's VOUT and phase margin, and
+where the bench's step parameter is 1 both blocks' small-step decay ratios (the 200 uA step of the ringing rows).
 
 In the sign-off run ldo_core has a layout, so signoff hands the bench ldo_core's extracted netlist. It comes
 first in the cells file and ngspice keeps the first definition of a subcircuit, so ldo's own core is the
-extracted one too, and the two blocks still differ only by the probe. That netlist made a run take 2.5 min, 16 s
-of it in an operating point that fell into gmin stepping. The deck therefore uses KLU and 500 iterations for
-the first Newton run, and sweeps the loop gain from 1 kHz to 100 MHz at 20 points a decade, which brings a run
-to 20 s. On the extracted netlist at tt, 27 C, 1.6 V, 2 mA, KLU gave the same figures as the default solver to
-every printed digit, and the shorter sweep moved dpm_deg from 0.3017 to 0.3016 deg against 10 Hz to 1 GHz at 40
-points a decade.
+extracted one too, and the two blocks still differ only by the probe. On that netlist the operating point is
+the run's cost: Newton's method from ngspice's start fails at about a third of the points and gmin stepping then
+takes 10 to 40 s, and the earlier form of the bench (a separate op and two AC sweeps for the loop bench's
+Middlebrook method) solved it three times, since each AC sweep solves its own. The bench now solves it once:
 
-| Row | Limit | Worst | Where | Range |
-|---|---|---|---|---|
-| probe_dvout | at most 2 mV | 0.0023 mV | tt, -40 C, 1.6 V, 2 mA | 0 to 0.0023 mV |
-| probe_dpm | at most 2 deg | 0.479 deg | sf, -40 C, 1.95 V, 2 mA | 0.176 to 0.479 deg |
+- the AC sweep's own operating point is kept (option keepopinfo) and gives VOUT and the rail check;
+- voltage injection alone needs one sweep instead of two;
+- gmin is 3e-12 S instead of 1e-12 S in both blocks, which lets Newton's method converge at 38 of the 60 points
+  instead of about 30. At tt, -40 C, 1.6 V and no load it moved VOUT by 1 uV and converged in 1.2 s against
+  22 s;
+- KLU solves the matrix, and the sweep runs from 1 kHz to 100 MHz at 20 points a decade. On the extracted
+  netlist at tt, 27 C, 1.6 V, 2 mA, KLU gave the same figures as the default solver to every printed digit,
+  and the shorter sweep moved dpm_deg from 0.3017 to 0.3016 deg against 10 Hz to 1 GHz at 40 points a decade.
 
-From `signoff sim signoff/ldo.toml invisibility --schematic` (60 runs). With P low the probe touches the four
-nodes only with gates, and the models draw no DC gate current, so the two outputs agree within the solver's
-2.3 uV.
-The phase margin of ldo is below ldo_core's at every point, as the gate capacitance on the EA output and the
-pass gate would make it. The lowest margins are 75.87 deg (ldo) and 76.19 deg (ldo_core). At ff, 125 C, 1.95 V,
-2 mA and sf, -40 C, 1.95 V, 2 mA, pm_ldo_deg equals what the loop bench gives for the same point (86.009 and
-85.581 deg).
+A run of all 60 points (`signoff sim -j 7 signoff/ldo.toml invisibility`, ldo_core extracted) took 20.2 min of
+user time, 20 s a run, against 49.4 min for the three-solution form with the same gmin.
+
+Voltage injection alone against Middlebrook's method: the three-solution run wrote both injections at all 60
+points, and the phase margin from the voltage injection alone differs from Middlebrook's by at most 0.25 deg
+(ldo) and the difference between the blocks by at most 0.006 deg (ff, 125 C, 1.95 V, no load). SENSE drives
+only the divider, whose input impedance is megaohms against the output's ohms, so the current injection
+corrects little. The worst dpm_deg was 0.4799 deg by Middlebrook's method and 0.4798 deg by voltage injection
+(sf, -40 C, 1.95 V, 2 mA), and 0.4798 deg in the run of the new form.
+
+| Row | Limit | Schematic, worst | Where | Range | ldo_core extracted, worst |
+|---|---|---|---|---|---|
+| probe_dvout | at most 2 mV | 0.000000 mV | every point | 0 | 0.00033 mV (tt, -40 C, 1.6 V, 2 mA) |
+| probe_dpm | at most 2 deg | 0.479 deg | sf, -40 C, 1.95 V, 2 mA | 0.172 to 0.479 deg | 0.480 deg (same point) |
+
+The schematic figures are from `signoff sim -j 6 signoff/ldo.toml invisibility --schematic` (60 runs, 78 s of
+user time), the extracted ones from the run above. With P low the probe touches the four nodes only with
+gates, and the models draw no DC gate current, so the two outputs agree to the printed nanovolt on the
+schematic and within 0.33 uV on the extracted core.
+The phase margin of ldo is below ldo_core's at every point in both runs, as the gate capacitance on the EA
+output and the pass gate would make it. The lowest margins on the schematic are 76.09 deg (ldo) and 76.40 deg
+(ldo_core), at ff, -40 C, 1.6 V and no load.
 
 Small-step decay ratio at 125 C, ldo / ldo_core, from `signoff sim signoff/ldo.toml invisibility --schematic
---corner ff --at temp=125 --at step=1` and the same at fs (no row sets step, because a small step of both
+--corner ff --at temp=125 --at step=1` and the same at fs, run with the earlier form of the bench (two AC
+sweeps, 10 ns step bound; no row sets step, because a small step of both
 blocks on the extracted core takes many minutes, and ldo's own steps are judged by the ringing rows):
 
 | Corner | 1.6 V, 0 mA | 1.6 V, 2 mA | 1.95 V, 0 mA | 1.95 V, 2 mA |
@@ -577,7 +596,7 @@ gmin of 1e-15 S, ff at -40 C falls to 0.0075 nA. The plan allowed the probe 0.5 
 
 ## Run time
 
-User time of `signoff sim -j 6` on this machine, one ngspice thread a run, post scripts included:
+User time of `signoff sim -j 6` (-j 7 for the extracted invisibility runs) on this machine, one ngspice thread a run, post scripts included:
 
 | Bench | Runs | User time | Each |
 |---|---|---|---|
@@ -585,7 +604,9 @@ User time of `signoff sim -j 6` on this machine, one ngspice thread a run, post 
 | probe_sweep, monitors swept by DC, 25 us count | 100 | 44.5 min | 26.7 s |
 | probe_ldo | 60 | 20.0 min | 20.0 s |
 | invisibility on the schematic, 8 of them with the small steps | 68 | 3.4 min | 3.0 s |
-| invisibility with ldo_core extracted, KLU, 1 kHz to 100 MHz | 1 | | 20 s |
+| invisibility with ldo_core extracted, KLU, 1 kHz to 100 MHz, op and two AC sweeps, gmin 3e-12 S | 60 | 49.4 min | 49 s |
+| invisibility with ldo_core extracted, one AC sweep with its operating point kept | 60 | 20.2 min | 20 s |
+| invisibility on the schematic, one AC sweep | 60 | 1.3 min | 1.3 s |
 
 The DC sweeps of the five monitor pins took more than half of probe_sweep's time, which is why both probe
 benches ramp them in a transient instead.
