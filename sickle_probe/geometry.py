@@ -55,11 +55,21 @@ class Label:
 
 
 @dataclass
+class Ring:
+    name: str
+    kind: str             # nwell or ptap
+    inner: Rect           # the opening
+    encloses: list        # names of the devices inside
+
+
+@dataclass
 class Layout:
     name: str
     shapes: list = field(default_factory=list)   # (layer, Rect) in paint order
     ports: list = field(default_factory=list)
     sections: list = field(default_factory=list)  # (index of first shape, title)
+    devices: dict = field(default_factory=dict)   # device name: its diffusion
+    rings: list = field(default_factory=list)
 
     def section(self, title):
         self.sections.append((len(self.shapes), title))
@@ -79,9 +89,20 @@ class Layout:
     def bbox(self, *layers):
         return bounding(self.on(*layers) if layers else (r for _, r in self.shapes))
 
-    def place(self, other, dx=0, dy=0):
-        """Copy another layout's shapes in, shifted; its labels are dropped."""
+    def place(self, other, dx=0, dy=0, prefix=""):
+        """Copy another layout's shapes in, shifted; its labels are dropped.
+
+        Its devices and rings come along, their names behind prefix.
+        """
         offset = len(self.shapes)
         self.sections += [(offset + index, title) for index, title in other.sections]
         for layer, rect in other.shapes:
             self.shapes.append((layer, rect.moved(dx, dy)))
+        self.adopt(other, dx, dy, prefix)
+
+    def adopt(self, other, dx, dy, prefix):
+        for device, rect in other.devices.items():
+            self.devices[prefix + device] = rect.moved(dx, dy)
+        for ring in other.rings:
+            self.rings.append(Ring(prefix + ring.name, ring.kind, ring.inner.moved(dx, dy),
+                                   [prefix + device for device in ring.encloses]))

@@ -1,7 +1,7 @@
 """Tap strips and closed guard rings of n-tap in n-well or p-tap."""
 
 from . import rules
-from .geometry import Layout, LayoutError, Rect
+from .geometry import Layout, LayoutError, Rect, Ring
 from .mos import MAGIC_TYPES, to_nm
 
 TAP_WIDTH = rules.LICON_SIZE + 2 * rules.TAP_ENCLOSE_LICON_ONE_SIDE
@@ -30,10 +30,22 @@ def ring_sides(inner, width):
     ]
 
 
-def draw_ring(layout, kind, inner, width=TAP_WIDTH):
-    """Paint a closed ring around inner; returns the metal-1 strips, bottom first."""
+def inside(rect, box):
+    return box.x0 <= rect.x0 and box.y0 <= rect.y0 and rect.x1 <= box.x1 and rect.y1 <= box.y1
+
+
+def draw_ring(layout, kind, inner, width=TAP_WIDTH, name=None):
+    """Paint a closed ring around inner; returns the metal-1 strips, bottom first.
+
+    The ring is recorded under name with every device already drawn inside it.
+    """
     if kind not in ("nwell", "ptap"):
         raise LayoutError(f"guard ring kind must be nwell or ptap, got {kind!r}")
+    name = name or f"{kind}_ring"
+    if any(ring.name == name for ring in layout.rings):
+        name = f"{name}_{len(layout.rings)}"
+    enclosed = [device for device, rect in layout.devices.items() if inside(rect, inner)]
+    layout.rings.append(Ring(name, kind, inner, enclosed))
     channel = "p" if kind == "nwell" else "n"
     metal = []
     for side, strip in zip(("bottom", "top", "left", "right"), ring_sides(inner, width)):

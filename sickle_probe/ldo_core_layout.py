@@ -1,17 +1,16 @@
 """The LDO core drawn from the library's cells, with its nets on metal 3 spurs and metal 4 tracks."""
 
 from . import rules
-from .assembly import (PITCH, SPUR, TRACK, Assembly, access_shapes, square, track_via_shapes)
+from .assembly import (GAP, PITCH, SPUR, TRACK, Assembly, access_points, body_rail, draw_access, place_row, spur,
+                       spur_between, square, tie_source_to_body, track_via_shapes)
 from .device import mos_device, resistor_bar
 from .geometry import Layout, LayoutError, Rect, bounding
 from .guard_ring import TAP_WIDTH, draw_ring
 from .library import draw
 
-GAP = 2000                 # between blocks in a row
 ROW_GAP = 2500             # between rows
 RING_CLEARANCE = 1000      # from a group's blocks to its ring
 PIN_DEPTH = 2000
-VIA3_REACH = rules.VIA3_SIZE // 2 + rules.MET3_ENCLOSE_VIA3_ONE_SIDE + 5   # spur end past a via3 centre
 
 # DEVICES
 # instance, device, total width and length in um, fingers, drain, gate, source
@@ -58,44 +57,6 @@ CHANNEL_NETS = ["VSS", "EN", "eni", "enb", "su", "rs", "nb", "db", "da", "FB", "
 # Tracks that run to the left edge and end in a pin there; FB, EA and GATE
 # are the probe's taps.
 EDGE_PINS = ("VSS", "VREF", "EN", "FB", "EA", "GATE")
-
-
-def place_row(assembly, blocks, x, y, right=None):
-    """Place blocks left to right from (x, y), bottoms aligned; returns the row's top.
-
-    With right given, the row ends there instead of starting at x.
-    """
-    if right is not None:
-        width = sum(layout.bbox().width for _, layout in blocks) + GAP * (len(blocks) - 1)
-        x = right - width
-        x -= x % 5
-    top = y
-    for name, layout in blocks:
-        placed = assembly.place(name, layout, x, y)
-        x = placed.bbox.x1 + GAP
-        top = max(top, placed.bbox.y1)
-    return top
-
-
-def tie_source_to_body(assembly, block):
-    """Metal 1 from a device's source rail down to its body tap."""
-    _, source = assembly.port(block, "S")
-    _, body = assembly.port(block, "B")
-    bridge = Rect(source.x0, body.y1 - 10, source.x1, source.y0 + 10)
-    assembly.layout.section(f"{block} source to body")
-    assembly.layout.paint("m1", bridge)
-
-
-def body_rail(assembly, blocks, ring_side):
-    """Metal 1 joining the body taps of a row of devices and the group ring beside them."""
-    taps = [assembly.port(block, "B")[1] for block in blocks]
-    y0 = max(tap.y0 for tap in taps)
-    y1 = min(tap.y1 for tap in taps)
-    if y1 - y0 < rules.MET1_WIDTH:
-        raise LayoutError("the body taps of the row do not line up")
-    rail = Rect(ring_side.x0, y0, max(tap.x1 for tap in taps), y1)
-    assembly.layout.section("body rail")
-    assembly.layout.paint("m1", rail)
 
 
 def ldo_core(name="ldo_core"):
@@ -274,102 +235,3 @@ def ldo_core(name="ldo_core"):
         if net in EDGE_PINS:
             assembly.layout.port(net, "m4", Rect(edge_x0, rect.y0, edge_x0 + PIN_DEPTH, rect.y1))
     return assembly.layout
-
-
-def draw_access(assembly, net, layer, x, y, allow=()):
-    for shape_layer, shape in access_shapes(layer, x, y, allow[0] if allow else None):
-        if shape_layer in ("m2", "m3"):
-            assembly.claim(shape_layer, shape, net, allow)
-        assembly.layout.paint(shape_layer, shape)
-
-
-def spur_between(assembly, net, x, y_from, y_to):
-    """A metal-3 spur from a metal-4 strap at y_from down or up to a track at y_to."""
-    low, high = sorted((y_from, y_to))
-    rect = Rect(x - SPUR // 2, low - VIA3_REACH, x + SPUR // 2, high + VIA3_REACH)
-    assembly.claim("m3", rect, net)
-    assembly.layout.paint("m3", rect)
-    assembly.layout.paint("via3", square(x, y_from, rules.VIA3_SIZE))
-
-
-def access_points(rect, track):
-    """Candidate (x, y) on a port, along its long side; the y nearest the track first."""
-    margin = 200
-    step = 65
-    if rect.width >= rect.height:
-        y = (rect.y0 + rect.y1) // 2
-        start, stop = rect.x0 + margin, rect.x1 - margin
-        if stop < start:
-            return [((rect.x0 + rect.x1) // 2 // 5 * 5, y // 5 * 5)]
-        return [(x // 5 * 5, y // 5 * 5) for x in range(start, stop + 1, step)]
-    x = (rect.x0 + rect.x1) // 2
-    start, stop = rect.y0 + margin, rect.y1 - margin
-    ys = list(range(start, stop + 1, step)) or [(rect.y0 + rect.y1) // 2]
-    ys.sort(key=lambda y: abs(y - track))
-    return [(x // 5 * 5, y // 5 * 5) for y in ys]
-
-
-def center(rect):
-    return (rect.x0 + rect.x1) // 2, (rect.y0 + rect.y1) // 2
-
-
-def spur_line(x, y, track):
-    """Metal 3 from a pad at y to a via3 on the track, past the via by its one-sided enclosure."""
-    low, high = sorted((y, track))
-    y0 = low - (VIA3_REACH if low == track else SPUR // 2)
-    y1 = high + (VIA3_REACH if high == track else SPUR // 2)
-    least = rules.MET3_AREA // SPUR + 10
-    if y1 - y0 < least:
-        grow = (least - (y1 - y0) + 9) // 10 * 5
-        y0, y1 = y0 - grow, y1 + grow
-    return Rect(x - SPUR // 2, y0, x + SPUR // 2, y1)
-
-
-JOGS = [0, PITCH, -PITCH, 2 * PITCH, -2 * PITCH, 3 * PITCH, -3 * PITCH]
-
-
-def jogged(layer, x, y, jog, port):
-    """Shapes from a port at (x, y) to a metal-3 pad at (x + jog, y), the jog on metal 2."""
-    if jog == 0:
-        return access_shapes(layer, x, y, port)
-    if layer != "m1":
-        return None
-    lower = [(lay, shape) for lay, shape in access_shapes("m1", x, y, port) if lay in ("m1", "via1")]
-    y = center(dict(lower)["via1"])[1]
-    half = rules.VIA2_SIZE // 2
-    left, right = sorted((x, x + jog))
-    stub = Rect(left - half - rules.MET2_ENCLOSE_VIA2_ONE_SIDE, y - half,
-                right + half + rules.MET2_ENCLOSE_VIA2_ONE_SIDE, y + half)
-    upper = [(lay, shape) for lay, shape in access_shapes("m2", x + jog, y) if lay != "m2"]
-    return lower + [("m2", stub)] + upper
-
-
-def spur(assembly, net, layer, rect, track, block, rightmost=False):
-    """Take a port up to metal 3 and run a spur to its track; returns the spur's x."""
-    allow = [rect] if layer == "m2" else []
-    reasons = []
-    for jog in JOGS:
-        points = access_points(rect, track)
-        if rightmost:
-            points.reverse()
-        for x, y in points:
-            shapes = jogged(layer, x, y, jog, rect)
-            if shapes is None:
-                break
-            pads = [(lay, shape) for lay, shape in shapes if lay in ("m2", "m3")]
-            y = center([shape for lay, shape in shapes if lay == "m3"][0])[1]
-            line = spur_line(x + jog, y, track)
-            found = [assembly.clash(lay, shape, net, allow) for lay, shape in pads]
-            found.append(assembly.clash("m3", line, net))
-            if any(found):
-                reasons += [reason for reason in found if reason][:1]
-                continue
-            for shape_layer, shape in shapes:
-                if shape_layer in ("m2", "m3"):
-                    assembly.claim(shape_layer, shape, net, allow)
-                assembly.layout.paint(shape_layer, shape)
-            assembly.claim("m3", line, net)
-            assembly.layout.paint("m3", line)
-            return x + jog
-    found = "; ".join(dict.fromkeys(reasons[:3]))
-    raise LayoutError(f"no room for a spur from {block} to {net}'s track: {found}")

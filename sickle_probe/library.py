@@ -6,6 +6,7 @@ from .guard_ring import guard_ring
 from .mim_cap import mim_cap
 from .mirror import mirror
 from .pass_array import pass_array, pass_array_in_ring
+from .small_cell import inverter, low_range_branch, sense_cell, transmission_gate
 
 CELLS = {
     # PASS ARRAY
@@ -35,6 +36,17 @@ CELLS = {
     "mirror_pfet_bias": lambda name: mirror(name, "pfet_01v8", "ABBA", 1, 2),
     "mirror_pfet_tail": lambda name: mirror(name, "pfet_01v8", "BBBBBABBBBBBBBBBABBBBB", 1, 2),
     "mirror_pfet_pb": lambda name: mirror(name, "pfet_01v8", PB_MIRROR_PATTERN, 1, 2),
+
+    # PROBE SWITCHES AND DECODE
+    "transmission_gate_mux": lambda name: transmission_gate(name, 5, 0.15, 10, 0.35),
+    "transmission_gate_small": lambda name: transmission_gate(name, 1, 0.15, 2, 0.35, "pfet_01v8_lvt"),
+    "inverter_decode": lambda name: inverter(name, 1, 0.15, 2, 0.25),
+    "inverter_large": lambda name: inverter(name, 2, 0.15, 4, 0.15),
+
+    # SENSE CELLS
+    "sense_cell_probe": lambda name: sense_cell(name, m1=(1, 4), m2=(10, 0.35), m3=(2, 0.25)),
+    "sense_cell_small": lambda name: sense_cell(name, m1=(1, 2), m2=(5, 0.35), m3=(1, 0.25)),
+    "low_range_branch": lambda name: low_range_branch(name, m1p=(1, 4), switch_n=(5, 0.15), switch_p=(10, 0.35)),
 }
 
 # In the pb mirror, D and E are symmetric about both axes. The diode A holds

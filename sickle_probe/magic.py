@@ -1,5 +1,6 @@
 """Magic Tcl for a layout, and a batch Magic run that writes its .mag and .gds."""
 
+import json
 import os
 import shutil
 import subprocess
@@ -80,4 +81,19 @@ def write_views(layout: Layout, build: Path, magic="magic"):
                 raise MagicError(f"magic wrote no {suffix} for {layout.name}")
         for suffix, target in targets.items():
             shutil.move(str(Path(work) / f"{layout.name}{suffix}"), target)
+    targets[".rings.json"] = write_ring_list(layout, build)
     return targets
+
+
+def center_um(rect):
+    return [(rect.x0 + rect.x1) / 2000, (rect.y0 + rect.y1) / 2000]
+
+
+def write_ring_list(layout: Layout, build: Path):
+    """The cell's guard rings beside its GDS, each with a point in its opening and its devices."""
+    rings = [{"name": ring.name, "kind": ring.kind, "inside_um": center_um(ring.inner),
+              "devices_um": {device: center_um(layout.devices[device]) for device in ring.encloses}}
+             for ring in layout.rings]
+    path = Path(build) / "gds" / f"{layout.name}.rings.json"
+    path.write_text(json.dumps({"cell": layout.name, "rings": rings}, indent=1) + "\n")
+    return path

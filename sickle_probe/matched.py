@@ -275,6 +275,7 @@ def matched_array(name, device, pattern, widths, length_um, drains, gates,
         raise LayoutError(f"source {source!r} and bulk {bulk!r} must be nets of their own")
 
     channel = limits["channel"]
+    kinds = MAGIC_TYPES[channel]
     layout = Layout(name)
     drawn = [draw_row(device, letters, drains, gates, source, width, length) for letters in rows]
 
@@ -289,11 +290,13 @@ def matched_array(name, device, pattern, widths, length_um, drains, gates,
     inner_x0 = min(row.left for row in drawn)
     inner_x1 = max(row.right for row in drawn)
 
-    for row, letters, y in zip(drawn, rows, row_y):
+    for number, (row, letters, y) in enumerate(zip(drawn, rows, row_y), start=1):
         layout.section(f"{device} row {letters}, fingers of {width / 1000:g} / {length / 1000:g} um")
         for layer, rect in row.shapes:
             if layer != "via1":
                 layout.paint(layer, rect.moved(0, y))
+            if layer == kinds["diff"]:
+                layout.devices[f"row{number}"] = rect.moved(0, y)
 
     # BULK TAPS
     strips = [Rect(inner_x0 - TAP_WIDTH, y, inner_x1 + TAP_WIDTH, y + TAP_WIDTH) for y in tap_y]

@@ -113,6 +113,7 @@ def finger_row(name, device, width_um, length_um, fingers):
     right = gate_x[-1] + length + end_overhang
     layout.section(f"{device} row, {fingers} fingers of {width_um} / {length_um} um")
     diffusion = layout.paint(kinds["diff"], Rect(left, 0, right, width))
+    layout.devices[name] = diffusion
 
     # GATES AND HEAD BAR
     # A poly contact near p diffusion also keeps clear of the p implant.

@@ -130,6 +130,13 @@ every unit by 0.15 um in w and l (studies/mim_cap/run.sh, tt, 27 C, AC at
 | divider_small | two strings of two 8 um units a half, ULLU over LUUL, 4 dummies | TOP, TAP, BOT, SUB |
 | mim_cap_cc | 2 x 2 units of 17.5 x 17.5 um (Cc) | TOP, BOT |
 | mim_cap_small | 1 x 2 units of 8 x 8 um | TOP, BOT |
+| transmission_gate_mux | nfet_01v8 5 / 0.15 um and pfet_01v8 10 / 0.35 um (the probe's multiplexer switch) | A, Z, G, GB, WELL, VSS |
+| transmission_gate_small | nfet_01v8 1 / 0.15 um and pfet_01v8_lvt 2 / 0.35 um | A, Z, G, GB, WELL, VSS |
+| inverter_decode | pfet_01v8 2 / 0.25 um over nfet_01v8 1 / 0.15 um (the select decode) | IN, OUT, VDD, VSS |
+| inverter_large | pfet_01v8 4 / 0.15 um over nfet_01v8 2 / 0.15 um | IN, OUT, VDD, VSS |
+| sense_cell_probe | M1 nfet_01v8_lvt 1 / 4 um, M2 pfet_01v8 10 / 0.35 um, M3 pfet_01v8 2 / 0.25 um (the probe's sense cell) | TP, P, PB, W, G, D, VIN, VSS |
+| sense_cell_small | M1 1 / 2 um, M2 5 / 0.35 um, M3 1 / 0.25 um | TP, P, PB, W, G, D, VIN, VSS |
+| low_range_branch | M1p pfet_01v8 1 / 4 um with its body on its source, and two transmission_gate_mux switches (the pass gate's low-range branch) | S, G, D, C, CB, VIN, VSS |
 
 The pass array's source rail sits on an n-tap strip, so the well is tied to
 the source inside the cell and Magic's nwell.4 and LU.3 hold for a lone
@@ -143,6 +150,39 @@ inside share it. A ring's inner edge is the given box, and the caller leaves
 the clearance to what it encloses (pass_array_ldo_ring uses difftap.3,
 0.27 um, around everything but the well).
 
+## Small cells
+
+The switches, inverters and sense cells are drawn by one composer,
+`sickle_probe/small_cell.py`, from a list of device groups. Each device is a
+lone finger row with its own body tap (`sickle_probe/device.py`), and the
+devices of a group sit in a row inside one guard ring: a p-tap ring for NMOS,
+an n-tap ring in n-well for PMOS. Every body in a group is the ring's net, so
+a PMOS whose body is not the common well gets a ring of its own (M1p, whose
+body is its source S, and the transmission gate's PMOS half, whose well is its
+own port WELL). A source on the body net is strapped to its tap on metal 1.
+Every other net runs on a metal-4 track above the rings, reached by metal-3
+spurs as in the LDO core, and each port is a metal-4 pin at the left edge.
+
+Each ring is recorded with the devices inside it, and the build writes that
+list beside the GDS (build/gds/CELL.rings.json) for the ring-closure check.
+
+| Cell | Rings | Area (um2) |
+|---|---|---|
+| transmission_gate_mux | p-tap on VSS (MN), n-well on WELL (MP) | 338.2 |
+| transmission_gate_small | p-tap on VSS (MN), n-well on WELL (MP) | 211.8 |
+| inverter_decode | p-tap on VSS (MN), n-well on VDD (MP) | 190.1 |
+| inverter_large | p-tap on VSS (MN), n-well on VDD (MP) | 220.0 |
+| sense_cell_probe | p-tap on VSS (M1), n-well on VIN (M2, M3) | 527.4 |
+| sense_cell_small | p-tap on VSS (M1), n-well on VIN (M2, M3) | 375.9 |
+| low_range_branch | p-tap on VSS (switch NMOS), n-well on VIN (switch PMOS), n-well on S (M1p) | 797.2 |
+
+The areas are signoff's, from `signoff run signoff/primitives.toml --only
+drc,lvs,pex` on the commit that added these cells, where all seven were clean
+in DRC, matched in LVS and extracted. The metal-4 tracks make these cells
+larger than their devices need. They are drawn to be placed and checked on
+their own, and the probe's layout will reuse the composer with the probe's
+nets rather than place these cells whole.
+
 ## Schematics
 
 Each cell's schematic is an xschem drawing netlisted by xschem in the build.
@@ -152,6 +192,11 @@ holds each layout to it. The dividers' drawings are written by
 tools/divider_sch.py from the sizes in the library. pytest fails when a
 committed drawing differs from its tool's output. Dummies are drawn as
 devices with their terminals shorted, as in the layout.
+
+The probe's cells (transmission_gate_mux, inverter_decode, sense_cell_probe,
+low_range_branch) are the drawings that the probe's schematic uses as
+sub-blocks. transmission_gate_small, inverter_large and sense_cell_small are
+copies of those drawings with the second sizes.
 
 ## Matching
 
