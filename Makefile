@@ -15,8 +15,19 @@ BENCH_SOURCES := $(wildcard benches/*.spice)
 XSCHEM_SYMBOLS := append XSCHEM_LIBRARY_PATH :$(abspath xschem)
 SIGNOFF_CONFIGS := signoff/primitives.toml signoff/ldo.toml
 DEVICE_FREE := guard_ring_nwell_small guard_ring_nwell_large guard_ring_ptap_small guard_ring_ptap_large
+RING_CHECKS := guard_ring_nwell_small:nwell_ring guard_ring_nwell_large:nwell_ring \
+  guard_ring_ptap_small:ptap_ring guard_ring_ptap_large:ptap_ring \
+  pass_array_ldo_ring:nwell_ring divider_feedback:ptap_ring divider_small:ptap_ring \
+  ldo_core:ptap_ring ldo_core:nwell_ring ldo_core:XPASS/nwell_ring ldo_core:XDIV/ptap_ring \
+  transmission_gate_mux:vss_ptap_ring transmission_gate_mux:well_nwell_ring \
+  transmission_gate_small:vss_ptap_ring transmission_gate_small:well_nwell_ring \
+  inverter_decode:vss_ptap_ring inverter_decode:vdd_nwell_ring \
+  inverter_large:vss_ptap_ring inverter_large:vdd_nwell_ring \
+  sense_cell_probe:vss_ptap_ring sense_cell_probe:vin_nwell_ring \
+  sense_cell_small:vss_ptap_ring sense_cell_small:vin_nwell_ring \
+  low_range_branch:vss_ptap_ring low_range_branch:vin_nwell_ring low_range_branch:s_nwell_ring
 
-.PHONY: all schematics netlists layouts picture signoff device-free test pytest lock clean
+.PHONY: all schematics netlists layouts picture signoff device-free rings test pytest lock clean
 
 all: netlists layouts
 	signoff run signoff/ldo.toml
@@ -78,7 +89,12 @@ device-free: netlists layouts
 	signoff extract signoff/primitives.toml $(DEVICE_FREE)
 	$(PYTHON) -m sickle_probe.device_free $(foreach cell,$(DEVICE_FREE),build/extracted/$(cell).spice build/schematic/$(cell).spice)
 
-test: pytest signoff device-free
+# Extraction cannot see a guard ring, so each ring named in RING_CHECKS is
+# held to one closed loop of tap, li1 and metal 1 around its devices here.
+rings: layouts
+	$(PYTHON) -m sickle_probe.ring_check --build build $(RING_CHECKS)
+
+test: pytest signoff device-free rings
 
 # LOCK
 # Copies the specification's locked files; the project's own pending list is kept.

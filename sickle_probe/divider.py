@@ -255,6 +255,7 @@ def divider(name, upper, lower, length_um, pattern, width_um=WIDTH / 1000):
         bottom = layout.paint("xpc", Rect(x0, y0, x0 + WIDTH, y0 + HEAD))
         layout.paint("uhrpoly", Rect(x0, bottom.y1, x0 + WIDTH, bottom.y1 + plan.body))
         top = layout.paint("xpc", Rect(x0, bottom.y1 + plan.body, x0 + WIDTH, bottom.y1 + plan.body + HEAD))
+        layout.devices[f"R{unit.row}_{unit.column}"] = Rect(x0, y0, x0 + WIDTH, top.y1)
         if is_end_dummy(unit, plan):
             for head in (bottom, top):
                 if unit.column == 0:

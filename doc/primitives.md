@@ -183,6 +183,32 @@ larger than their devices need. They are drawn to be placed and checked on
 their own, and the probe's layout will reuse the composer with the probe's
 nets rather than place these cells whole.
 
+## Ring-closure check
+
+Extraction cannot see a guard ring, so `make rings` runs
+`python -m sickle_probe.ring_check` on every ring named in the Makefile's
+RING_CHECKS. It reads the built GDS with KLayout's Python module and the ring
+list beside it. A ring passes only if its tap (n-tap or p-tap by its kind),
+merged, is one polygon with an opening that holds the ring's centre and every
+device listed inside it, and the li1 and metal 1 over that tap close the same
+way. No gap is bridged, however small. It prints one line a ring, for example
+`sense_cell_probe vin_nwell_ring: closed around 2 devices`, and fails on an
+open ring, a device outside its ring, a ring name that is not in the cell's
+list, and a GDS or list that is missing or cannot be read.
+
+The opening is found as the smallest hole of the merged tap whose box is
+centred on the ring's centre. A closed tap loop of the same kind that is not a
+listed ring but has the same centre could therefore stand in for an open ring,
+and tap of the same kind touching the ring from inside would move the centre
+and fail a good ring. No cell has either today.
+
+The planted fault guard_ring_finger (tests/faults/guard_ring_finger.patch)
+drops one side of every ring that the generators draw. signoff's faults check
+builds the layouts with it and runs `make rings`, which must fail with
+`open: no closed loop of tap around its opening`. The fault
+m1_width_layout_only draws the sense cell's M1 1.5 um wide in the generator
+only, and LVS on sense_cell_probe must fail.
+
 ## Schematics
 
 Each cell's schematic is an xschem drawing netlisted by xschem in the build.
