@@ -22,10 +22,10 @@ if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(
   option gminsteps=0
   op
 end
-* A 20 ns step bound: against 10 ns, at ff, fs and ss the output moved by at
-* most 2 mV on the 100 ns edge and the peak by 0.3 mV of 15 to 67 mV, with
-* the decay ratio 0 in both (CI time note, small step), in 40 % less time.
-tran 20n 45u
+* A 20 ns step bound and 20 us after the step (CI time note, small step). At
+* every point of the rows the output was within 1 % of the step by 3.4 us
+* after it, so the settling check's last 2 us hold still.
+tran 20n 25u
 wrdata step.txt v(vout)
 .endc
 .end

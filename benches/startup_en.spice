@@ -7,7 +7,10 @@ bload vout 0 i=2m*tanh(max(v(vout),0)/50m)
 cload vout 0 100p
 
 .control
-tran 50n 421u uic
+* A 200 ns step bound: the edges are held by ngspice's own step control,
+* and against 50 ns every figure moved by at most 0.3 mV at the 30 points
+* (CI time note, start-up with EN).
+tran 200n 421u uic
 meas tran vout_low find v(vout) at=299u
 meas tran vout_first find v(vout) at=320.1u
 meas tran vout_second find v(vout) at=420.1u

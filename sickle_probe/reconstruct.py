@@ -15,6 +15,8 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 TWO_PHI_V = 0.8              # surface potential in the body-effect term, the same for every fit
 CURRENT_FLOOR_A = 1e-16      # table currents below this are taken as this
 MIN_DECAY_SAMPLES = 8
@@ -154,6 +156,14 @@ class Table:
         x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
         return math.exp(y0 + (y1 - y0) * (volts - x0) / (x1 - x0))
 
+    def currents(self, volts):
+        """current() over an array of voltages."""
+        xs, ys = np.asarray(self.volts), np.asarray(self.logs)
+        volts = np.asarray(volts, dtype=float)
+        index = np.clip(np.searchsorted(xs, volts, side="right"), 1, len(xs) - 1)
+        x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
+        return np.exp(y0 + (y1 - y0) * (volts - x0) / (x1 - x0))
+
     def voltage(self, amps):
         """The voltage at which the table carries amps, on its monotonic rise."""
         if not self.increasing:
@@ -194,6 +204,17 @@ class SquareLaw:
         if vds < overdrive:
             return self.k * (overdrive * vds - 0.5 * vds * vds) * (1 + self.lam * vds)
         return 0.5 * self.k * overdrive * overdrive * (1 + self.lam * vds)
+
+    def currents(self, vgs, vds, vsb=0.0):
+        """current() over arrays, which broadcast against each other."""
+        vgs, vds, vsb = (np.asarray(value, dtype=float) for value in (vgs, vds, vsb))
+        threshold = self.vt0 + self.gamma * (np.sqrt(TWO_PHI_V + np.maximum(vsb, -0.5 * TWO_PHI_V))
+                                             - math.sqrt(TWO_PHI_V))
+        overdrive = vgs - threshold
+        triode = self.k * (overdrive * vds - 0.5 * vds * vds) * (1 + self.lam * vds)
+        saturation = 0.5 * self.k * overdrive * overdrive * (1 + self.lam * vds)
+        amps = np.where(vds < overdrive, triode, saturation)
+        return np.where((overdrive <= 0) | (vds <= 0), 0.0, amps)
 
 
 def line_fit(xs, ys):
@@ -381,6 +402,23 @@ def low_current(models, model, gate, source):
     return models.low.current(sg, source)
 
 
+def sense_currents(models, model, gate, drain):
+    """sense_current() over arrays of gate and drain voltages."""
+    if model == "table":
+        lam = models.sense.lam
+        return models.sense_table.currents(gate) * (1 + lam * drain) / (1 + lam * gate)
+    return models.sense.currents(gate, drain)
+
+
+def low_currents(models, model, gate, source):
+    """low_current() over arrays of gate and source voltages."""
+    sg = source - gate
+    if model == "table":
+        lam = models.low.lam
+        return models.low_table.currents(sg) * (1 + lam * source) / (1 + lam * np.maximum(sg, 0.0))
+    return models.low.currents(sg, source)
+
+
 def fit_two_branches(models, model, points, branches="np"):
     """The gate voltage whose channel current best follows (drain, amps) over the decay.
 
@@ -391,35 +429,40 @@ def fit_two_branches(models, model, points, branches="np"):
         raise ReconstructionError(f"the pass-gate channel needs the {MONITOR_PINS['pl']} sweep")
     step = max(1, len(points) // FIT_SAMPLES)
     points = points[::step]
-    logs = [math.log(amps) for _, amps in points]
+    drains = np.array([drain for drain, _ in points])
+    logs = np.array([math.log(amps) for _, amps in points])
+    twos = np.full(len(points), 2.0)
 
-    def rms(gate):
-        total = 0.0
-        for (drain, _), measured in zip(points, logs):
-            current = low_current(models, model, gate, drain)
-            if "n" in branches:
-                current += sense_current(models, model, gate, drain)
-            total += (math.log(max(current, CURRENT_FLOOR_A)) - measured) ** 2
-        return math.sqrt(total / len(points))
+    def rms(gates):
+        # one row of points per gate
+        gates = np.asarray(gates, dtype=float)[:, np.newaxis]
+        current = low_currents(models, model, gates, drains)
+        if "n" in branches:
+            current = current + sense_currents(models, model, gates, drains)
+        errors = np.log(np.maximum(current, CURRENT_FLOOR_A)) - logs
+
+        # Squares go through pow (an array exponent keeps NumPy off its x * x path) and are summed
+        # in point order, to match the point-by-point models. x * x and np.sum round differently in
+        # the last bit, which can flip near-equal costs in the refinement.
+        totals = np.cumsum(np.power(errors, twos), axis=1)[:, -1]
+        return np.sqrt(totals / len(points))
 
     grid = [0.005 * index for index in range(int(models.vin / 0.005) + 1)]
-    costs = [rms(gate) for gate in grid]
+    costs = rms(grid).tolist()
     minima = [index for index in range(len(grid))
               if (index == 0 or costs[index] <= costs[index - 1])
               and (index == len(grid) - 1 or costs[index] <= costs[index + 1])]
 
-    answers = []
-    for index in minima:
-        low, high = grid[max(index - 1, 0)], grid[min(index + 1, len(grid) - 1)]
-        for _ in range(30):
-            first, second = low + (high - low) / 3, high - (high - low) / 3
-            if rms(first) < rms(second):
-                high = second
-            else:
-                low = first
-        gate = 0.5 * (low + high)
-        answers.append((rms(gate), gate))
-    answers.sort()
+    # ternary refinement of every minimum at once
+    low = np.array([grid[max(index - 1, 0)] for index in minima])
+    high = np.array([grid[min(index + 1, len(grid) - 1)] for index in minima])
+    for _ in range(30):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        left = rms(first) < rms(second)
+        high = np.where(left, second, high)
+        low = np.where(left, low, first)
+    gates = 0.5 * (low + high)
+    answers = sorted(zip(rms(gates).tolist(), gates.tolist()))
     best_rms, best = answers[0]
     others = [(cost, gate) for cost, gate in answers[1:] if abs(gate - best) > ANSWERS_APART_V]
     return best, best_rms, (others[0] if others else None)

@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sickle_probe import reconstruct as rec
@@ -197,6 +198,28 @@ def test_low_branch_model_against_hand_calculation(models):
     # source 1.5 V, gate 0.2 V: VSG 1.3 V, overdrive 0.3 V, 10u * 0.09 * (1 + 0.02 * 1.5) = 0.927 uA
     assert rec.low_current(models, "square", 0.2, 1.5) == pytest.approx(0.927e-6, rel=2e-3)
     assert models.low.vt0 == pytest.approx(LOW.vt0, abs=1e-3)
+
+
+@pytest.mark.parametrize("model", ["square", "table"])
+def test_array_currents_equal_the_scalar_ones(models, model):
+    # M1 in triode and saturation and below threshold, then M1p on, off and with its gate above its source
+    gates = [1.4, 0.8, 0.3, 0.2, 1.2, 1.55]
+    drains = [0.3, 1.5, 1.0, 1.5, 1.3, 1.5]
+    sense = rec.sense_currents(models, model, np.array(gates), np.array(drains))
+    low = rec.low_currents(models, model, np.array(gates), np.array(drains))
+    assert sense.tolist() == [rec.sense_current(models, model, g, d) for g, d in zip(gates, drains)]
+    assert low.tolist() == [rec.low_current(models, model, g, d) for g, d in zip(gates, drains)]
+    assert sense[0] > 0 and sense[1] > 0 and low[3] > 0
+    if model == "square":
+        assert sense[2] == 0.0 and low[4] == 0.0
+
+
+def test_array_table_equals_the_scalar_table_down_to_the_floor():
+    table = rec.Table([0.0, 0.1, 0.2, 0.3, 0.4], [0.0, 0.0, 1e-12, 1e-9, 1e-6], "test")
+    volts = [-0.1, 0.0, 0.05, 0.1, 0.15, 0.25, 0.4, 0.5]
+    amps = table.currents(np.array(volts))
+    assert amps.tolist() == [table.current(v) for v in volts]
+    assert amps[2] == pytest.approx(rec.CURRENT_FLOOR_A)
 
 
 @pytest.mark.parametrize("model", ["square", "table"])

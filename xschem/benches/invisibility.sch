@@ -138,7 +138,7 @@ wrdata loop_core.txt v(vout_core) v(sense_core)
 
 * SMALL STEP
 if step_on > 0.5
-  tran 20n 45u
+  tran 20n 25u
   wrdata step.txt v(vout)
   wrdata step_core.txt v(vout_core)
 end
