@@ -58,10 +58,8 @@ benches added) the same run took 16 min 53 s, of which the pytest run took
 signoff/ldo.toml` 992 s. The ring stand-in and the rest of `make test` took
 the remaining 6 s of its 1,003 s.
 
-small_step is over its target. It has no samples to cut, and its 10 ns
-time step must stay fine enough to resolve ringing of the inner loop near
-40 MHz, so it stays as it is for now. startup_en is over its target because
-VIN ramps for 200 us before EN rises.
+small_step and startup_en were over their targets. Both were shortened
+later, when the probe benches came (see below).
 
 ## Budget
 
@@ -110,6 +108,108 @@ in without dropping a corner or condition:
 - Shorter records where the bench's own settling check still holds:
   small_step runs 45 us at a 10 ns step and load_step 30 us.
 
-Today no row runs extracted, because every row's bench instantiates ldo,
-which has no layout yet; `signoff run signoff/ldo.toml` adds only ldo_core's
-DRC, LVS and extraction, about 20 s.
+Every row's bench instantiates ldo, which has no layout yet, so its rows run
+on the schematic. The one exception is invisibility, which holds ldo_core
+beside ldo. signoff hands it ldo_core's extracted netlist, and ngspice keeps
+that first definition for ldo's own core too.
+
+## The probe on the running LDO
+
+With the probe in ldo, `.ci/run` on a clean clone of 5b3cf71 was heading
+for about 85 minutes, most of the extra in the invisibility bench on the
+extracted core (57 s a run). On 55da6ec, after the invisibility bench was cut
+to one operating point a run and small_step to a 20 ns step bound, the whole
+run took 64 min 7 s pinned to two cores with an empty HOME: pytest 74 s,
+`signoff run signoff/primitives.toml` 94 s and `signoff run signoff/ldo.toml`
+3,643 s. Other jobs ran on the machine's other six cores during it.
+
+Core-seconds of each bench in that run, from the times of each run folder's
+files (ngspice and the post script together):
+
+| Bench | Runs | Core-seconds | Each |
+|---|---|---|---|
+| probe_ldo | 60 | 1,409 | 23 s |
+| probe_sweep (with both Monte Carlo rows) | 100 | 1,230 | 12 s, 4.9 s of it the post script |
+| invisibility, ldo_core extracted | 60 | 1,205 | 20 s |
+| small_step, 20 ns step bound, 45 us | 180 | 954 | 5.3 s |
+| startup_en | 30 | 555 | 18.5 s |
+| regulation | 540 | 442 | 0.8 s |
+| dropout | 15 | 422 | 28 s |
+| shutdown | 60 | 239 | 4.0 s |
+| load_step | 30 | 218 | 7.3 s |
+| loop | 180 | 174 | 1.0 s |
+| en_level | 60 | 153 | 2.6 s |
+| startup | 30 | 142 | 4.7 s |
+| line_regulation, quiescent, psrr | 75 | 80 | |
+| Total | 1,440 | 7,223 | |
+
+Most of the growth against the core alone is the probe. Its schematic puts
+the operating point of nearly every bench into gmin stepping (359 of the 540
+regulation runs, 45 of the 60 probe_ldo runs), and each point of dropout's DC
+sweep as well, which is why dropout takes 28 s. The extracted invisibility
+runs spend about 6 s a run reading the 2.2 MB netlist.
+
+Then the following were cut, each checked against the longer form:
+
+- small_step ends 20 us after the step instead of 40 us. On all 180 points of
+  its rows (schematic, `signoff sim -j 6 signoff/ldo.toml small_step
+  --schematic`) the output was within 1 % of the step by 8.41 us at the latest
+  (3.4 us after the step, at ss, 27 C, 1.6 V, no load), the tail moved by
+  less than 0.01 % of the step, and every decay ratio stayed 0. Earlier the
+  step bound went from 10 to 20 ns: at ff, 125 C, 1.95 V, 0.5 mA, fs, 125 C,
+  1.6 V, 1 mA and ss, -40 C, 1.6 V, no load, the output moved by at most 2 mV
+  on the 100 ns edge and the peak deviation by 0.2 to 0.3 mV of 15 to 67 mV.
+  ngspice's own step control still shortens the step wherever the output
+  bends, so ringing of the inner loop would be followed, but no point showed
+  any to test that on.
+- startup_en at a 200 ns step bound instead of 50 ns. At all 30 points every
+  figure moved by at most 0.3 mV, and the worst vout_20us and
+  vout_20us_repeat stayed 1.1914 V. User time fell from 9.0 to 3.1 min for the
+  30 runs on six cores.
+- The low-range branch's fit in the reconstruction scores all candidate gate
+  voltages at once over arrays. It gives the same answers to the last bit on
+  60 replayed fits and byte-identical post output on six run folders, and
+  takes 0.3 to 1.3 s where it took 4 to 21 s.
+
+`.ci/run` on a clean clone of 98c4c2c, which also adds the probe's library
+cells, their two planted faults and the ring-closure check, took 58 min 36 s
+pinned to two cores with an empty HOME: pytest 67 s (466 tests),
+`signoff run signoff/primitives.toml` 157 s (27 cells and the two faults),
+`signoff run signoff/ldo.toml` 3,254 s and `make test` 3,497 s. That is
+inside the 60-minute limit but above the plan's 50-minute line, so the next
+bench to grow has no room left. Its benches, measured as above:
+
+| Bench | Runs | Core-seconds | Each |
+|---|---|---|---|
+| probe_ldo | 60 | 1,481 | 24.7 s |
+| invisibility, ldo_core extracted | 60 | 1,215 | 20.3 s |
+| probe_sweep (with both Monte Carlo rows) | 100 | 996 | 10.0 s |
+| small_step, 20 ns step bound, 25 us | 180 | 638 | 3.5 s |
+| dropout | 15 | 448 | 30 s |
+| regulation | 540 | 402 | 0.7 s |
+| load_step | 30 | 252 | 8.4 s |
+| shutdown | 60 | 230 | 3.8 s |
+| loop | 180 | 193 | 1.1 s |
+| startup_en, 200 ns step bound | 30 | 180 | 6.0 s |
+| en_level | 60 | 161 | 2.7 s |
+| startup | 30 | 156 | 5.2 s |
+| line_regulation, quiescent, psrr | 75 | 95 | |
+| Total | 1,440 | 6,447 | |
+
+The machine's other cores were idle during this run except for light
+editing. probe_ldo and invisibility are now the largest items, and the
+extracted block of the layout issue will make every bench as heavy as
+invisibility is today.
+
+Tried and not taken:
+
+- probe_ldo at a 10 ns step bound instead of 5 ns saved 15 % (17.1 against
+  20.0 user-min for the 60 runs), too little for a change in the decay
+  samples that the reconstruction reads.
+- shutdown at a 400 ns step bound saved 58 %, but the VIN current averaged
+  over the last 20 us moved by up to 16 % at ss, 125 C, 1.6 V (4.5 against
+  3.8 nA), so the step stays at 100 ns.
+- dropout at 10 mV steps instead of 5 mV halved its time but moved the
+  figure by 5 mV at sf, -40 C (510 against 515 mV). Larger iteration limits
+  (itl2 of 15 and 200) and a gmin of 1e-11 S left every sweep point in gmin
+  stepping.

@@ -610,3 +610,7 @@ User time of `signoff sim -j 6` (-j 7 for the extracted invisibility runs) on th
 
 The DC sweeps of the five monitor pins took more than half of probe_sweep's time, which is why both probe
 benches ramp them in a transient instead.
+
+These times include the post script, whose fit of the low-range branch then took 4 to 21 s at each
+reading of the pass gate below 0.5 V. It now scores every candidate gate voltage at once over arrays, with
+the same answers to the last bit, in 0.3 to 1.3 s (CI time note, The probe on the running LDO).
