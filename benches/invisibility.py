@@ -7,31 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, decay_ratio, phase_margin, read_columns, step_record  # noqa: E402
+from measure import MeasureError, decay_ratio, step_record, voltage_loop_figures  # noqa: E402
 
 STEP_START_S = 5e-6
 BLOCKS = ("ldo", "core")
 LOOP_FILES = {"ldo": "loop.txt", "core": "loop_core.txt"}
 STEP_FILES = {"ldo": "step.txt", "core": "step_core.txt"}
 FORMATS = {"dvout_mv": ".6f", "vout_ldo": ".7f", "vout_core": ".7f", "decay_ldo": ".4f", "decay_core": ".4f"}
-
-
-def voltage_loop_figures(path):
-    """Phase margin and crossing from a wrdata file of the driving node and the loop input.
-
-    The probe's voltage source is the only excitation, so the loop gain is
-    -v(driving node) / v(loop input).
-    """
-    frequencies, gains = [], []
-    for row in read_columns(path, 6):
-        if row[0] != row[3]:
-            raise MeasureError(f"{path}: the two vectors are not on one frequency grid")
-        drive, loop_input = complex(row[1], row[2]), complex(row[4], row[5])
-        if loop_input == 0:
-            raise MeasureError(f"{path}: the loop input is 0 at {row[0]:.6g} Hz")
-        frequencies.append(row[0])
-        gains.append(-drive / loop_input)
-    return phase_margin(frequencies, gains)
 
 
 def operating_point(path):

@@ -22,9 +22,9 @@ if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(
   option gminsteps=0
   op
 end
-* A 20 ns step bound and 20 us after the step (CI time note, small step). At
-* every point of the rows the output was within 1 % of the step by 3.4 us
-* after it, so the settling check's last 2 us hold still.
+* A 20 ns step bound and 20 us after the step (CI time note, The probe on
+* the running LDO). At every point of the rows the output was within 1 % of
+* the step by 3.4 us after it, so the settling check's last 2 us hold still.
 tran 20n 25u
 wrdata step.txt v(vout)
 .endc

@@ -9,7 +9,7 @@ cload vout 0 100p
 .control
 * A 200 ns step bound: the edges are held by ngspice's own step control,
 * and against 50 ns every figure moved by at most 0.3 mV at the 30 points
-* (CI time note, start-up with EN).
+* (CI time note, The probe on the running LDO).
 tran 200n 421u uic
 meas tran vout_low find v(vout) at=299u
 meas tran vout_first find v(vout) at=320.1u

@@ -290,3 +290,25 @@ def spur(assembly, net, layer, rect, track, block, rightmost=False):
             return x + jog
     found = "; ".join(dict.fromkeys(reasons[:3]))
     raise LayoutError(f"no room for a spur from {block} to {net}'s track: {found}")
+
+
+def draw_track(assembly, net, xs, y, edge_x0=None, pin_depth=2000):
+    """A metal-4 track at y over the spurs at xs, with a via3 on each.
+
+    With edge_x0 given, the track runs on to that edge and ends in a pin there.
+    """
+    x_low = min(xs) - TRACK // 2 if edge_x0 is None else edge_x0
+    x_high = max(xs) + TRACK // 2
+    least = rules.MET4_AREA // TRACK + 10
+    if x_high - x_low < least:
+        x_high = x_low + least + (-(x_low + least)) % 5
+    rect = Rect(x_low, y - TRACK // 2, x_high, y + TRACK // 2)
+    assembly.claim("m4", rect, net)
+    assembly.layout.section(f"{net} track")
+    assembly.layout.paint("m4", rect)
+    for x in xs:
+        for layer, shape in track_via_shapes(x, y):
+            assembly.layout.paint(layer, shape)
+    if edge_x0 is not None:
+        assembly.layout.port(net, "m4", Rect(edge_x0, rect.y0, edge_x0 + pin_depth, rect.y1))
+    return rect

@@ -1,8 +1,8 @@
 """The LDO core drawn from the library's cells, with its nets on metal 3 spurs and metal 4 tracks."""
 
 from . import rules
-from .assembly import (GAP, PITCH, SPUR, TRACK, Assembly, access_points, body_rail, draw_access, place_row, spur,
-                       spur_between, square, tie_source_to_body, track_via_shapes)
+from .assembly import (GAP, PITCH, SPUR, TRACK, Assembly, access_points, body_rail, draw_access, draw_track,
+                       place_row, spur, spur_between, square, tie_source_to_body)
 from .device import mos_device, resistor_bar
 from .geometry import Layout, LayoutError, Rect, bounding
 from .guard_ring import TAP_WIDTH, draw_ring
@@ -218,20 +218,5 @@ def ldo_core(name="ldo_core"):
 
     # TRACKS
     for net, xs in spans.items():
-        x_low = min(xs) - TRACK // 2
-        x_high = max(xs) + TRACK // 2
-        if net in EDGE_PINS:
-            x_low = edge_x0
-        least = rules.MET4_AREA // TRACK + 10
-        if x_high - x_low < least:
-            x_high = x_low + least + (-(x_low + least)) % 5
-        rect = Rect(x_low, track_y[net] - TRACK // 2, x_high, track_y[net] + TRACK // 2)
-        assembly.claim("m4", rect, net)
-        assembly.layout.section(f"{net} track")
-        assembly.layout.paint("m4", rect)
-        for x in xs:
-            for layer, shape in track_via_shapes(x, track_y[net]):
-                assembly.layout.paint(layer, shape)
-        if net in EDGE_PINS:
-            assembly.layout.port(net, "m4", Rect(edge_x0, rect.y0, edge_x0 + PIN_DEPTH, rect.y1))
+        draw_track(assembly, net, xs, track_y[net], edge_x0 if net in EDGE_PINS else None, PIN_DEPTH)
     return assembly.layout

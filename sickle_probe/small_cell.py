@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 
 from . import rules
-from .assembly import PITCH, TRACK, Assembly, body_rail, place_row, spur, tie_source_to_body, track_via_shapes
+from .assembly import PITCH, Assembly, body_rail, draw_track, place_row, spur, tie_source_to_body
 from .device import mos_device
-from .geometry import Layout, LayoutError, Rect, bounding
+from .geometry import Layout, LayoutError, bounding
 from .guard_ring import TAP_WIDTH, draw_ring
 
 RING_CLEARANCE = 1000      # from a group's devices to its ring
@@ -52,7 +52,7 @@ def check_groups(groups, pins):
     if len(set(names)) != len(names):
         raise LayoutError(f"device names repeat: {names}")
     for group in groups:
-        group.kind
+        group.kind                                  # refuses a group of both channels
         for device in group.devices:
             if device.body != group.net:
                 raise LayoutError(f"{device.name}'s body {device.body} is not its ring's net {group.net}")
@@ -117,23 +117,8 @@ def small_cell(name, groups, pins):
         spans.setdefault(net, []).append(spur(assembly, net, layer, rect, track_y[net], block))
 
     # TRACKS AND PINS
-    edge_x0 = 0
     for net in nets:
-        xs = spans[net]
-        x_low = edge_x0 if net in pins else min(xs) - TRACK // 2
-        x_high = max(xs) + TRACK // 2
-        least = rules.MET4_AREA // TRACK + 10
-        if x_high - x_low < least:
-            x_high = x_low + least + (-(x_low + least)) % 5
-        rect = Rect(x_low, track_y[net] - TRACK // 2, x_high, track_y[net] + TRACK // 2)
-        assembly.claim("m4", rect, net)
-        assembly.layout.section(f"{net} track")
-        assembly.layout.paint("m4", rect)
-        for spur_x in xs:
-            for layer, shape in track_via_shapes(spur_x, track_y[net]):
-                assembly.layout.paint(layer, shape)
-        if net in pins:
-            assembly.layout.port(net, "m4", Rect(edge_x0, rect.y0, edge_x0 + PIN_DEPTH, rect.y1))
+        draw_track(assembly, net, spans[net], track_y[net], 0 if net in pins else None, PIN_DEPTH)
     return assembly.layout
 
 

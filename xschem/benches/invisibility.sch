@@ -114,10 +114,9 @@ echo \\"$&step_on\\" > step_on.txt
 * Voltage injection alone, in one sweep: T = -v(vout) / v(sense). The
 * divider's input impedance is megaohms against the output's ohms, so the
 * current injection of the loop bench moves the phase margin by at most
-* 0.25 deg and the difference between the blocks by at most 0.006 deg (the
-* invisibility design note gives the comparison). Both probes are excited in
-* the same sweep; the two blocks share only ideal sources, which are AC
-* grounds.
+* 0.25 deg and the difference between the blocks by at most 0.006 deg
+* (reconstruction note, Invisibility). Both probes are excited in the same
+* sweep; the two blocks share only ideal sources, which are AC grounds.
 * A point that gmin stepping leaves outside the rails is solved again by
 * source stepping, as in the loop and small-step benches.
 set acplot = ac1
