@@ -1,4 +1,5 @@
-"""Reconstructs every decay of a probe_sweep or probe_ldo run and compares it with ngspice's own node voltage."""
+"""Reconstructs every decay of a probe_sweep or probe_ldo run and compares it with ngspice's own node voltage,
+during the samples used and just before P rises."""
 
 import argparse
 import os
@@ -87,6 +88,14 @@ def node_at(waves, channel, time_s):
     raise rec.ReconstructionError(f"no node voltage at {time_s:.6g} s")
 
 
+def node_before(waves, channel, start_s):
+    """ngspice's own voltage of the channel's node at the last point up to start_s, the instant P rises."""
+    if not waves or not waves[0][0] <= start_s <= waves[-1][0]:
+        raise rec.ReconstructionError(f"decay start {start_s:.6g} s lies outside the written waves")
+    before = [row for row in waves if row[0] <= start_s]
+    return before[-1][3 + 2 * channel]
+
+
 def drain_at(waves, channel, time_s, inputs=4):
     """ngspice's own voltage of the channel's M1 drain at the last point up to time_s."""
     # the pass-gate channel's M1 drain is D3N, behind the switch in its drain leg
@@ -147,6 +156,7 @@ def main(argv=None):
     errors = {"table": [], "square": []}
     per_node = {}
     drains = []
+    kicks = []
     failed = 0
     for pair in readings(decays):
         pass_number, channel, level, _, start, stop, path = pair[0]
@@ -161,6 +171,7 @@ def main(argv=None):
         drains.append(drain)
         words = [f"reading {pass_number} input {channel} at {level:.4f} V: {1e6 * (stop - start):.3f} us, "
                  f"M1 drain {drain:.4f} V at the end"]
+        comparisons = []
         m1p = rec.read_decay(pair[1][6]) if pair[1] else None
         if m1p:
             words.append(f"M1p decay {1e6 * (pair[1][5] - pair[1][4]):.3f} us")
@@ -176,16 +187,28 @@ def main(argv=None):
                 words.append(f"{model} failed ({error})")
                 failed += 1
                 continue
+            # node during the samples and just before P rose
             origin = start if branch == "M1" else pair[1][4]
             first, last = result.window_s
-            node = node_at(waves, channel, origin + 0.5 * (first + last))
-            error_mv = 1e3 * (result.node_v - node)
+            try:
+                node = node_at(waves, channel, origin + 0.5 * (first + last))
+                undisturbed = node_before(waves, channel, origin)
+            except rec.ReconstructionError as error:
+                words.append(f"{model} {result.node_v:.4f} V not compared ({error})")
+                failed += 1
+                continue
+            during_mv = 1e3 * (result.node_v - node)
+            before_mv = 1e3 * (result.node_v - undisturbed)
+            error_mv = worst([during_mv, before_mv])
+            kicks.append(1e3 * (node - undisturbed))
             errors[model].append(error_mv)
             if model == "table":
                 per_node.setdefault(channel, []).append((node, error_mv))
             words.append(f"{model} {result.node_v:.4f} V through {branch}, error {error_mv:+.2f} mV, "
                          f"{len(result.used)} of {len(result.samples)} samples")
-        print(", ".join(words))
+            comparisons.append(f"{model} {during_mv:+.2f} mV during the samples and {before_mv:+.2f} mV before P rose "
+                               f"(kick {kicks[-1]:+.2f} mV)")
+        print(", ".join(words + comparisons))
 
     if failed:
         print(f"{bench}: {failed} reconstructions failed")
@@ -202,6 +225,7 @@ def main(argv=None):
     print(f"m1_drain_least_v = {min(drains):.4f}")
     print(f"error_square_mv = {abs(worst(errors['square'])):.3f}")
     print(f"error_mv = {abs(worst(errors['table'])):.3f}")
+    print(f"kick_mv = {abs(worst(kicks)):.3f}")
     return 0
 
 

@@ -30,7 +30,7 @@ XMPD GATE GATE VIN VIN sky130_fd_pr__pfet_01v8 W=1.22 L=0.18 nf=1 m=1
 * PASS
 XPASS VOUT GATE VIN pass_array_ldo_ring
 * COMPENSATION
-XCC EA VOUT mim_cap_cc
+XCC EA SENSE mim_cap_cc
 * DIVIDER: five strings of five units per half
 XDIV SENSE FB VSS VSS divider_feedback
 .ends

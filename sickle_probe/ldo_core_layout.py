@@ -1,8 +1,8 @@
 """The LDO core drawn from the library's cells, with its nets on metal 3 spurs and metal 4 tracks."""
 
 from . import rules
-from .assembly import (GAP, PITCH, SPUR, TRACK, Assembly, access_points, body_rail, draw_access, draw_track,
-                       place_row, spur, spur_between, square, tie_source_to_body)
+from .assembly import (GAP, PITCH, SPUR, TRACK, VIA3_REACH, Assembly, access_points, body_rail, draw_access,
+                       draw_track, place_row, spur, spur_between, spur_line, tie_source_to_body)
 from .device import mos_device, resistor_bar
 from .geometry import Layout, LayoutError, Rect, bounding
 from .guard_ring import TAP_WIDTH, draw_ring
@@ -47,7 +47,7 @@ CELLS = {
     "XDMIR": ("mirror_nfet_driver", {"IN": "db", "OUT": "GATE", "S": "VSS", "BULK": "VSS"}),
     "XDIV": ("divider_feedback", {"TOP": "SENSE", "TAP": "FB", "BOT": "VSS", "SUB": "VSS"}),
     "XPASS": ("pass_array_ldo_ring", {"D": "VOUT", "G": "GATE", "S": "VIN"}),
-    "XCC": ("mim_cap_cc", {"TOP": "EA", "BOT": "VOUT"}),
+    "XCC": ("mim_cap_cc", {"TOP": "EA", "BOT": "SENSE"}),
 }
 RB = ("XRB", 8, {"P": "rs", "M": "VSS", "SUB": "VSS"})
 
@@ -186,13 +186,6 @@ def ldo_core(name="ldo_core"):
         x = spur(assembly, net, layer, rect, track_y[net], block, rightmost=net == "GATE")
         spans.setdefault(net, []).append(x)
 
-    # CC BOTTOM PLATE TO VOUT
-    plate = [r for layer, r, owner in assembly.keepouts if owner == "XCC" and layer == "m3"][0]
-    link = Rect(plate.x1 - 4000, vout_strap.y0, plate.x1, plate.y0 + 10)
-    assembly.layout.paint("m3", link)
-    for x in range(link.x0 + 500, link.x1 - 300, 700):
-        assembly.layout.paint("via3", square(x, vout_y, rules.VIA3_SIZE))
-
     # CC TOP PLATE TO EA
     top_layer, top_plate = assembly.port("XCC", "TOP")
     stub_y = top_plate.y0 + 3000
@@ -203,17 +196,31 @@ def ldo_core(name="ldo_core"):
     spur_between(assembly, "EA", ea_x, stub_y, track_y["EA"])
     spans["EA"].append(ea_x)
 
-    # SENSE TO THE DIVIDER TOP
+    # SENSE
+    # A metal-4 line along the top edge from the divider's top rail to Cc's
+    # bottom plate, clear of the channel and of the VOUT strap. SENSE meets
+    # VOUT only at the load, so the Tian probe between them opens both loops.
+    sense_y = edge_y - PIN_DEPTH // 2
     layer, top_rail = assembly.port("XDIV", "TOP")
-    x = (top_rail.x0 + top_rail.x1) // 2
+    divider_x = (top_rail.x0 + top_rail.x1) // 2
     y = top_rail.y1 - 1000
-    draw_access(assembly, "SENSE", layer, x, y, allow=[top_rail])
-    sense = Rect(x - SPUR // 2, y - SPUR // 2, x + SPUR // 2, edge_y)
-    assembly.claim("m3", sense, "SENSE")
-    assembly.layout.paint("m3", sense)
-    pin = Rect(x - 1000, edge_y - PIN_DEPTH, x + 1000, edge_y)
+    draw_access(assembly, "SENSE", layer, divider_x, y, allow=[top_rail])
+    riser = spur_line(divider_x, y, sense_y)
+    assembly.claim("m3", riser, "SENSE")
+    assembly.layout.paint("m3", riser)
+
+    # The link leaves the bottom plate at its top edge, at the end nearest the
+    # divider, and holds no metal 3 under the top plate.
+    layer, bottom_plate = assembly.port("XCC", "BOT")
+    plate_x = bottom_plate.x0 + SPUR // 2
+    link = Rect(plate_x - SPUR // 2, bottom_plate.y1 - 10, plate_x + SPUR // 2, sense_y + VIA3_REACH)
+    assembly.claim("m3", link, "SENSE", allow=[bottom_plate])
+    assembly.layout.paint("m3", link)
+    draw_track(assembly, "SENSE", [divider_x, plate_x], sense_y)
+
+    pin = Rect(divider_x - 1000, edge_y - PIN_DEPTH, divider_x + 1000, edge_y)
+    assembly.claim("m4", pin, "SENSE")
     assembly.layout.paint("m4", pin)
-    assembly.layout.paint("via3", square(x, edge_y - PIN_DEPTH // 2, rules.VIA3_SIZE))
     assembly.layout.port("SENSE", "m4", pin)
 
     # TRACKS

@@ -102,7 +102,8 @@ def test_core_pins_are_its_ports_on_metal4_at_the_edge(core):
         assert box.x0 == rect.x0 or box.x1 == rect.x1 or box.y0 == rect.y0 or box.y1 == rect.y1, port.text
 
 
-def test_core_routes_keep_their_spacing(core):
+@pytest.fixture(scope="module")
+def core_assembly():
     from sickle_probe import assembly as module
     holder = {}
     original = module.Assembly.__init__
@@ -117,9 +118,29 @@ def test_core_routes_keep_their_spacing(core):
         ldo_core()
     finally:
         module.Assembly.__init__ = original
-    wires = holder["assembly"].wires
+    return holder["assembly"]
+
+
+def test_core_routes_keep_their_spacing(core_assembly):
+    wires = core_assembly.wires
     spacing = {"m2": rules.MET2_SPACING, "m3": rules.MET3_SPACING, "m4": rules.MET4_SPACING}
     for index, (layer, rect, net) in enumerate(wires):
         for other_layer, other, other_net in wires[index + 1:]:
             if layer == other_layer and net != other_net and layer in spacing:
                 assert not overlaps(rect.grown(spacing[layer] - 5), other), (net, other_net, rect, other)
+
+
+# CC
+def test_cc_bottom_plate_is_reached_by_sense_alone(core_assembly):
+    _, plate = core_assembly.port("XCC", "BOT")
+    plates = [rect for layer, rect, owner in core_assembly.keepouts if owner == "XCC" and layer == "m3"]
+    touching = {net for layer, rect, net in core_assembly.wires
+                if layer == "m3" and any(overlaps(rect, other.grown(5)) for other in plates)}
+    assert touching == {"SENSE"}
+    assert any(overlaps(plate, other) for other in plates)
+
+
+def test_no_routed_metal3_under_the_cc_top_plate(core_assembly):
+    _, top = core_assembly.port("XCC", "TOP")
+    under = [(net, rect) for layer, rect, net in core_assembly.wires if layer == "m3" and overlaps(rect, top)]
+    assert under == []

@@ -1,5 +1,6 @@
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -21,43 +22,54 @@ def path_current(tp_v, gate_v, channel):
     return forward_current(tp_v, gate_v, "M1", switches=3 if channel == probe_sweep.PASS_GATE else 2)
 
 
-def write_run(folder, columns=None, levels=None):
-    """A run folder as the deck writes it, the decays integrated from the square-law devices."""
+def write_run(folder, columns=None, levels=None, before_v=None, during_v=None):
+    """A run folder as the deck writes it, the decays integrated from the square-law devices.
+
+    before_v and during_v move a node column by input: during_v inside that input's own decays, where the sense
+    device sees the level, and before_v everywhere else, the instant P rises included.
+    """
     rows, decays, time_s = [], [], 0.0
     columns = columns or [0, 1, 2, 3]
     levels = levels or LEVELS
+    before_v = before_v or {}
+    during_v = during_v or {}
     for channel, level in enumerate(levels):
         tp_v, start = VIN, time_s
-        nodes = [levels[column] for column in columns]
         drains = [0.0] * 4
-        rows.append((time_s, tp_v, nodes + drains))
+        rows.append((time_s, tp_v, list(drains), None))
         while VIN - tp_v < probe_sweep.DROP_V:
             amps, drains[channel] = path_current(tp_v, level, channel)
             if amps < 1e-12:
                 # a sense device that is off: the count of samples ends the decay
                 for _ in range(20):
                     time_s += 5e-6
-                    rows.append((time_s, tp_v, nodes + drains))
+                    rows.append((time_s, tp_v, list(drains), channel))
                 break
             step = 3e-4 * (CEX + PIN_F) / amps
             tp_v -= amps * step / (CEX + PIN_F)
             time_s += step
-            rows.append((time_s, tp_v, nodes + drains))
+            rows.append((time_s, tp_v, list(drains), channel))
         decays.append(f"0 {channel} {level} 0 {start} {time_s}")
         time_s += 2e-6
         if channel == probe_sweep.PASS_GATE and VIN - tp_v < probe_sweep.DROP_V:
             # M1 ended by its count of samples; the deck then reads the pass gate through M1p
             tp_v, start = VIN, time_s
-            rows.append((time_s, tp_v, nodes + drains))
+            rows.append((time_s, tp_v, list(drains), None))
             while VIN - tp_v < probe_sweep.DROP_V:
                 amps, _ = forward_current(tp_v, level, "M1p")
                 time_s += 3e-4 * (CEX + PIN_F) / amps
                 tp_v -= 3e-4
-                rows.append((time_s, tp_v, nodes + drains))
+                rows.append((time_s, tp_v, list(drains), channel))
             decays.append(f"0 {channel} {level} 1 {start} {time_s}")
             time_s += 2e-6
+
+    def shown(column, decaying):
+        offset = during_v if decaying == column else before_v
+        return levels[columns[column]] + offset.get(column, 0.0)
+
     (folder / "tp.txt").write_text("".join(
-        f"{t:.12e} {v:.9f} " + " ".join(f"{t:.12e} {node}" for node in nodes) + "\n" for t, v, nodes in rows))
+        f"{t:.12e} {v:.9f} " + " ".join(f"{t:.12e} {node}" for node in [shown(c, decaying) for c in range(4)] + drains)
+        + "\n" for t, v, drains, decaying in rows))
     (folder / "decays.txt").write_text("pass input level branch start stop\n" + "\n".join(decays) + "\n")
     (folder / "vin.txt").write_text(f"{VIN}\n")
     (folder / "tp_own.txt").write_text(f"{PIN_F}\n")
@@ -186,3 +198,106 @@ def test_blanking_longer_than_a_decay_fails(tmp_path, capsys):
     write_run(tmp_path)
     assert probe_sweep.main([str(tmp_path), "--nodes", NODES, "--blank-us", "1000"]) == 1
     assert "error_mv" not in capsys.readouterr().out
+
+
+# THE NODE BEFORE P RISES
+def row_limit_mv():
+    spec = tomllib.loads((ROOT / "signoff" / "ldo.limits.toml").read_text())["spec"]
+    return next(row["max"] for row in spec if row["name"] == "probe_ldo")
+
+
+def test_forced_inputs_are_not_kicked(tmp_path, capsys):
+    write_run(tmp_path)
+    assert probe_sweep.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert figures(out)["kick_mv"] == 0.0
+    for during, before in re.findall(r"([-+]\d+\.\d+) mV during the samples and ([-+]\d+\.\d+) mV before", out):
+        assert during == before
+
+
+@pytest.mark.parametrize("before_v, during_v, worse", [
+    ({}, {}, None),
+    ({1: -0.015}, {}, "before"),
+    ({}, {1: 0.015}, "during"),
+])
+def test_error_is_the_worse_comparison(tmp_path, capsys, before_v, during_v, worse):
+    write_run(tmp_path, before_v=before_v, during_v=during_v)
+    assert probe_sweep.main([str(tmp_path), "--nodes", NODES]) == 0
+    out = capsys.readouterr().out
+    found = figures(out)
+    during, before = (float(value) for value in re.search(
+        r"input 1 .*, table ([-+][\d.]+) mV during the samples and ([-+][\d.]+) mV before", out).groups())
+    if worse is None:
+        assert abs(during) < 1.0 and abs(before) < 1.0
+        assert found["error_mv"] < 1.0
+    else:
+        expected = {"before": (0, 15), "during": (-15, 0)}[worse]
+        assert (during, before) == (pytest.approx(expected[0], abs=1.0), pytest.approx(expected[1], abs=1.0))
+        assert found["fb_error_mv"] == pytest.approx(before if worse == "before" else during, abs=0.01)
+        assert found["error_mv"] == pytest.approx(abs(found["fb_error_mv"]), abs=1e-3)
+    assert found["kick_mv"] == pytest.approx(1e3 * abs(during_v.get(1, 0) - before_v.get(1, 0)), abs=1e-3)
+
+
+@pytest.mark.parametrize("before_v, during_v", [
+    ({1: -0.012}, {1: 0.020}),   # +12 mV before P, -20 mV during the samples
+    ({1: 0.020}, {1: -0.012}),   # -20 mV before P, +12 mV during the samples
+])
+def test_unequal_comparisons_in_both_orders(tmp_path, capsys, before_v, during_v):
+    write_run(tmp_path, before_v=before_v, during_v=during_v)
+    assert probe_sweep.main([str(tmp_path), "--nodes", NODES]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["fb_error_mv"] == pytest.approx(-20, abs=1.0)
+    assert found["error_mv"] == pytest.approx(20, abs=1.0)
+    assert found["error_square_mv"] == pytest.approx(20, abs=1.0)
+    assert found["kick_mv"] == pytest.approx(32, abs=1e-3)
+
+
+@pytest.mark.parametrize("kicked, expected_mv", [
+    ((0.005, 0.009), 9),
+    ((0.009, 0.005), 9),
+])
+def test_kick_is_the_largest_movement(tmp_path, capsys, kicked, expected_mv):
+    # the feedback tap kicked up during its samples, the EA output down from a higher undisturbed level
+    write_run(tmp_path, during_v={1: kicked[0]}, before_v={2: kicked[1]})
+    assert probe_sweep.main([str(tmp_path), "--nodes", NODES]) == 0
+    assert figures(capsys.readouterr().out)["kick_mv"] == pytest.approx(expected_mv, abs=1e-3)
+
+
+@pytest.mark.parametrize("past_mv, fails", [(0.1, True), (-0.1, False)])
+def test_row_judged_on_the_node_before_p_rises(tmp_path, capsys, past_mv, fails):
+    write_run(tmp_path)
+    assert probe_sweep.main([str(tmp_path), "--nodes", NODES]) == 0
+    reading_mv = figures(capsys.readouterr().out)["gate_error_mv"]
+
+    # the gate stood lower before P rose, by just enough to put that comparison past the row
+    limit_mv = row_limit_mv()
+    write_run(tmp_path, before_v={3: 1e-3 * (reading_mv - limit_mv - past_mv)})
+    assert probe_sweep.main([str(tmp_path), "--nodes", NODES]) == 0
+    out = capsys.readouterr().out
+    found = figures(out)
+    during = float(re.search(r"input 3 .*, table ([-+][\d.]+) mV during the samples", out).group(1))
+    assert abs(during) < 1.0
+    assert found["gate_error_mv"] == pytest.approx(limit_mv + past_mv, abs=2e-3)
+    assert (found["error_mv"] > limit_mv) == fails
+
+
+def test_node_before_p_is_the_last_point_up_to_the_start():
+    waves = [[t, 1.6, t, 0.5 + t, t, 0.0, t, 0.0, t, 0.0] for t in (0.0, 1.0, 2.0)]
+    assert probe_sweep.node_before(waves, 0, 1.0) == 1.5
+    assert probe_sweep.node_before(waves, 0, 1.5) == 1.5
+    assert probe_sweep.node_before(waves, 0, 2.0) == 2.5
+    for start_s in (-0.5, 2.5):
+        with pytest.raises(rec.ReconstructionError, match="outside the written waves"):
+            probe_sweep.node_before(waves, 0, start_s)
+
+
+def test_decay_start_outside_the_waves_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    table = (tmp_path / "decays.txt").read_text().splitlines()
+    words = table[1].split()
+    words[4] = "-1e-06"
+    table[1] = " ".join(words)
+    (tmp_path / "decays.txt").write_text("\n".join(table) + "\n")
+    assert probe_sweep.main([str(tmp_path), "--nodes", NODES]) == 1
+    out = capsys.readouterr().out
+    assert "outside the written waves" in out and "error_mv" not in out

@@ -13,7 +13,7 @@ library.
 
 The picture is written in batch by `$PYTHON_EXE tools/layout_png.py
 build/gds/ldo_core.gds doc/img/ldo_core.png` with the kit's KLayout layer
-colours, from the GDS of the commit that added it.
+colours, from the GDS built with Cc's bottom plate on SENSE.
 
 ## Floorplan
 
@@ -54,8 +54,8 @@ the VIN and VOUT straps as planned.
 | Net | Path |
 |---|---|
 | VIN | 2 um metal-4 strap from the pass array's source rail to the VIN pin; the source rail carries a via stack from metal 1 to metal 4 along its length; a spur joins the strap to the VIN track |
-| VOUT | 2 um metal-4 strap from the drain rail to the VOUT pin; Cc's bottom plate joins it by a metal-3 link at the capacitor's lower right corner |
-| SENSE | its own metal-3 line from the SENSE pin at the top edge down to the divider's top rail |
+| VOUT | 2 um metal-4 strap from the drain rail to the VOUT pin, and nothing else |
+| SENSE | a metal-4 line along the top edge from the SENSE pin, above the divider, to Cc, with metal-3 drops to the divider's top rail and to the top edge of Cc's bottom plate at its left end |
 | ea | the EA output's track, and a metal-4 stub into Cc's top plate from its left edge |
 | gate | one track from the driver mirror, the bias mirror, MPD, ME3 and MSE to the pass array's gate pad |
 | fb | the divider's tap rail and the EA pair's gate, on the track next to the divider |
@@ -63,12 +63,48 @@ the VIN and VOUT straps as planned.
 
 Nothing but Cc's own bottom plate is on metal 3 under its top plate. The
 gate, ea and fb tracks run in the channel. Their metal-3 and metal-4
-lengths are 120 um (gate), 199 um (ea, which reaches the EA, the load, the
-driver pair and Cc) and 28 um (fb). The nearest approach of the gate net's
-metal to the VOUT net's is 4.5 um (the gate spur into the pass array), of
-ea's 4.1 um (the spur from Cc's stub down past the pass array), and of fb's
-106 um. Pins are labels on metal 4, the highest metal the core uses, at the
+lengths are 219 um (gate), 220 um (ea, which reaches the EA, the load, the
+driver pair and Cc) and 41 um (fb), now that each runs on to its probe pin
+at the left edge. The nearest approach of the gate net's metal to the VOUT
+net's is 4.5 um (the gate spur into the pass array), of ea's 4.1 um (the
+spur from Cc's stub down past the pass array), and of fb's 106 um. These
+figures are read from the generator's routed wires (sum of the long sides
+of every metal-3 and metal-4 piece, nearest edges), for the layout with Cc
+on SENSE. Pins are labels on metal 4, the highest metal the core uses, at the
 tile edge, named as the ports.
+
+### Cc on SENSE
+
+Cc's bottom plate hangs on SENSE, so that the loop bench's Tian probe
+between VOUT and SENSE opens the Miller loop as well as the divider. SENSE
+is a Kelvin line, which meets VOUT only at the load outside the block, so
+no SENSE metal comes near the VOUT strap. The line is 183.8 um of metal 3
+and 4 and runs along the top edge, above every group, 42 um from the
+nearest gate metal, 33 um from ea's and 52 um from fb's. The bottom plate
+sits 8.1 um above the VOUT strap, as placed before. The line's drawn
+resistance from the pin to the plate is about 22 ohm (sheet values of the rules
+module, vias left out), which puts a zero with Cc near 3 GHz.
+
+The extracted wiring capacitance of each net is the sum of every capacitor
+on a piece of the net, as the extracted study counts it. Both columns come
+from `signoff extract signoff/ldo.toml ldo_core`, run on the previous layout
+(Cc on VOUT, built with its own schematic) and on this one:
+
+| Net | Cc on VOUT | Cc on SENSE |
+|---|---|---|
+| SENSE | 32.6 fF | 176.1 fF |
+| ea | 186.6 fF | 186.5 fF |
+| VOUT | 149.4 fF | 16.5 fF |
+| gate | 111.4 fF | 111.4 fF |
+
+The 109.6 fF between ea and the bottom plate belongs to Cc's own fringe
+and moved from VOUT to SENSE with it. The rest of SENSE's rise is the plate
+and the new line to VSS (29.1 to 63.1 fF). signoff's pex figure for the
+whole core is 1300.9 fF before and 1311.6 fF after (`signoff run
+signoff/ldo.toml --only drc,lvs,pex` on each layout), with the tile unchanged
+at 21,053 um2. The gate reads 111.4 fF in both, against the 91.6 fF of
+the extracted study below, which was taken before the gate track ran on to
+its pin at the left edge.
 
 The straps are 2 um of metal 4, which carries 13.6 mA at the kit's average
 DC limit of 6.8 mA/um, against the 2 mA load. The via stacks on the pass
@@ -88,8 +124,9 @@ resistance (parasitics = "rc"):
 ldo's rows still run on its schematic, because ldo holds the probe's ports
 and has no layout yet.
 
-The extracted netlist holds 40,294 resistors and 1,175 capacitors. VIN has
-30,441 of the resistors and VSS 8,426, from the tap strips and rings, whose
+The extracted netlist with Cc on SENSE (`signoff extract`) holds 40,258
+resistors and 1,177 capacitors. VIN has 30,402 of the resistors and VSS
+8,426 (counted by a resistor's first terminal), from the tap strips and rings, whose
 contacts cut the metal into short pieces.
 
 ## First extracted figures
@@ -101,7 +138,8 @@ ldo_core and on build/extracted/ldo_core.spice (`signoff extract
 signoff/ldo.toml ldo_core`, wire resistance and capacitance), each inside
 a wrapper that gives ldo_core the block's ports without the probe (now studies/core_as_ldo.spice), at tt, 27 C, 1.8 V and at the worst point of the row in
 the schematic-level sign-off run, one ngspice thread a run (extracted study
-run).
+run). The study was run with Cc's bottom plate on VOUT, in the schematic and
+the layout, and has not been rerun with it on SENSE.
 
 | Bench | Load | Point | Figure | Schematic | Extracted | Limit |
 |---|---|---|---|---|---|---|

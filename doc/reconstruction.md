@@ -141,10 +141,11 @@ With the parameter low_range = 1 the same bench forces the pass-gate input to 0.
 20 ns, which still gives at least 60 samples on the fastest of these decays.
 
 The post script (benches/probe_sweep.py) writes the tester's view of the run (one CSV per decay and per monitor
-pin), reconstructs each reading with both models and compares it with ngspice's node voltage at the middle of
-the samples used. It prints each decay's time and ngspice's M1 drain voltage at its end beside its error,
-error_mv (the table model, the figure of row 5) and error_square_mv. A decay of the other three inputs that
-falls less than 5 mV fails the run; on the pass gate such a decay is read as carrying no reading.
+pin), reconstructs each reading with both models and compares it with ngspice's node voltage at the middle of the
+samples used and just before P rises (see the probe_ldo bench below). It prints each decay's time and ngspice's M1
+drain voltage at its end beside its error, error_mv (the table model, the figure of row 5) and error_square_mv. A
+decay of the other three inputs that falls less than 5 mV fails the run; on the pass gate such a decay is read as
+carrying no reading.
 
 ## First error figures
 
@@ -435,6 +436,44 @@ read the pass gate at no load with errors of +5.5 to +47 mV, over 30 mV at 7 of 
 Each decay on the running LDO is therefore held for 1 us after P rises before its 30 mV is counted, and the
 samples of that microsecond are not used (`--blank-us 1`). The count of 25 us still runs from P's rise. On the
 probe cell the inputs are ideal sources, so probe_sweep is not blanked.
+
+### Judging a reading against the undisturbed node
+
+A user wants the node as it stands with P low, not as the kick leaves it (design review, finding 21). Every
+reading is therefore compared with ngspice's node twice: at the middle of the samples used, and at the last point
+written at or before the decay's start in decays.txt, the instant P rises. Each reading line prints both errors
+and the node's movement by the kick (during minus before). The node's own error (vout_error_mv and so on),
+error_mv and error_square_mv take the larger of the two comparisons in magnitude, and kick_mv is the largest
+movement over the run's readings. A decay whose start lies outside the written waves fails the run. On probe_sweep
+the inputs are ideal sources. There both comparisons are equal in every reading and kick_mv is 0, with every other
+figure unchanged (tt, 27 C, 1.8 V, the nominal run, sample 12 and low_range = 1 replayed with both forms of the
+post script).
+
+We ran two points, `signoff sim signoff/ldo.toml probe_ldo --corner ss --at temp=27 --at vdd=1.95 --at iload=0`
+and the same with `--corner sf --at temp=-40 --at vdd=1.95 --at iload=0.002`. signoff hands this bench the
+schematics of ldo and probe, and the core in both runs is its schematic (with Cc from EA to SENSE), not the
+extracted core of finding 21. The largest move, taken from the node's value before P, and the settling time are
+read from each run's tp.txt. The settling time is the time after P rises from which the node stays within 1 mV of
+its value at the end of the decay ("P's rise" where it never left that band). Errors are the table model's.
+
+| Point | Node | Before P (V) | Error during the samples (mV) | Error before P (mV) | Kick (mV) | Largest move (mV) | Within 1 mV from (us) | Decay (us) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 27 C, 1.95 V, 0 mA | VOUT | 1.2025 | +4.81 | +4.81 | 0.00 | +0.06 | P's rise | 1.23 |
+| ss, 27 C, 1.95 V, 0 mA | divider tap | 0.6013 | +8.49 | +8.48 | -0.01 | +22.9 | 0.02 | 5.99 |
+| ss, 27 C, 1.95 V, 0 mA | EA output | 0.7485 | +8.10 | +8.08 | -0.01 | +1.1 | 0.04 | 2.37 |
+| ss, 27 C, 1.95 V, 0 mA | pass gate | 1.2435 | +4.11 | +5.30 | +1.18 | +467 | 1.10 | 1.21 |
+| sf, -40 C, 1.95 V, 2 mA | VOUT | 1.1969 | +4.07 | +4.07 | 0.00 | +0.06 | P's rise | 1.15 |
+| sf, -40 C, 1.95 V, 2 mA | divider tap | 0.5985 | +8.73 | +8.73 | 0.00 | +18.6 | 0.02 | 4.51 |
+| sf, -40 C, 1.95 V, 2 mA | EA output | 0.5442 | +9.18 | +9.18 | 0.00 | +0.7 | P's rise | 8.65 |
+| sf, -40 C, 1.95 V, 2 mA | pass gate, through M1 | 0.5106 | +9.69 | +9.69 | 0.00 | +143 | 0.03 | 15.02 |
+
+error_mv is 8.490 mV at ss (the divider tap, during the samples) and 9.691 mV at sf, and kick_mv is 1.183 and
+0.005 mV. The runs took 20 s (ss) and 30 s (sf) of wall time, one ngspice thread with the post script. At ss, no
+load, the pass gate is still ringing when its decay ends. About its value before P it swings -39.9 mV at 0.22
+us, +14.4 mV at 0.49 us, -3.8 mV at 0.77 us and +1.5 mV at 1.04 us. The samples after the 1 us blank sit 0.2 to
+1.5 mV above the undisturbed node, and the node stays within 1 mV of its end value only from 1.10 us, 0.1 us
+before the decay ends. The blanking stays at 1 us until it is set from the core's kick ring. The error tables
+below come from the earlier 60-point run, which compared each reading with the node during the samples only.
 
 ### Error figures on the running LDO
 
