@@ -18,7 +18,7 @@ DEVICE_FREE := guard_ring_nwell_small guard_ring_nwell_large guard_ring_ptap_sma
 RING_CHECKS := guard_ring_nwell_small:nwell_ring guard_ring_nwell_large:nwell_ring \
   guard_ring_ptap_small:ptap_ring guard_ring_ptap_large:ptap_ring \
   pass_array_ldo_ring:nwell_ring divider_feedback:ptap_ring divider_small:ptap_ring \
-  ldo_core:ptap_ring ldo_core:nwell_ring ldo_core:XPASS/nwell_ring ldo_core:XDIV/ptap_ring \
+  ldo_core:ptap_ring ldo_core:nwell_ring ldo_core:XRG/ptap_ring ldo_core:XPASS/nwell_ring ldo_core:XDIV/ptap_ring \
   transmission_gate_mux:vss_ptap_ring transmission_gate_mux:well_nwell_ring \
   transmission_gate_small:vss_ptap_ring transmission_gate_small:well_nwell_ring \
   inverter_decode:vss_ptap_ring inverter_decode:vdd_nwell_ring \

@@ -7,13 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, decay_ratio, step_record, voltage_loop_figures  # noqa: E402
+from measure import MeasureError, loop_figures, ringing_ratios  # noqa: E402
 
-STEP_START_S = 5e-6
 BLOCKS = ("ldo", "core")
 LOOP_FILES = {"ldo": "loop.txt", "core": "loop_core.txt"}
-STEP_FILES = {"ldo": "step.txt", "core": "step_core.txt"}
-FORMATS = {"dvout_mv": ".6f", "vout_ldo": ".7f", "vout_core": ".7f", "decay_ldo": ".4f", "decay_core": ".4f"}
+KICK_SIGNALS = {"ldo": ("vout", "gate"), "core": ("vout_core", "gate_core")}
+FORMATS = {"dvout_mv": ".6f", "vout_ldo": ".7f", "vout_core": ".7f", "ugf_ldo_hz": ".6g", "ugf_core_hz": ".6g"}
 
 
 def operating_point(path):
@@ -36,39 +35,36 @@ def operating_point(path):
     return vin, {"ldo": vout_ldo, "core": vout_core}
 
 
-def step_run(path):
-    """Whether the deck ran the small steps, from the flag that it wrote."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such data file")
-    words = path.read_text().split()
-    if len(words) != 1 or words[0] not in ("0", "1"):
-        raise MeasureError(f"{path}: expected 0 or 1, found {path.read_text().strip()[:40]!r}")
-    return words[0] == "1"
+def kick_ratios(folder):
+    """Each block's kick decay ratio, the worse of its VOUT and its gate."""
+    signals = KICK_SIGNALS["ldo"] + KICK_SIGNALS["core"]
+    ratios = ringing_ratios(folder / "kick.txt", folder / "windows.txt", signals)
+    return {block: max(ratio for (_, name), ratio in ratios.items() if name in KICK_SIGNALS[block])
+            for block in BLOCKS}
 
 
 def figures(folder):
     """Every figure of one run, in the order they are printed."""
     folder = Path(folder)
-    stepped = step_run(folder / "step_on.txt")
     vin, vout = operating_point(folder / "op.txt")
     for block in BLOCKS:
         if not 0 <= vout[block] <= vin:
             raise MeasureError(f"VOUT of {block} is {vout[block]:.6g} V, outside the rails 0 to {vin:.6g} V")
 
-    margin = {block: voltage_loop_figures(folder / LOOP_FILES[block])[0] for block in BLOCKS}
-    results = {
+    loops = {block: loop_figures(folder / LOOP_FILES[block]) for block in BLOCKS}
+    decay = kick_ratios(folder)
+    return {
         "dvout_mv": abs(vout["ldo"] - vout["core"]) * 1e3,
-        "dpm_deg": abs(margin["ldo"] - margin["core"]),
+        "dpm_deg": abs(loops["ldo"][0] - loops["core"][0]),
         "vout_ldo": vout["ldo"],
         "vout_core": vout["core"],
-        "pm_ldo_deg": margin["ldo"],
-        "pm_core_deg": margin["core"],
+        "pm_ldo_deg": loops["ldo"][0],
+        "pm_core_deg": loops["core"][0],
+        "ugf_ldo_hz": loops["ldo"][1],
+        "ugf_core_hz": loops["core"][1],
+        "decay_ldo": decay["ldo"],
+        "decay_core": decay["core"],
     }
-    if stepped:
-        for block in BLOCKS:
-            results[f"decay_{block}"] = decay_ratio(*step_record(folder / STEP_FILES[block], STEP_START_S))
-    return results
 
 
 def main(argv):

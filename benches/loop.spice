@@ -25,16 +25,20 @@ if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(
   option gminsteps=0
   op
 end
+* Plots are named by ngspice's own count, which a second op moves on, so
+* each sweep's plot is taken by name as it is made.
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 10 1g
+set voltage_plot = $curplot
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 10 1g
-let v1 = ac1.v(vout)
-let i1 = ac1.i(vprobe)
-let v2 = ac2.v(vout)
-let i2 = ac2.i(vprobe)
+set current_plot = $curplot
+let v1 = {$voltage_plot}.v(vout)
+let i1 = {$voltage_plot}.i(vprobe)
+let v2 = {$current_plot}.v(vout)
+let i2 = {$current_plot}.i(vprobe)
 wrdata loop.txt v1 i1 v2 i2
 .endc
 .end

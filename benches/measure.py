@@ -3,6 +3,7 @@
 import cmath
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -104,53 +105,133 @@ def voltage_loop_figures(path):
     return phase_margin(frequencies, gains)
 
 
-def step_record(path, start):
-    """Times and output voltages from a wrdata file of one vector, from start on."""
-    rows = read_columns(path, 2)
-    kept = [(t, v) for t, v in rows if t >= start]
-    return [t for t, _ in kept], [v for _, v in kept]
+# RINGING
+REVERSAL_FLOOR_V = 50e-6  # a smaller reversal makes no extremum
+LEAST_MOVE_V = 0.5e-3  # an event that moves a signal less has not reached it
+TAIL_SHARE = 0.1  # of each window, held to the floor
+PAIR_SHARE = 0.1  # of the largest deviation, for a pair's earlier extremum
+WORD = re.compile(r"[a-z]\w*")
 
 
-# SMALL STEP
-def decay_ratio(times, values, settle_fraction=0.1, floor=20e-6):
-    """Second extremum of the deviation from the final value over the first, 0 when there is none.
+def turning_points(values, floor=REVERSAL_FLOOR_V):
+    """Indices of the local extrema of values, each confirmed by a reversal of more than floor.
 
-    The final value is the mean of the last settle_fraction of the record.
-    Deviations smaller than floor volts or 1 % of the first extremum are not
-    counted as extrema.
+    The first sample is not an extremum: the search starts once the values have
+    left it by more than floor. The last swing, which no reversal confirms, is
+    the approach to the final value.
     """
-    if len(times) != len(values) or len(times) < 10:
-        raise MeasureError("step record needs at least 10 matching samples")
-    if any(b <= a for a, b in zip(times, times[1:])):
-        raise MeasureError("step record times must rise")
-    tail_start = times[-1] - settle_fraction * (times[-1] - times[0])
-    tail = [v for t, v in zip(times, values) if t >= tail_start]
-    final = sum(tail) / len(tail)
-    deviation = [v - final for v in values]
+    points, direction, pivot = [], 0, 0
+    for k, value in enumerate(values):
+        if direction == 0:
+            if abs(value - values[0]) > floor:
+                direction, pivot = (1 if value > values[0] else -1), k
+        elif (value - values[pivot]) * direction > 0:
+            pivot = k
+        elif (values[pivot] - value) * direction > floor:
+            points.append(pivot)
+            direction, pivot = -direction, k
+    return points
 
-    first_index = max(range(len(deviation)), key=lambda k: abs(deviation[k]))
-    first = deviation[first_index]
-    if abs(first) < floor:
-        raise MeasureError(f"the step moved the output by only {abs(first):.3g} V")
+
+def extrema_ratio(extrema, largest):
+    """Largest ratio of successive extrema, over pairs whose earlier one is at least a tenth of largest."""
+    least = PAIR_SHARE * largest
+    ratios = [abs(later) / abs(earlier) for earlier, later in zip(extrema, extrema[1:]) if abs(earlier) >= least]
+    return max(ratios, default=0.0)
+
+
+def event_decay(times, values, start, stop, floor=REVERSAL_FLOOR_V):
+    """Decay ratio of one signal over one event window, and the extrema about its final value.
+
+    The final value is the mean of the window's last tenth, which must move by
+    no more than floor. Pairs are counted against the largest deviation in the
+    window, which is the first extremum of a kick. After a step the gate
+    starts from its old level, and a wiggle of a fraction of a millivolt where
+    the edge ends would otherwise be taken as the first extremum.
+    """
+    window = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(window) < 10:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds {len(window)} samples, too few to measure")
+    tail = [v for t, v in window if t >= stop - TAIL_SHARE * (stop - start)]
     spread = max(tail) - min(tail)
-    if spread > 0.05 * abs(first):
-        raise MeasureError(f"output has not settled: it moves {spread:.3g} V over the last "
-                           f"{settle_fraction:.0%} of the record")
+    if spread > floor:
+        raise MeasureError(f"not settled: it moves {spread:.3g} V over the last {TAIL_SHARE:.0%} of the window "
+                           f"{start:.4g} to {stop:.4g} s")
+    final = sum(tail) / len(tail)
+    deviations = [v - final for _, v in window]
+    move = max(abs(d) for d in deviations)
+    if move < LEAST_MOVE_V:
+        raise MeasureError(f"the event at {start:.4g} s moved it by only {move:.3g} V")
+    extrema = [deviations[k] for k in turning_points([v for _, v in window], floor)]
+    return extrema_ratio(extrema, move), extrema
 
-    threshold = max(floor, 0.01 * abs(first))
-    best = 0.0
-    for k in range(first_index + 1, len(deviation)):
-        d = deviation[k]
-        if d * first < 0 and abs(d) > threshold and abs(d) > best:
-            best = abs(d)
-        if best and d * first > 0:
-            break
-    return best / abs(first)
+
+def ringing_record(path, names):
+    """Times and the values of each named vector from a wrdata file of those vectors in that order."""
+    rows = read_columns(path, 2 * len(names))
+    for row in rows:
+        if any(row[k] != row[0] for k in range(2, len(row), 2)):
+            raise MeasureError(f"{path}: the vectors are not on one time grid at {row[0]:.6g} s")
+    times = [row[0] for row in rows]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError(f"{path}: times do not rise")
+    return times, {name: [row[2 * k + 1] for row in rows] for k, name in enumerate(names)}
+
+
+def event_windows(path):
+    """Name, start and stop of each event, in time order, from the deck's windows file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    windows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if len(words) != 3 or not WORD.fullmatch(words[0]):
+                raise ValueError
+            name, start, stop = words[0], float(words[1]), float(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not NAME START STOP: {line.strip()[:60]}") from None
+        if not (math.isfinite(start) and math.isfinite(stop) and 0 <= start < stop):
+            raise MeasureError(f"{path}:{number}: window {start:g} to {stop:g} s is not a span of time")
+        if windows and start < windows[-1][2]:
+            raise MeasureError(f"{path}:{number}: window {name} starts before {windows[-1][0]} ends")
+        if name in (window[0] for window in windows):
+            raise MeasureError(f"{path}:{number}: event {name} is named twice")
+        windows.append((name, start, stop))
+    if not windows:
+        raise MeasureError(f"{path}: no event window")
+    return windows
+
+
+def ringing_ratios(record_path, windows_path, names):
+    """Decay ratio of each named signal after each event, keyed by event and name."""
+    times, signals = ringing_record(record_path, names)
+    ratios = {}
+    for event, start, stop in event_windows(windows_path):
+        if start < times[0] or stop > times[-1] * (1 + 1e-9):
+            raise MeasureError(f"{record_path}: the record ({times[0]:.4g} to {times[-1]:.4g} s) does not cover "
+                               f"the window {event} ({start:.4g} to {stop:.4g} s)")
+        for name in names:
+            try:
+                ratios[event, name] = event_decay(times, signals[name], start, stop)[0]
+            except MeasureError as error:
+                raise MeasureError(f"{name} after {event}: {error}") from None
+    return ratios
+
+
+def ringing_figures(record_path, windows_path, names=("vout", "gate")):
+    """decay_ratio, the worst over every event and signal, then each event's ratio of each signal."""
+    figures = {f"decay_{event}_{name}": ratio
+               for (event, name), ratio in ringing_ratios(record_path, windows_path, names).items()}
+    return {"decay_ratio": max(figures.values()), **figures}
 
 
 # COMMAND LINE
 def main(argv):
-    usage = "usage: measure.py loop FILE | measure.py step FILE START_S"
+    usage = "usage: measure.py loop FILE | measure.py ringing RECORD WINDOWS"
     if len(argv) < 3:
         print(usage, file=sys.stderr)
         return 2
@@ -160,9 +241,9 @@ def main(argv):
             margin, crossing = loop_figures(folder / argv[2])
             print(f"pm_deg = {margin:.3f}")
             print(f"ugf_hz = {crossing:.6g}")
-        elif argv[1] == "step" and len(argv) == 4:
-            times, values = step_record(folder / argv[2], float(argv[3]))
-            print(f"decay_ratio = {decay_ratio(times, values):.4f}")
+        elif argv[1] == "ringing" and len(argv) == 4:
+            for name, value in ringing_figures(folder / argv[2], folder / argv[3]).items():
+                print(f"{name} = {value:.4f}")
         else:
             print(usage, file=sys.stderr)
             return 2

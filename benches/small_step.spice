@@ -1,12 +1,22 @@
-* 200 uA load step with a 100 ns edge at 5 us, towards the middle of the load range
+* 200 uA load step with a 100 ns edge away from iload and back, then a 100 fC kick into the pass gate
 .param iload=0
 .param istep={iload < 1.9m ? 200u : -200u}
+.param t_step=1u t_back=11u t_kick=21u t_end=31u
+.csparam t_step={t_step}
+.csparam t_back={t_back}
+.csparam t_kick={t_kick}
+.csparam t_end={t_end}
 xdut vin 0 vref en vout vout 0 0 0 0 tp 0 0 0 0 0 ldo
 vin vin 0 {vdd}
 vref vref 0 0.6
 ven en 0 {vdd}
-bload vout 0 i=({iload}+{istep}*min(max((time-5u)/100n,0),1))*tanh(max(v(vout),0)/50m)
+bload vout 0 i=({iload}+{istep}*(min(max((time-{t_step})/100n,0),1)-min(max((time-{t_back})/100n,0),1)))*tanh(max(v(vout),0)/50m)
 cload vout 0 100p
+
+* GATE KICK
+* 100 uA for 1 ns, short against the fastest ring seen (about 25 ns a period
+* at ff, 125 C, 2 mA), so the kick acts as a charge.
+ikick xdut.gate 0 pulse(0 100u {t_kick} 100p 100p 0.9n)
 
 * SOLVER
 * The clamp acts only below ground and the node sets are starting guesses. At
@@ -22,10 +32,14 @@ if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(
   option gminsteps=0
   op
 end
-* A 20 ns step bound and 20 us after the step (CI time note, The probe on
-* the running LDO). At every point of the rows the output was within 1 % of
-* the step by 3.4 us after it, so the settling check's last 2 us hold still.
-tran 20n 25u
-wrdata step.txt v(vout)
+echo "step $&t_step $&t_back" > windows.txt
+echo "back $&t_back $&t_kick" >> windows.txt
+echo "kick $&t_kick $&t_end" >> windows.txt
+* A 40 ns step bound, a fourteenth of the 570 ns ring at ss, 27 C, 1.95 V, no
+* load. The tighter tolerances let ngspice's own step control follow the much
+* faster ring at full load (CI time note, Small-step bound).
+option abstol=1e-15 chgtol=1e-18 trtol=1
+tran 40n $&t_end
+wrdata ring.txt v(vout) v(xdut.gate)
 .endc
 .end

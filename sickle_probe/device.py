@@ -125,6 +125,7 @@ def resistor_bar(name, length_um):
     bottom = layout.paint("xpc", Rect(0, 0, WIDTH, HEAD))
     layout.paint("uhrpoly", Rect(0, bottom.y1, WIDTH, bottom.y1 + body))
     top = layout.paint("xpc", Rect(0, bottom.y1 + body, WIDTH, bottom.y1 + body + HEAD))
+    layout.devices[name] = Rect(0, bottom.y0, WIDTH, top.y1)
 
     # HEAD CONTACTS
     center = WIDTH // 2

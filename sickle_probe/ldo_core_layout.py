@@ -21,7 +21,7 @@ PMOS = [
     ("ME2", "pfet_01v8", 0.42, 0.15, 1, "pb", "eni", "VIN"),
     ("ME3", "pfet_01v8", 1, 0.15, 1, "GATE", "eni", "VIN"),
     ("MSE", "pfet_01v8", 0.42, 0.5, 1, "tail", "GATE", "VIN"),
-    ("MPD", "pfet_01v8", 1.22, 0.18, 1, "GATE", "GATE", "VIN"),
+    ("MPD", "pfet_01v8", 1.83, 0.18, 1, "GATE", "GATE", "VIN"),
 ]
 NMOS = [
     ("MB1", "nfet_01v8", 2, 2, 1, "nb", "nb", "VSS"),
@@ -49,7 +49,9 @@ CELLS = {
     "XPASS": ("pass_array_ldo_ring", {"D": "VOUT", "G": "GATE", "S": "VIN"}),
     "XCC": ("mim_cap_cc", {"TOP": "EA", "BOT": "SENSE"}),
 }
+# bar, length in um, port: net
 RB = ("XRB", 8, {"P": "rs", "M": "VSS", "SUB": "VSS"})
+RG = ("XRG", 17, {"P": "GATE", "M": "VIN", "SUB": "VSS"})
 
 # Tracks in the channel, bottom up; the supplies sit at the edges.
 CHANNEL_NETS = ["VSS", "EN", "eni", "enb", "su", "rs", "nb", "db", "da", "FB", "VREF", "EA",
@@ -131,8 +133,24 @@ def ldo_core(name="ldo_core"):
     pmos_ring = draw_ring(assembly.layout, "nwell", pmos_inner)
     body_rail(assembly, [instance for instance, *_ in PMOS], pmos_ring[2])
 
+    # GATE PULL-UP
+    # The bar's body is the substrate, so it stands outside the n-well in a
+    # p-tap ring of its own, right of the PMOS group and level with its first
+    # row. Its GATE head P is the lower one, next to the channel's GATE track.
+    block, length, table = RG
+    well_x1 = pmos_inner.x1 + TAP_WIDTH + rules.NWELL_ENCLOSE_NTAP
+    bar_x = well_x1 + rules.PTAP_TO_NWELL + TAP_WIDTH + RING_CLEARANCE
+    bar_x += -bar_x % 5
+    assembly.place(block, resistor_bar(f"{name}_{block}", length), bar_x, pmos_inner.y0 + RING_CLEARANCE)
+    connect(block, {port: net for port, net in table.items() if port != "SUB"})
+    gate_pullup_inner = assembly.blocks[block].bbox.grown(RING_CLEARANCE)
+    gate_pullup_ring = draw_ring(assembly.layout, "ptap", gate_pullup_inner, name=f"{block}/ptap_ring")
+    _, tap = assembly.port(block, "SUB")
+    assembly.layout.section(f"{block} body tap to its ring")
+    assembly.layout.paint("m1", Rect(tap.x0, tap.y1 - 10, tap.x1, gate_pullup_ring[1].y0 + 10))
+
     # PASS ARRAY AND CC
-    right = max(pmos_inner.x1, nmos_inner.x1) + TAP_WIDTH + 6000
+    right = max(pmos_inner.x1, nmos_inner.x1, gate_pullup_inner.x1) + TAP_WIDTH + 6000
     assembly.place("XPASS", draw(CELLS["XPASS"][0]), right, channel_y1 + 2000)
     connect("XPASS", {"G": "GATE"})
     pass_box = assembly.blocks["XPASS"].bbox
@@ -144,6 +162,7 @@ def ldo_core(name="ldo_core"):
 
     # RING TAPS TO THE SUPPLIES
     nets.setdefault("VSS", []).append(("ring", ("m1", nmos_ring[1])))
+    nets.setdefault("VSS", []).append(("ring", ("m1", gate_pullup_ring[0])))
     nets.setdefault("VIN", []).append(("ring", ("m1", pmos_ring[0])))
 
     # PASS DEVICE STRAPS
@@ -181,9 +200,11 @@ def ldo_core(name="ldo_core"):
             accesses.append((len(access_points(rect, track_y[net])), net, layer, rect, block))
     accesses.sort(key=lambda access: access[0])
     # The gate net runs to the pass array at the right, so its spurs are taken
-    # at the right end of each port.
+    # at the right end of each port. An upright port such as XRG's head keeps
+    # the end nearest the track, which is where access_points starts.
     for _, net, layer, rect, block in accesses:
-        x = spur(assembly, net, layer, rect, track_y[net], block, rightmost=net == "GATE")
+        rightmost = net == "GATE" and rect.width >= rect.height
+        x = spur(assembly, net, layer, rect, track_y[net], block, rightmost=rightmost)
         spans.setdefault(net, []).append(x)
 
     # CC TOP PLATE TO EA

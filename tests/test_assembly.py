@@ -144,3 +144,20 @@ def test_no_routed_metal3_under_the_cc_top_plate(core_assembly):
     _, top = core_assembly.port("XCC", "TOP")
     under = [(net, rect) for layer, rect, net in core_assembly.wires if layer == "m3" and overlaps(rect, top)]
     assert under == []
+
+
+# GATE PULL-UP
+def test_gate_pullup_heads_reach_gate_and_vin(core_assembly):
+    for port, net in (("P", "GATE"), ("M", "VIN")):
+        _, head = core_assembly.port("XRG", port)
+        reached = {wire_net for layer, rect, wire_net in core_assembly.wires
+                   if layer == "m2" and overlaps(rect, head)}
+        assert reached == {net}, port
+
+
+def test_gate_pullup_sits_in_its_own_ptap_ring_off_the_nwell(core_assembly):
+    layout = core_assembly.layout
+    bar = layout.devices["XRG/ldo_core_XRG"]
+    rings = [ring for ring in layout.rings if "XRG/ldo_core_XRG" in ring.encloses]
+    assert [(ring.name, ring.kind) for ring in rings] == [("XRG/ptap_ring", "ptap")]
+    assert not any(overlaps(well, bar) for well in layout.on("nwell"))

@@ -106,93 +106,266 @@ def test_missing_loop_file_fails(tmp_path):
         measure.loop_figures(tmp_path / "none.txt")
 
 
-# SMALL STEP
-def ringing(ratio, points=2000, final=1.2, first=-0.02, lobe=100):
-    """Half-sine lobes of alternating sign, each ratio times the one before."""
-    times = [k * 1e-8 for k in range(points)]
+# RINGING
+PERIOD_S = 1e-6
+STEP_S = PERIOD_S / 2000
+FLOOR_V = measure.REVERSAL_FLOOR_V
+
+
+def ring(start, first, ratio, stop, final=1.2):
+    """Times and values of a ring that starts at start, each extremum ratio times the one before.
+
+    first is the height of the sine's first lobe before damping; a damped sine
+    has its extrema exactly half a period apart, so every ratio is exact.
+    """
+    damping = -math.log(ratio) / (PERIOD_S / 2)
+    times = [k * STEP_S for k in range(int(round(stop / STEP_S)) + 1)]
     values = []
-    for k in range(points):
-        n, position = divmod(k, lobe)
-        values.append(final + first * (-ratio) ** n * math.sin(math.pi * position / lobe))
+    for t in times:
+        since = t - start
+        swing = first * math.exp(-damping * since) * math.sin(2 * math.pi * since / PERIOD_S) if since > 0 else 0
+        values.append(final + swing)
     return times, values
 
 
-@pytest.mark.parametrize("ratio", [0.1, 0.3, 0.6])
-def test_decay_ratio_of_a_damped_ring(ratio):
-    times, values = ringing(ratio)
-    assert measure.decay_ratio(times, values) == pytest.approx(ratio, rel=0.02)
+def decay(times, values, start=0.0):
+    return measure.event_decay(times, values, start, times[-1])
 
 
-def test_step_without_overshoot_gives_zero():
-    times = [k * 1e-8 for k in range(1000)]
+@pytest.mark.parametrize("ratio", [0.29, 0.31])
+def test_ring_just_below_and_above_the_bar(ratio):
+    times, values = ring(0.5e-6, -0.02, ratio, 12e-6)
+    measured, extrema = decay(times, values)
+    assert measured == pytest.approx(ratio, abs=0.002)
+    assert (measured > 0.3) == (ratio > 0.3)
+    assert extrema[0] < 0 < extrema[1]
+
+
+def test_second_order_step_matches_hand_calculation():
+    # zeta = 0.35: pi zeta / sqrt(1 - zeta^2) = 1.17378, so each extremum is
+    # e^-1.17378 = 0.30918 of the one before
+    zeta, natural = 0.35, 2 * math.pi * 1e6
+    damped = natural * math.sqrt(1 - zeta ** 2)
+    times = [k * 0.5e-9 for k in range(24001)]
+    values = [1.2 + 0.01 * (1 - math.exp(-zeta * natural * t) * (math.cos(damped * t)
+                                                                + zeta / math.sqrt(1 - zeta ** 2) * math.sin(damped * t)))
+              for t in times]
+    measured, extrema = decay(times, values)
+    assert measured == pytest.approx(0.30918, abs=5e-4)
+    assert extrema[0] == pytest.approx(0.01 * 0.30918, rel=1e-3)
+
+
+def test_one_sided_ring_reads_well_above_zero():
+    # a ring riding on a slower recovery, so that VOUT stays below its final value
+    times = [k * STEP_S for k in range(32001)]
+    values = []
+    for t in times:
+        recovery = -0.02 * math.exp(-t / 1.2e-6)
+        swing = 0.006 * math.exp(-t / 0.8e-6) * math.sin(2 * math.pi * t / PERIOD_S)
+        values.append(1.2 + recovery + swing)
+    measured, extrema = decay(times, values)
+    assert len(extrema) >= 4 and all(value < 0 for value in extrema)
+    assert measured > 0.5
+
+
+def test_monotonic_settling_reads_zero():
+    times = [k * STEP_S for k in range(20001)]
     values = [1.2 - 0.03 * math.exp(-t / 1e-6) for t in times]
-    assert measure.decay_ratio(times, values) == 0
+    assert decay(times, values) == (0.0, [])
 
 
-def test_overshoot_just_above_and_below_one_percent():
+@pytest.mark.parametrize("wiggle, counted", [(0.9, False), (1.1, True)])
+def test_reversal_just_below_and_above_the_floor(wiggle, counted):
+    # one clean lobe, then a dip and a rise of wiggle times the floor near the final value
     times = [k * 1e-8 for k in range(1000)]
-    for bump, counted in ((0.011, True), (0.009, False)):
-        values = [1.2] * 1000
-        values[100] = 1.2 - 0.05
-        values[200] = 1.2 + 0.05 * bump
-        ratio = measure.decay_ratio(times, values)
-        assert (ratio > 0) == counted
+    values = [1.2] * 1000
+    for k in range(50, 150):
+        values[k] = 1.2 - 0.02 * math.sin(math.pi * (k - 50) / 100)
+    for k in range(150, 250):
+        values[k] = 1.2 + wiggle * FLOOR_V * math.sin(math.pi * (k - 150) / 100)
+    measured, extrema = decay(times, values)
+    assert len(extrema) == (2 if counted else 1)
+    assert measured == pytest.approx(wiggle * FLOOR_V / 0.02 if counted else 0, abs=1e-6)
 
 
-def test_largest_deviation_is_first_extremum_in_either_order():
+def test_settled_tail_near_the_floor_makes_no_extremum():
+    times, values = ring(0.5e-6, -0.02, 0.25, 12e-6)
+    clean, clean_extrema = decay(times, values)
+    # numeric wiggle of 0.9 times the floor, peak to peak, on every sample after the ring
+    noisy = [v + (0.45 * FLOOR_V * (-1) ** k if t > 5e-6 else 0) for k, (t, v) in enumerate(zip(times, values))]
+    measured, extrema = decay(times, noisy)
+    assert measured == pytest.approx(clean, abs=1e-4)
+    assert len(extrema) == len(clean_extrema)
+
+
+@pytest.mark.parametrize("share, counted", [(0.09, False), (0.11, True)])
+def test_pair_counts_only_from_a_tenth_of_the_largest(share, counted):
+    # -20 mV, then share of it, then a lobe three times larger than that
     times = [k * 1e-8 for k in range(1000)]
-    base = [1.2] * 1000
-    dip_first = list(base)
-    dip_first[100], dip_first[200] = 1.2 - 0.04, 1.2 + 0.01
-    peak_first = list(base)
-    peak_first[100], peak_first[200] = 1.2 + 0.04, 1.2 - 0.01
-    assert measure.decay_ratio(times, dip_first) == pytest.approx(0.25, rel=0.01)
-    assert measure.decay_ratio(times, peak_first) == pytest.approx(0.25, rel=0.01)
+    values = [1.2] * 1000
+    for start, height in ((50, -0.02), (150, 0.02 * share), (250, -0.06 * share)):
+        for k in range(start, start + 100):
+            values[k] = 1.2 + height * math.sin(math.pi * (k - start) / 100)
+    measured, _ = decay(times, values)
+    assert measured == pytest.approx(3.0 if counted else share, rel=1e-6)
 
 
-def test_unsettled_record_fails():
-    times = [k * 1e-8 for k in range(1000)]
-    values = [1.2 - 0.02 + 0.02 * k / 999 for k in range(1000)]
+def test_gate_step_wiggle_is_weighed_against_the_whole_move():
+    # the gate starts 30 mV from its final value and wiggles by 0.2 mV where the edge ends
+    times = [k * 1e-9 for k in range(4000)]
+    values = []
+    for k, t in enumerate(times):
+        move = 0.03 * max(1 - t / 100e-9, 0)
+        wiggle = -0.0002 * math.sin(2 * math.pi * (t - 100e-9) / 20e-9) if 100e-9 < t < 130e-9 else 0
+        values.append(0.9 + move + wiggle)
+    measured, extrema = decay(times, values)
+    assert len(extrema) >= 2 and measured == 0
+
+
+def test_unsettled_window_fails():
+    times, values = ring(0.5e-6, -0.02, 0.9, 12e-6)
     with pytest.raises(MeasureError, match="not settled"):
-        measure.decay_ratio(times, values)
+        decay(times, values)
 
 
-def test_step_too_small_to_measure_fails():
+def test_tail_just_inside_and_outside_the_floor():
     times = [k * 1e-8 for k in range(1000)]
-    values = [1.2 + (1e-6 if k == 10 else 0) for k in range(1000)]
-    with pytest.raises(MeasureError, match="moved the output by only"):
-        measure.decay_ratio(times, values)
+    for drift, settled in ((0.95, True), (1.05, False)):
+        values = [1.2] * 1000
+        for k in range(50, 150):
+            values[k] = 1.2 - 0.02 * math.sin(math.pi * (k - 50) / 100)
+        for k in range(900, 1000):
+            values[k] = 1.2 + drift * FLOOR_V * (k - 900) / 99
+        if settled:
+            decay(times, values)
+        else:
+            with pytest.raises(MeasureError, match="not settled"):
+                decay(times, values)
 
 
-def test_garbled_step_file_fails(tmp_path):
-    path = tmp_path / "step.txt"
-    path.write_text("0 1.2\n1e-8 1.2 7\n")
-    with pytest.raises(MeasureError, match="columns"):
-        measure.step_record(path, 0)
+def test_event_that_moves_too_little_fails():
+    times = [k * 1e-8 for k in range(1000)]
+    values = [1.2 + (0.4e-3 if 100 <= k < 110 else 0) for k in range(1000)]
+    with pytest.raises(MeasureError, match="moved it by only"):
+        decay(times, values)
+
+
+def test_short_window_fails():
+    times = [k * 1e-8 for k in range(1000)]
+    values = [1.2] * 1000
+    with pytest.raises(MeasureError, match="too few"):
+        measure.event_decay(times, values, 1e-6, 1.05e-6)
+
+
+# RINGING FILES
+EVENTS = (("step", 1e-6, 11e-6), ("back", 11e-6, 21e-6), ("kick", 21e-6, 31e-6))
+
+
+def write_ringing(folder, ratios, windows=EVENTS, moved=("step", "back", "kick")):
+    """ring.txt of VOUT and the gate, and windows.txt.
+
+    ratios maps (event, signal) to the ratio of a ring that the event starts;
+    every other event in moved sets its signals settling without a ring.
+    """
+    times = [k * STEP_S for k in range(int(round(31e-6 / STEP_S)) + 1)]
+    columns = {}
+    for signal, final, first in (("vout", 1.2, 0.02), ("gate", 0.9, -0.05)):
+        values = [final] * len(times)
+        for event, start, stop in EVENTS:
+            ratio = ratios.get((event, signal))
+            if ratio is not None:
+                _, swing = ring(start + 0.2e-6, first, ratio, 31e-6, final=0)
+            elif event in moved:
+                swing = [first * math.exp(-(t - start) / 0.5e-6) if t >= start else 0 for t in times]
+            else:
+                continue
+            values = [v + s for v, s in zip(values, swing)]
+        columns[signal] = values
+    rows = [f"{t:.9e} {v:.9e} {t:.9e} {g:.9e}" for t, v, g in zip(times, columns["vout"], columns["gate"])]
+    (folder / "ring.txt").write_text("\n".join(rows) + "\n")
+    (folder / "windows.txt").write_text("".join(f"{name} {start:.6g} {stop:.6g}\n" for name, start, stop in windows))
+    return folder / "ring.txt", folder / "windows.txt"
+
+
+@pytest.mark.parametrize("ratios, worst", [
+    ({("kick", "vout"): 0.4, ("kick", "gate"): 0.2}, "decay_kick_vout"),
+    ({("kick", "vout"): 0.2, ("kick", "gate"): 0.4}, "decay_kick_gate"),
+    ({("step", "vout"): 0.4, ("kick", "vout"): 0.2}, "decay_step_vout"),
+    ({("step", "vout"): 0.2, ("kick", "vout"): 0.4}, "decay_kick_vout"),
+])
+def test_worst_over_signals_and_events_in_both_orders(tmp_path, ratios, worst):
+    figures = measure.ringing_figures(*write_ringing(tmp_path, ratios))
+    assert list(figures)[0] == "decay_ratio"
+    assert figures["decay_ratio"] == pytest.approx(0.4, abs=0.003)
+    assert figures[worst] == figures["decay_ratio"]
+    assert len(figures) == 7
+    quiet = [f"decay_{event}_{signal}" for event, _, _ in EVENTS for signal in ("vout", "gate")
+             if (event, signal) not in ratios]
+    assert all(figures[name] == 0 for name in quiet)
 
 
 def test_command_line_prints_figures_and_fails_cleanly(tmp_path, capsys, monkeypatch):
-    times, values = ringing(0.3)
-    path = tmp_path / "step.txt"
-    path.write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(times, values)))
+    write_ringing(tmp_path, {("back", "gate"): 0.3})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure.py", "step", "step.txt", "0"]) == 0
-    assert capsys.readouterr().out.startswith("decay_ratio = 0.30")
-    assert measure.main(["measure.py", "step", "missing.txt", "0"]) == 1
+    assert measure.main(["measure.py", "ringing", "ring.txt", "windows.txt"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("decay_ratio = 0.30") and "decay_back_gate = 0.30" in lines[4]
+    assert measure.main(["measure.py", "ringing", "missing.txt", "windows.txt"]) == 1
+    assert measure.main(["measure.py", "ringing", "ring.txt"]) == 2
     assert measure.main(["measure.py", "loop"]) == 2
 
 
-def test_settling_limit_just_inside_and_outside():
-    times = [k * 1e-8 for k in range(1000)]
-    for spread, settled in ((0.048, True), (0.054, False)):
-        values = [1.2] * 1000
-        values[50] = 1.2 - 0.1
-        # a drift over the last tenth of the record; the dip is measured from the
-        # tail's mean, so 0.048 and 0.054 land at 4.7 and 5.3 % of it
-        for k in range(900, 1000):
-            values[k] = 1.2 + 0.1 * spread * (k - 900) / 99
-        if settled:
-            measure.decay_ratio(times, values)
-        else:
-            with pytest.raises(MeasureError, match="not settled"):
-                measure.decay_ratio(times, values)
+@pytest.mark.parametrize("name", ["ring.txt", "windows.txt"])
+def test_missing_ringing_file_fails(tmp_path, name):
+    paths = write_ringing(tmp_path, {})
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match="no such data file"):
+        measure.ringing_figures(*paths)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 1.2 0\n", "columns"),
+    ("0 1.2 0 0.9\n1e-8 1.2 1e-8 0.9\n2e-8 1.2 2e-8 x\n", "not a row of numbers"),
+    ("0 1.2 0 0.9\n1e-8 1.2 2e-8 0.9\n2e-8 1.2 2e-8 0.9\n", "one time grid"),
+    ("0 1.2 0 0.9\n2e-8 1.2 2e-8 0.9\n1e-8 1.2 1e-8 0.9\n", "do not rise"),
+    ("", "too few"),
+])
+def test_garbled_record_fails(tmp_path, text, message):
+    paths = write_ringing(tmp_path, {})
+    (tmp_path / "ring.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.ringing_figures(*paths)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no event window"),
+    ("step 1e-6\n", "not NAME START STOP"),
+    ("step 1e-6 2e-6 3e-6\n", "not NAME START STOP"),
+    ("2step 1e-6 2e-6\n", "not NAME START STOP"),
+    ("step 1e-6 later\n", "not NAME START STOP"),
+    ("step 2e-6 1e-6\n", "not a span of time"),
+    ("step 1e-6 nan\n", "not a span of time"),
+    ("step 1e-6 11e-6\nback 10e-6 20e-6\n", "starts before step ends"),
+    ("step 1e-6 11e-6\nstep 11e-6 21e-6\n", "named twice"),
+    ("kick 21e-6 32e-6\n", "does not cover"),
+])
+def test_garbled_windows_fail(tmp_path, text, message):
+    paths = write_ringing(tmp_path, {})
+    (tmp_path / "windows.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.ringing_figures(*paths)
+
+
+def test_record_cut_short_fails(tmp_path):
+    paths = write_ringing(tmp_path, {("kick", "gate"): 0.3})
+    lines = (tmp_path / "ring.txt").read_text().splitlines()
+    (tmp_path / "ring.txt").write_text("\n".join(lines[: len(lines) * 5 // 6]) + "\n")
+    with pytest.raises(MeasureError, match="does not cover the window kick"):
+        measure.ringing_figures(*paths)
+
+
+def test_signal_that_an_event_misses_fails(tmp_path):
+    # a kick that never reached the gate leaves both signals flat in its window
+    paths = write_ringing(tmp_path, {("step", "vout"): 0.2}, moved=("step", "back"))
+    with pytest.raises(MeasureError, match="vout after kick: the event"):
+        measure.ringing_figures(*paths)

@@ -48,7 +48,7 @@ def figure(bench, folder, log, name):
     if bench == "loop":
         return measure.loop_figures(folder / "loop.txt")[0]
     if bench == "small_step":
-        return measure.decay_ratio(*measure.step_record(folder / "step.txt", 5e-6))
+        return measure.ringing_figures(folder / "ring.txt", folder / "windows.txt")["decay_ratio"]
     match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
     if not match:
         raise measure.MeasureError(f"{folder}: no {name} printed")

@@ -32,7 +32,7 @@ C {devices/gnd.sym} 380 230 0 0 {name=l8 lab=0}
 C {devices/lab_pin.sym} 380 170 0 0 {name=l9 sig_type=std_logic lab=vout}
 C {devices/bsource.sym} 500 200 2 1 {name=bclamp VAR=i FUNC=1m*max(-v(vout),0) m=1}
 C {devices/gnd.sym} 500 230 0 0 {name=l10 lab=0}
-C {devices/bsource.sym} 830 400 0 1 {name=bload VAR=i FUNC=(\{iload\}+\{istep\}*min(max((time-5u)/100n,0),1))*tanh(max(v(vout),0)/50m) m=1}
+C {devices/bsource.sym} 830 400 0 1 {name=bload VAR=i FUNC=\{iload\}*tanh(max(v(vout),0)/50m) m=1}
 C {devices/gnd.sym} 830 430 0 0 {name=l11 lab=0}
 N 380 10 380 170 {lab=vout}
 N 500 10 500 170 {lab=vout}
@@ -43,6 +43,12 @@ N 890 630 890 660 {lab=sense}
 N 890 660 950 660 {lab=sense}
 N 950 30 950 660 {lab=sense}
 C {devices/lab_pin.sym} 950 660 0 1 {name=l13 sig_type=std_logic lab=sense}
+C {devices/isource.sym} 700 600 0 0 {name=iprobe value="dc 0 ac 0"}
+C {devices/gnd.sym} 700 570 2 0 {name=l30 lab=0}
+C {devices/lab_pin.sym} 700 630 0 0 {name=l31 sig_type=std_logic lab=sense}
+C {devices/isource.sym} 700 900 0 0 {name=ikick value="pulse(0 100u \{t_kick\} 100p 100p 0.9n)"}
+C {devices/lab_pin.sym} 700 870 0 0 {name=l32 sig_type=std_logic lab=xdut.gate}
+C {devices/gnd.sym} 700 930 0 0 {name=l33 lab=0}
 N 990 50 970 50 {lab=0}
 N 990 70 970 70 {lab=0}
 N 970 50 970 70 {lab=0}
@@ -75,7 +81,7 @@ C {devices/gnd.sym} 1400 230 0 0 {name=l21 lab=0}
 C {devices/lab_pin.sym} 1400 170 0 0 {name=l22 sig_type=std_logic lab=vout_core}
 C {devices/bsource.sym} 1520 200 2 1 {name=bclamp_core VAR=i FUNC=1m*max(-v(vout_core),0) m=1}
 C {devices/gnd.sym} 1520 230 0 0 {name=l23 lab=0}
-C {devices/bsource.sym} 1850 400 0 1 {name=bload_core VAR=i FUNC=(\{iload\}+\{istep\}*min(max((time-5u)/100n,0),1))*tanh(max(v(vout_core),0)/50m) m=1}
+C {devices/bsource.sym} 1850 400 0 1 {name=bload_core VAR=i FUNC=\{iload\}*tanh(max(v(vout_core),0)/50m) m=1}
 C {devices/gnd.sym} 1850 430 0 0 {name=l24 lab=0}
 N 1400 40 1400 170 {lab=vout_core}
 N 1520 40 1520 170 {lab=vout_core}
@@ -86,15 +92,22 @@ N 1910 630 1910 660 {lab=sense_core}
 N 1910 660 2300 660 {lab=sense_core}
 N 2300 -30 2300 660 {lab=sense_core}
 C {devices/lab_pin.sym} 2300 660 0 1 {name=l26 sig_type=std_logic lab=sense_core}
+C {devices/isource.sym} 1700 600 0 0 {name=iprobe_core value="dc 0 ac 0"}
+C {devices/gnd.sym} 1700 570 2 0 {name=l34 lab=0}
+C {devices/lab_pin.sym} 1700 630 0 0 {name=l35 sig_type=std_logic lab=sense_core}
+C {devices/isource.sym} 1700 900 0 0 {name=ikick_core value="pulse(0 100u \{t_kick\} 100p 100p 0.9n)"}
+C {devices/lab_pin.sym} 1700 870 0 0 {name=l36 sig_type=std_logic lab=gate_core}
+C {devices/gnd.sym} 1700 930 0 0 {name=l37 lab=0}
 N 2200 -10 2220 -10 {lab=fb_core}
 C {devices/lab_pin.sym} 2220 -10 0 1 {name=l27 sig_type=std_logic lab=fb_core}
 N 2200 10 2220 10 {lab=ea_core}
 C {devices/lab_pin.sym} 2220 10 0 1 {name=l28 sig_type=std_logic lab=ea_core}
 N 2200 30 2220 30 {lab=gate_core}
 C {devices/lab_pin.sym} 2220 30 0 1 {name=l29 sig_type=std_logic lab=gate_core}
-C {devices/code_shown.sym} 60 780 0 0 {name=cards only_toplevel=true value=".param iload=0
-.param istep=\{iload < 1.9m ? 200u : -200u\}
-.param step=0
+C {devices/code_shown.sym} 60 1080 0 0 {name=cards only_toplevel=true value=".param iload=0
+.param t_kick=1u t_end=11u
+.csparam t_kick=\{t_kick\}
+.csparam t_end=\{t_end\}
 
 * In the sign-off run ldo_core has a layout, so both blocks run on its
 * extracted netlist. With ngspice's default gmin of 1e-12 S, Newton's method
@@ -102,47 +115,52 @@ C {devices/code_shown.sym} 60 780 0 0 {name=cards only_toplevel=true value=".par
 * then takes 20 to 40 s. At 3e-12 S it converges directly at two thirds of
 * them: at tt, -40 C, 1.6 V and no load in 1.2 s against 22 s, with VOUT
 * 1 uV from the default's answer. Both blocks carry the same gmin.
-* keepopinfo keeps the AC sweep's operating point, so the run solves it once.
+* keepopinfo keeps the first AC sweep's operating point for the rails check,
+* so no separate op is run.
 .options klu itl1=500 gmin=3e-12 keepopinfo
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(vout_core)=1.2 v(fb_core)=0.6"}
-C {devices/code_shown.sym} 1400 780 0 0 {name=control only_toplevel=true value=".control
-* The small steps are run only where the bench's step parameter is 1.
-let step_on = @vstep[dc]
-echo \\"$&step_on\\" > step_on.txt
-
+C {devices/code_shown.sym} 1400 1080 0 0 {name=control only_toplevel=true value=".control
 * LOOP GAIN
-* Voltage injection alone, in one sweep: T = -v(vout) / v(sense). The
-* divider's input impedance is megaohms against the output's ohms, so the
-* current injection of the loop bench moves the phase margin by at most
-* 0.25 deg and the difference between the blocks by at most 0.006 deg
-* (reconstruction note, Invisibility). Both probes are excited in the same
-* sweep; the two blocks share only ideal sources, which are AC grounds.
-* A point that gmin stepping leaves outside the rails is solved again by
-* source stepping, as in the loop and small-step benches.
-set acplot = ac1
+* Voltage injection, then current injection, as in the loop bench. Cc hangs
+* on SENSE, so the divider side of the break no longer looks like megaohms
+* and voltage injection alone misreads the margin. Each sweep excites both
+* blocks' probes; the two blocks share only ideal sources, which are AC
+* grounds. A point that gmin stepping leaves outside the rails is solved
+* again by source stepping, as in the loop and small-step benches.
+* Each sweep's plot is taken by name as it is made, and the operating point
+* that keepopinfo keeps is the plot made just before it.
 alter vprobe acmag=1
 alter vprobe_core acmag=1
 ac dec 20 1k 100meg
-setplot op1
+set vplot = $curplot
+setplot previous
 if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(vin) + 0.1 | v(vout_core) < -0.1 | v(vout_core) > v(vin) + 0.1 | v(fb_core) < -0.1 | v(fb_core) > v(vin) + 0.1
   option gminsteps=0
   ac dec 20 1k 100meg
-  setplot op2
-  set acplot = ac2
+  set vplot = $curplot
+  setplot previous
 end
 wrdata op.txt v(vin) v(vout) v(vout_core)
-setplot $acplot
-wrdata loop.txt v(vout) v(sense)
-wrdata loop_core.txt v(vout_core) v(sense_core)
+alter vprobe acmag=0
+alter vprobe_core acmag=0
+alter iprobe acmag=1
+alter iprobe_core acmag=1
+ac dec 20 1k 100meg
+let v1 = \{$vplot\}.v(vout)
+let i1 = \{$vplot\}.i(vprobe)
+let v2 = v(vout)
+let i2 = i(vprobe)
+wrdata loop.txt v1 i1 v2 i2
+let v1_core = \{$vplot\}.v(vout_core)
+let i1_core = \{$vplot\}.i(vprobe_core)
+let v2_core = v(vout_core)
+let i2_core = i(vprobe_core)
+wrdata loop_core.txt v1_core i1_core v2_core i2_core
 
-* SMALL STEP
-if step_on > 0.5
-  tran 20n 25u
-  wrdata step.txt v(vout)
-  wrdata step_core.txt v(vout_core)
-end
+* GATE KICK
+* Step bound and tolerances as in the small-step bench.
+echo \\"kick $&t_kick $&t_end\\" > windows.txt
+option abstol=1e-15 chgtol=1e-18 trtol=1
+tran 40n $&t_end
+wrdata kick.txt v(vout) v(xdut.gate) v(vout_core) v(gate_core)
 .endc"}
-C {devices/vsource.sym} 2600 200 0 0 {name=vstep value="\{step\}" savecurrent=false}
-C {devices/gnd.sym} 2600 230 0 0 {name=l_vstep lab=0}
-N 2600 170 2600 140 {lab=stepn}
-C {devices/lab_pin.sym} 2600 140 0 0 {name=l_stepn sig_type=std_logic lab=stepn}

@@ -4,16 +4,16 @@ ldo_core is drawn by sickle_probe/ldo_core_layout.py from the library's cells
 and nothing else: the pass array in its n-well ring, the EA pair and the
 driver pair from the diff-pair generator, the mirrors from the mirror
 generator, the feedback divider, the four-unit MIM capacitor, and the single
-transistors and the bias resistor from sickle_probe/device.py. The layout is
-flat, and every net between blocks runs on a metal-3 spur into a metal-4
-track. `make layouts` writes build/gds/ldo_core.gds with the rest of the
-library.
+transistors and the two resistor bars (the bias resistor XRB and the gate
+pull-up XRG) from sickle_probe/device.py. The layout is flat, and every net
+between blocks runs on a metal-3 spur into a metal-4 track. `make layouts`
+writes build/gds/ldo_core.gds with the rest of the library.
 
 ![ldo_core](img/ldo_core.png)
 
 The picture is written in batch by `$PYTHON_EXE tools/layout_png.py
 build/gds/ldo_core.gds doc/img/ldo_core.png` with the kit's KLayout layer
-colours, from the GDS built with Cc's bottom plate on SENSE.
+colours, from the GDS built with the gate pull-up XRG and MPD at 1.83 um.
 
 ## Floorplan
 
@@ -25,6 +25,7 @@ The tile is 167.8 x 125.4 um. From left to right and bottom to top:
 | NMOS | the EA load and the driver mirror side by side, then a row of the eight single NMOS devices and the bias resistor | p-tap ring on VSS |
 | channel | one metal-4 track per net, 17 tracks at 0.65 um pitch | none |
 | PMOS | a row of the seven single PMOS devices, then the EA pair and the driver pair, then the 36-unit bias mirror mirror_pfet_pb (four rows); the single devices and the bias mirror end where the driver pair ends, so the gate node's devices sit next to the pass array | n-well ring on VIN |
+| gate pull-up | XRG, one res_xhigh_po_0p35 bar of l = 17 um, upright right of the PMOS group and level with its single row | its own p-tap ring (XRG/ptap_ring, VSS) |
 | pass array | pass_array_ldo_ring beside the VIN and VOUT pins at the right edge | its own n-well ring |
 | Cc | mim_cap_cc above the pass array, beside the groups | none |
 
@@ -40,7 +41,8 @@ on a metal-1 port or via2 alone on a metal-2 track, and a metal-3 spur runs
 straight to its net's track in the channel. Where the straight column is
 taken, the spur steps sideways on metal 2 first. Ports with the fewest
 places for a spur are routed first, and the gate net takes each port at its
-right end, towards the pass array. The router keeps every
+right end, towards the pass array. An upright port, such as a head of XRG,
+is taken at the end nearest its track instead. The router keeps every
 spur, pad and track of one net clear of every other net's metal and of the
 blocks' own metal 2 to metal 4 by the layer's spacing, and it keeps one net's
 pieces either touching or a full spacing apart. Netgen's LVS is the judge of
@@ -53,25 +55,25 @@ the VIN and VOUT straps as planned.
 
 | Net | Path |
 |---|---|
-| VIN | 2 um metal-4 strap from the pass array's source rail to the VIN pin; the source rail carries a via stack from metal 1 to metal 4 along its length; a spur joins the strap to the VIN track |
+| VIN | 2 um metal-4 strap from the pass array's source rail to the VIN pin; the source rail carries a via stack from metal 1 to metal 4 along its length; a spur joins the strap to the VIN track, and another comes down from XRG's upper head |
 | VOUT | 2 um metal-4 strap from the drain rail to the VOUT pin, and nothing else |
 | SENSE | a metal-4 line along the top edge from the SENSE pin, above the divider, to Cc, with metal-3 drops to the divider's top rail and to the top edge of Cc's bottom plate at its left end |
 | ea | the EA output's track, and a metal-4 stub into Cc's top plate from its left edge |
-| gate | one track from the driver mirror, the bias mirror, MPD, ME3 and MSE to the pass array's gate pad |
+| gate | one track from the driver mirror, the bias mirror, MPD, ME3, MSE and XRG's lower head to the pass array's gate pad |
 | fb | the divider's tap rail and the EA pair's gate, on the track next to the divider |
-| VSS, VREF, EN | tracks that run to pins at the left edge |
+| VSS, VREF, EN | tracks that run to pins at the left edge; a spur joins XRG's ring to the VSS track |
 
 Nothing but Cc's own bottom plate is on metal 3 under its top plate. The
 gate, ea and fb tracks run in the channel. Their metal-3 and metal-4
-lengths are 219 um (gate), 220 um (ea, which reaches the EA, the load, the
+lengths are 226 um (gate), 220 um (ea, which reaches the EA, the load, the
 driver pair and Cc) and 41 um (fb), now that each runs on to its probe pin
 at the left edge. The nearest approach of the gate net's metal to the VOUT
 net's is 4.5 um (the gate spur into the pass array), of ea's 4.1 um (the
 spur from Cc's stub down past the pass array), and of fb's 106 um. These
 figures are read from the generator's routed wires (sum of the long sides
-of every metal-3 and metal-4 piece, nearest edges), for the layout with Cc
-on SENSE. Pins are labels on metal 4, the highest metal the core uses, at the
-tile edge, named as the ports.
+of every metal-3 and metal-4 piece, nearest edges), for the layout with the
+gate pull-up (the gate read 219 um before it). Pins are labels on metal 4,
+the highest metal the core uses, at the tile edge, named as the ports.
 
 ### Cc on SENSE
 
@@ -110,6 +112,54 @@ The straps are 2 um of metal 4, which carries 13.6 mA at the kit's average
 DC limit of 6.8 mA/um, against the 2 mA load. The via stacks on the pass
 array's rails are sized by the routing module for 2 mA.
 
+### Gate pull-up
+
+The gate node is damped at schematic level by a pull-up resistor XRG from
+GATE to VIN (res_xhigh_po_0p35, l = 17 um, about 125 kOhm, body on VSS) and
+a wider replica diode MPD (1.83 um instead of 1.22 um, L = 0.18 um). The
+resistor gives the gate a conductance that does not vanish at no load.
+The layout places them as follows.
+
+- MPD keeps its place at the right end of the single PMOS row, which stays
+  right-aligned to the driver pair.
+- XRG is one resistor bar, upright in the free space right of the PMOS
+  group and above the channel, 3.1 um right of MPD and level with the
+  single PMOS row. Its body is the substrate, and it stands outside the
+  n-well in a p-tap ring of its own, spaced from the PMOS group's n-well by
+  difftap.11. The body tap SUB is tied to the top of that ring on metal 1,
+  and a spur joins the ring's bottom side to the VSS track.
+- The lower head P is the GATE end. Its spur drops 5.8 um straight to the
+  GATE track, which already passed underneath on its way to the pass
+  array's gate pad, so the track is no longer than before.
+- The upper head M steps one pitch right on metal 2 and runs down beside
+  the bar to the VIN track at the top of the channel.
+- The nearest switching line is EA's riser to Cc, 11.4 um right of the bar.
+  The nearest dtail metal is 32 um away.
+
+The pass array does not move. Its position is set by the NMOS ring, which
+reaches 10.7 um further right than the PMOS ring, and the bar's ring ends
+7.1 um short of it. The gate's capacitance is summed over every piece of
+the net, as the extracted study counts it, from `signoff extract
+signoff/ldo.toml ldo_core`: the first column from the extraction of the
+committed layout (Cc on SENSE, 40,258 resistors), the second from this one.
+The first column's pex figure and area are those quoted above, and the
+second's come from `signoff run signoff/ldo.toml --only drc,lvs,pex`,
+where drc, lvs (110 devices and 9 ports) and pex pass. `make rings` finds
+XRG/ptap_ring closed around its bar, with every other ring.
+
+| Figure | Cc on SENSE | Gate pull-up |
+|---|---|---|
+| gate, extracted wiring | 111.4 fF | 113.2 fF |
+| of it to VIN | 34.4 fF | 35.3 fF |
+| of it to VSS | 17.9 fF | 18.8 fF |
+| gate, metal-3 and metal-4 length | 219 um | 226 um |
+| pex, whole core | 1311.6 fF | 1318.7 fF |
+| tile | 21,053 um2 | 21,053 um2 |
+
+The gate's coupling to dtail (26.3 fF) and to pb (17.4 fF) is unchanged.
+The extracted study, the spec rows and the ringing rows have not been run
+on this layout.
+
 ## Sign-off
 
 `signoff run signoff/ldo.toml` checks ldo_core's layout, extracted with wire
@@ -125,9 +175,11 @@ ldo's rows still run on its schematic, because ldo holds the probe's ports
 and has no layout yet.
 
 The extracted netlist with Cc on SENSE (`signoff extract`) holds 40,258
-resistors and 1,177 capacitors. VIN has 30,402 of the resistors and VSS
-8,426 (counted by a resistor's first terminal), from the tap strips and rings, whose
-contacts cut the metal into short pieces.
+resistors and 1,177 capacitors, and the one with the gate pull-up 40,274
+and 1,177. VIN has 30,402 of the resistors and VSS 8,426 in the first, and
+28,954 and 9,870 in the second (counted by a resistor's first terminal),
+from the tap strips and rings, whose contacts cut the metal into short
+pieces.
 
 ## First extracted figures
 
