@@ -40,7 +40,7 @@ schematics:
 	$(PYTHON) tools/spice2sch.py bench --folder xschem/benches --symbols xschem $(BENCH_SOURCES)
 
 # xschem wants a $HOME/.xschem folder, and runs started together need undo in memory.
-build/schematic/%.spice: xschem/%.sch
+build/schematic/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; $(XSCHEM_SYMBOLS); set lvs_netlist 1; set top_subckt 1' \

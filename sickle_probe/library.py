@@ -49,9 +49,9 @@ CELLS = {
     "low_range_branch": lambda name: low_range_branch(name, m1p=(1, 4), switch_n=(5, 0.15), switch_p=(10, 0.35)),
 }
 
-# In the pb mirror, D and E are symmetric about both axes. The diode A holds
+# In the pb mirror, D and E sit point-symmetric about the centre. The diode A holds
 # the middle of the two inner rows, with its 1:1 copies B and C beside it.
-PB_MIRROR_PATTERN = ["DEDDEDDED", "DEDBACDED", "DEDCABDED", "DEDDEDDED"]
+PB_MIRROR_PATTERN = ["DDEDDEDDEDDD", "DDEDBACDEDDD", "DDDEDCABDEDD", "DDDEDDEDDEDD"]
 
 # DIVIDERS
 # Per half (parallel strings, series units); L is the model's l of one unit.

@@ -50,7 +50,7 @@ vsense vout sense dc 0 ac 0
 isense 0 sense dc 0 ac 0
 vgate xdut.gate xdut.xcore.gate_pass dc 0 ac 0
 igate 0 xdut.xcore.gate_pass dc 0 ac 0
-ikick 0 xdut.gate dc 0 pulse(0 1u 2u 1n 1n 99n 1)
+ikick xdut.gate 0 dc 0 pulse(0 100u 2u 100p 100p 0.9n 1)
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6
 
 .control
@@ -76,7 +76,8 @@ alter vsense acmag=0
 alter isense acmag=1
 ac dec 40 1k 1g
 wrdata sense_i.txt v(vout) i(vsense)
-tran {step} 12u 0 {step}
+option abstol=1e-15 chgtol=1e-18 trtol=1
+tran {step} 12u
 wrdata kick.txt v(xdut.gate) v(vout)
 .endc
 .end
@@ -124,37 +125,9 @@ def netlist(core_path, with_probe, edits=()):
 
 
 def ringing(path):
-    rows = measure.read_columns(path, 4)
-    kept = [row for row in rows if row[0] >= KICK_START_S - 0.05e-6]
-    times = [row[0] for row in kept]
-    ratios = []
-    for column in (1, 3):
-        ratios.append(kick_ratio(times, [row[column] for row in kept]))
-    return ratios
-
-
-def kick_ratio(times, values):
-    """Largest ratio of successive extrema about the final value, over pairs whose earlier extremum is at
-    least a tenth of the first; a turn counts once the signal reverses by 1 % of the largest deviation."""
-    tail = [v for t, v in zip(times, values) if t >= times[-1] - 1e-6]
-    final = sum(tail) / len(tail)
-    deviation = [v - final for v in values]
-    floor = max(0.01 * max(abs(d - deviation[0]) for d in deviation), 5e-6)
-    extrema, mode, peak = [], 0, deviation[0]
-    for d in deviation[1:]:
-        if mode == 0:
-            if abs(d - deviation[0]) > floor:
-                mode, peak = (1 if d > deviation[0] else -1), d
-        elif mode * (d - peak) > 0:
-            peak = d
-        elif mode * (peak - d) > floor:
-            extrema.append(peak)
-            mode, peak = -mode, d
-    worst = 0.0
-    for a, b in zip(extrema, extrema[1:]):
-        if abs(a) >= 0.1 * abs(extrema[0]) and abs(a) > floor:
-            worst = max(worst, abs(b) / abs(a))
-    return worst
+    """Kick decay ratios of the gate and of VOUT, with the small-step bench's measure."""
+    times, signals = measure.ringing_record(path, ("gate", "vout"))
+    return [measure.event_decay(times, signals[name], KICK_START_S, KICK_END_S)[0] for name in ("gate", "vout")]
 
 
 def joined(folder, name):
@@ -202,7 +175,7 @@ def main():
     parser.add_argument("--no-probe", action="store_true")
     parser.add_argument("--edit", action="append", default=[], help="OLD=>NEW, a text change to the netlist")
     parser.add_argument("--cwire", default="150f")
-    parser.add_argument("--step", default="5n")
+    parser.add_argument("--step", default="40n")
     parser.add_argument("--tag", default="run")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--temps", default=",".join(map(str, TEMPS)))

@@ -1,9 +1,10 @@
 # CI time
 
-CI must end within 60 minutes on a 2-core machine, which is 7,200
-core-seconds for everything. The figures below come from `.ci/run` on a clean
-clone of main, pinned to two cores with `taskset -c 0,1` and started with an
-empty HOME.
+CI must end within 60 minutes on the machine that runs it, which has eight
+cores; we plan for 45 minutes and aim at two cores (7,200 core-seconds for
+everything). Unless a section says otherwise, the figures below come from
+`.ci/run` on a clean clone of main, pinned to two cores with `taskset -c 0,1`
+and started with an empty HOME.
 
 ## Measured
 
@@ -213,3 +214,76 @@ Tried and not taken:
   figure by 5 mV at sf, -40 C (510 against 515 mV). Larger iteration limits
   (itl2 of 15 and 200) and a gmin of 1e-11 S left every sweep point in gmin
   stepping.
+
+## Small-step bound
+
+The small-step bench now runs three events at each point, each in its own
+10 us window: a 200 uA load step with a 100 ns edge away from iload, the step
+back, and a 100 fC kick into the pass gate (100 uA for 1 ns). The run ends at
+31 us. VOUT and the gate are read after every event, so a point costs more
+simulated time than the old 25 us record of VOUT alone.
+
+The step bound was to follow the ring at ss, 27 C, 1.95 V, no load (about
+1.75 MHz, 570 ns a period). At full load the core rings much faster, about
+25 ns a period at ff, 125 C, 2 mA, and ngspice's step control does not
+follow that ring at the default tolerances: abstol (1 pA) and chgtol (10 fC)
+are larger than the gate node's ring currents and charges, so the step stays
+at the bound. At 20 ns the planted gate capacitor then reads a ring of 1.02
+after both load steps that a 2 ns run does not show, and the clean core's
+decay ratio reads 0.273 against 0.174 at 2 ns. We therefore set abstol=1e-15, chgtol=1e-18
+and trtol=1 for the transient and a bound of 40 ns, a fourteenth of the slow
+ring. The operating point that the deck checks against the rails is solved
+before the tolerances change.
+
+### Check against 2 ns
+
+Each run is the bench's deck as signoff wrote it for `signoff sim
+signoff/ldo.toml small_step --schematic` at that point, rerun by hand in
+ngspice with only the bound and the tolerances changed. The planted runs are
+on a copy of the tree with tests/faults/gate_cap_vin.patch applied. Times are
+ngspice's user time on one core.
+
+| Point | Figure | 2 ns | 40 ns and tolerances | 20 ns, default tolerances |
+|---|---|---|---|---|
+| ss, 27 C, 1.95 V, no load | kick, VOUT | 1.547 | 1.588 | 1.561 |
+| | kick, gate | 0.925 | 0.925 | 0.926 |
+| | run time | 33.2 s | 4.4 s | 5.0 s |
+| ff, 125 C, 1.95 V, 2 mA, planted | kick, VOUT | 0.780 | 0.780 | 1.106 |
+| | kick, gate | 0.501 | 0.503 | 1.224 |
+| | steps, VOUT | 0 | 0 | 1.018 |
+| | run time | 32.9 s | 2.3 s | 3.8 s |
+| ss, 27 C, 1.95 V, no load, planted | step, VOUT | 1.559 | 1.572 | 1.762 |
+| | step, gate | 0.570 | 0.572 | 0.627 |
+| | run time | 36.6 s | 3.6 s | 5.3 s |
+| ff, 125 C, 1.95 V, 2 mA | kick, gate | 0.171 | 0.172 | 0.273 |
+| | run time | 32.5 s | 2.8 s | 3.7 s |
+
+At 1 ns and 0.5 ns the decay ratios of the two ff points were 0.775 and
+0.170, so 2 ns is converged there. On the planted case at ss, no load the output has not
+settled at the end of the step back (VOUT moves 46 mV over the window's last
+microsecond at every bound), so the bench gives no figure at that point and
+the row reports it as not measured, which fails the row.
+
+### Run time
+
+`signoff sim -j 2 signoff/ldo.toml small_step --schematic` runs the 180
+points of the ringing and ringing_midload rows. With the new deck it took
+4 min 28 s and 502 core-seconds (2.8 s a run with signoff's set-up and the
+post script). The old deck (20 ns, 25 us, VOUT only), run the same way from a
+copy of the tree, took 5 min 13 s and 589 core-seconds. The machine was
+shared with other jobs during both runs. At six points run one after the
+other, ngspice alone took 2.73 s a run with the new deck and 3.01 s with the
+old one.
+
+In that run every point gave a figure. Every signal was within 50 uV of its
+final value 6.6 us after its event at the latest (the gate after the step
+back at ss, 27 C, 1.6 V, no load), and no window's last microsecond moved by
+more than 3.1 uV against the 50 uV that the measure allows.
+
+The invisibility bench now runs both injections and the kick on both blocks.
+One run with ldo_core extracted (`signoff sim -j 1 signoff/ldo.toml
+invisibility --corner ss --at temp=27 --at vdd=1.95 --at iload=0`, the full
+extraction of 40,258 resistors) took 55 s, of which ngspice took 48 s: 11 s
+for the first AC sweep and its operating point, 7 s for the second sweep and
+31 s for the kick. That is about 2.7 times the 20.3 s a run measured before,
+about 3,300 core-seconds for the row's 60 points.
