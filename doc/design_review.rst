@@ -152,7 +152,7 @@ Case 3: start-up passing with a dead start-up branch
 Fault draws on the schematic
 ----------------------------
 
-Two random draws of catastrophic faults on the LDO core's schematic (one device opened or shorted at a time, 28 faults in all, each scored against the locked rows at eleven points of the benches) left four faults that no row caught. A held-out check found, besides, that the block oscillated with EN a few hundred millivolts below VIN. The LDO core design note (Enable input and shutdown) gives the circuit changes and every figure; the runs are ``studies/enable/run.sh`` and the schematic-level ``signoff run signoff/ldo.toml``, on the core with the library's cells instanced.
+Two random draws of catastrophic faults on the LDO core's schematic (one device opened or shorted at a time, 28 faults in all, each scored against the locked rows at eleven points of the benches) left four faults that no row caught. A run with EN held at 1.6 V, outside the locked benches, found besides that the block oscillated with EN a few hundred millivolts below VIN. The LDO core design note (Enable input and shutdown) gives the circuit changes and every figure; the runs are ``studies/enable/run.sh`` and the schematic-level ``signoff run signoff/ldo.toml``, on the core with the library's cells instanced.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,47 @@ Two random draws of catastrophic faults on the LDO core's schematic (one device 
    * - One unit of the divider's upper half shorted
      - VOUT falls by about 28 mV at every point, to 1.1635 V at worst without mismatch.
      - vout at one point (1.1635 V), the three start-up rows and en_level_vout at the same point, and vout_mismatch (91 of 480 samples below 1.164 V, worst 1.1506 V). On the flat core only vout_mismatch caught it.
-   * - EN at 0.7 VIN (held-out check)
+   * - EN at 0.7 VIN (run outside the locked benches)
      - The first core fell into a relaxation oscillation, VOUT 0.230 to 1.359 V at fs, 125 C, 1.95 V, 2 mA. The mended core has an input inverter and buffer, so every switch sees full levels.
      - en_level_vout and en_level_ripple: VOUT 1.1941 to 1.2090 V and 0 mV peak to peak at every point.
+
+Review before the block is assembled
+------------------------------------
+
+The third review ran short simulations on the schematic and on the extracted core before the probe's layout and the assembly. Findings 18, 19, 21 and 23 to 26 concern the stability of the gate node and how it is measured. The figures below come from the runs named in the LDO core design note (Stability at the pass gate): the stability study ``studies/stability/run.py`` at the pass-gate break, its hand analysis ``studies/stability/hand.py``, and the schematic-level ``signoff run signoff/ldo.toml`` ("sign-off run"). Findings 20 and 22 belong to the layout and extraction work that follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - 18
+     - With Cc on VOUT the Tian probe read the outer loop only (84.5 deg) while the pass-gate break gave 38.5 deg, 33.5 deg with the probe and 24.9 deg with 150 fF more on the gate.
+     - Cc's bottom plate on SENSE, in the schematic and the layout. The gate node carries a 125 kOhm pull-up resistor to VIN and a 1:30 replica (was 1:45 and no resistor).
+     - Stability run with the probe and a 150 fF stand-in, 180 points: least gate-break margin 55.7 deg (was 20.4 deg). Without the stand-in the loop bench and the gate break agree within 0.1 deg at ss, 27 C, 1.95 V, no load (66.5 and 66.6 deg).
+   * - 19
+     - The decay ratio counted only excursions past the final value, so 1.6 pF from the gate to VIN read 0.
+     - Successive extrema of VOUT and of the gate, about their final values, after 200 uA steps away from and back to the load and after a 100 fC kick into the gate. The step bound is 40 ns with tightened tolerances, checked against 2 ns (CI time note, Small-step bound).
+     - The gate-to-VIN capacitor is a [[fault]] entry against spec:ringing. The clean core itself misses the ringing rows at no load (see 26), so the fault cannot yet turn a passing row into a failing one; it stands in signoff/pending.
+   * - 21
+     - probe_ldo judged a reading against the node moved by P's kick.
+     - Each reading is compared with the node before P rises and during the samples used; error_mv is the larger, and kick_mv the largest movement.
+     - probe_ldo rows. With the damped core the gate is within 1 mV of its end value 0.24 to 0.39 us after P rises (was 1.10 us), so the 1 us blanking is kept.
+   * - 23
+     - A 2 ns step bound made small_step cost too much; core-seconds were counted without the cores really busy.
+     - 40 ns with tighter tolerances, which follow the 25 ns ring at full load that a 20 ns bound at default tolerances missed.
+     - CI time note, Small-step bound: 502 core-seconds for the 180 ringing points, against 589 before.
+   * - 24
+     - The pass-gate break has no place in the extracted netlist.
+     - Cc on SENSE, so the loop bench's Tian probe opens every loop through Cc on any netlist; both injections in the loop and invisibility benches.
+     - loop and invisibility benches; the pass-gate break stays a design figure on the schematic.
+   * - 25
+     - Row 6 had no extractable reference.
+     - ldo_core holds no probe device; row 6 compares ldo with P low against ldo_core.
+     - invisibility rows, with ldo_core extracted in the sign-off run.
+   * - 26
+     - The gate node holds about 400 fF, so the first layout's wiring costs 10 deg or more.
+     - The damping is designed with the probe and 150 fF attached (above). The probe moves the gate-break margin by up to 2.4 deg there, over the 2 deg aimed at. The 100 fC kick reads up to 0.51 at no load: a 1 ns kick moves the gate by 0.5 V, and the first pair of extrema is a large-signal recovery, not a ring.
+     - Stability run; ringing rows in signoff/pending with their figures.

@@ -369,3 +369,22 @@ def test_signal_that_an_event_misses_fails(tmp_path):
     paths = write_ringing(tmp_path, {("step", "vout"): 0.2}, moved=("step", "back"))
     with pytest.raises(MeasureError, match="vout after kick: the event"):
         measure.ringing_figures(*paths)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a reversal of 0.09 mV where the load ramp ends, 5.7 mV from the "
+                                       "final value, is taken as a pair of extrema and reads near 1")
+def test_ramp_kink_on_a_slow_tail_makes_no_extremum():
+    # as the gate after the step back at ss, 125 C, 1.6 V, 2 mA in the sign-off run: a 37 mV fall over
+    # the load ramp, a bump where the ramp ends that reverses the fall by about 0.09 mV 5.7 mV from the
+    # final value, then a 1 us tail
+    times = [k * 1e-9 for k in range(8000)]
+    values = []
+    for t in times:
+        if t < 120e-9:
+            deviation = 0.0426 - (0.0426 - 0.0057) * t / 120e-9
+        else:
+            deviation = 0.0057 * math.exp(-(t - 120e-9) / 1e-6)
+            deviation += 0.00015 * math.sin(math.pi * (t - 120e-9) / 20e-9) if t < 140e-9 else 0
+        values.append(0.3 + deviation)
+    measured, extrema = decay(times, values)
+    assert measured < 0.3

@@ -3,7 +3,8 @@
 ldo_core regulates VOUT to 1.2 V from VIN = 1.6 to 1.95 V with a 0.6 V
 reference and a 2:1 divider. The loop has three stages: an error amplifier
 (EA), a non-inverting driver and the pfet_01v8 pass array, compensated by a
-Miller capacitor from VOUT to the EA output. The source netlist is
+Miller capacitor from SENSE to the EA output. SENSE is tied to VOUT at the
+load, so in every bench but the loop benches Cc acts from VOUT. The source netlist is
 design/ldo_core.spice, and xschem/ldo_core.sch is drawn from it by
 tools/spice2sch.py. The matched devices, the pass array, Cc and the divider
 are instances of the library's cells (XEA, XLOAD, XDRV, XDMIR, XPB, XPASS,
@@ -36,11 +37,11 @@ core, kept as studies/enable/ldo_core_before.spice.
 | Enable switches | ME1 to ME3 | nfet 0.42/0.15; pfet 0.42/0.15; ME3 pfet 1/0.15 | enb clears nb; eni low lifts pb and pulls the pass gate to VIN |
 | EA | XPB (C); XEA; XLOAD | pfet 2/2; pfet_01v8_lvt 6.5/4 each; nfet_01v8 4/4 each | five-transistor OTA, FB on the diode side |
 | EA speed-up | MSE | pfet 0.42/0.5, gate at the pass gate | adds a copy of the pass current to the EA tail |
-| Driver | XPB (D); XDRV | pfet 20/2; pfet_01v8_lvt 8/1 and 32/1 | pair steered by ea against VREF |
+| Driver | XPB (D); XDRV | pfet 32/2; pfet_01v8_lvt 8/1 and 32/1 | pair steered by ea against VREF |
 | Driver mirror | XDMIR | nfet_01v8 units of 1/0.5, 1 and 24 | MD1's current, times 24, sunk from the gate node |
-| Gate node | MPD; XPB (E) | pfet 1.22/0.18 diode; pfet 10/2 | 1:45 copy of the pass array; standing pull-up |
+| Gate node | MPD; XRG; XPB (E) | pfet 1.83/0.18 diode; xhigh_po 17 um, 125 kOhm; pfet 10/2 | 1:30 copy of the pass array; pull-up resistor to VIN; standing pull-up |
 | Pass | XPASS | pfet_01v8 55/0.18, 11 fingers of 5 um | pass array |
-| Compensation | XCC | four cap_mim_m3_1 units of 17.5 x 17.5 um, 2.49 pF | top plate on ea, bottom plate on VOUT |
+| Compensation | XCC | four cap_mim_m3_1 units of 17.5 x 17.5 um, 2.49 pF | top plate on ea, bottom plate on SENSE |
 | Divider | XDIV | res_xhigh_po_0p35, 17 um units, 15 dummies | five strings of five units per half, 125 kOhm and 149 um2 of body per half |
 
 ### Driver
@@ -53,11 +54,14 @@ gate rises, so the stage is non-inverting and the Miller capacitor from VOUT
 to ea sees an inverting driver plus pass device.
 
 The gate node is loaded by MPD, a diode-connected pfet of the pass array's
-length and 1/45 of its width (1.22 um against 55 um). The gate conductance is therefore a 1:45 copy of
-the pass device's gm, and the gate pole follows the load. MGG adds a standing
-pull-up of about 5 uA. It keeps current in MNB and MD1 at no load, and it
-lifts the gate to VIN when the driver is off, so hot leakage cannot build up
-at the output. MD2 is four times wider than MD1 to move the pair's switching
+length and 1/30 of its width (1.83 um against 55 um), so part of the gate
+conductance is a 1:30 copy of the pass device's gm and follows the load.
+XRG, a 125 kOhm resistor from the gate to VIN, adds a conductance that does
+not vanish at no load, where MPD carries only a thirtieth of the divider's
+current (see Stability at the pass gate). The mirror's output E (XPB) adds a
+standing pull-up of about 5 uA. With XRG it keeps current in MND and MD1 at
+no load, and it lifts the gate to VIN when the driver is off, so hot leakage
+cannot build up at the output. MD2 is four times wider than MD1 to move the pair's switching
 point down, because the lvt MD1 leaks at 125 C with ea at the EA's ceiling.
 
 MSE copies the pass current into the EA tail, which is what lets the EA slew
@@ -82,32 +86,46 @@ and shutdown).
 
 ## Results at schematic level
 
-All from the sign-off run on the core with the library's cells instanced.
-Every binding row and every project row is met on the schematic at every
-corner and condition.
+All from the sign-off run (`signoff run signoff/ldo.toml` on commit 15ebcca
+with its pending list, the core damped at the pass gate and Cc on SENSE).
+Every binding and project row is met on the schematic at every corner and
+condition except the two ringing rows. Rows 6 (probe_dvout, probe_dpm) run
+with ldo_core extracted and are given in the reconstruction note.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| vout | 1.164 to 1.236 V | 1.2144 V | fs, 125 C, 1.6 V, 0 mA | 1.1914 to 1.2144 V |
-| vout_mismatch | 1.164 to 1.236 V | 1.2200 V | tt, 125 C, 1.6 V, 0 mA, sample 27 | 1.1832 to 1.2200 V |
-| undershoot | at most 150 mV | 95.0 mV | fs, 125 C, 1.6 V | 67.0 to 95.0 mV |
-| phase_margin | at least 45 deg | 76.2 deg | ff, -40 C, 1.6 V, 0 mA | 76.2 to 87.5 deg |
-| phase_margin_midload | at least 45 deg | 84.9 deg | ff, 125 C, 1.6 V, 0.05 mA | 84.9 to 87.5 deg |
-| ringing | at most 0.3 | 0 | every point | 0 |
-| ringing_midload | at most 0.3 | 0 | every point | 0 |
-| quiescent | at most 60 uA | 34.4 uA | ff, 125 C, 1.95 V | 16.5 to 34.4 uA |
-| startup | 1.164 to 1.236 V | 1.1914 V | fs, 125 C, 1.6 V | 1.1914 to 1.1984 V |
-| startup_en_late | 1.164 to 1.236 V | 1.1914 V | fs, 125 C, 1.6 V | 1.1914 to 1.1984 V |
-| startup_en_repeat | 1.164 to 1.236 V | 1.1914 V | fs, 125 C, 1.6 V | 1.1914 to 1.1984 V |
+| vout | 1.164 to 1.236 V | 1.2189 V | fs, 125 C, 1.6 V, 0 mA | 1.1912 to 1.2189 V |
+| vout_mismatch | 1.164 to 1.236 V | 1.2274 V | tt, 125 C, 1.6 V, 0 mA, sample 27 | 1.1803 to 1.2274 V |
+| undershoot | at most 150 mV | 105.5 mV | fs, 125 C, 1.6 V | 57.2 to 105.5 mV |
+| phase_margin | at least 45 deg | 65.4 deg | ss, 125 C, 1.95 V, 2 mA | 65.4 to 93.7 deg |
+| phase_margin_midload | at least 45 deg | 61.3 deg | ss, 125 C, 1.95 V, 0.05 mA | 61.3 to 77.4 deg |
+| ringing | at most 0.3 | 1.0155 (missed at 18 points) | ss, 125 C, 1.6 V, 2 mA | 0.079 to 1.0155 |
+| ringing_midload | at most 0.3 | 0.3227 (missed at 1 point) | ss, 125 C, 1.95 V, 0.05 mA | 0.088 to 0.3227 |
+| quiescent | at most 60 uA | 47.5 uA | ff, 125 C, 1.95 V | 26.6 to 47.5 uA |
+| startup | 1.164 to 1.236 V | 1.1912 V | fs, 125 C, 1.6 V | 1.1912 to 1.1985 V |
+| startup_en_late | 1.164 to 1.236 V | 1.1912 V | fs, 125 C, 1.6 V | 1.1912 to 1.1985 V |
+| startup_en_repeat | 1.164 to 1.236 V | 1.1912 V | fs, 125 C, 1.6 V | 1.1912 to 1.1985 V |
 | shutdown | at most 2 uA | 0.068 uA | fs, 125 C, 1.95 V | 0.0001 to 0.068 uA |
-| shutdown_en_level | at most 2 uA | 0.148 uA | ff, 125 C, 1.95 V | 0.0012 to 0.148 uA |
-| en_level_vout | 1.164 to 1.236 V | 1.2144 V | fs, 125 C, 1.6 V, 0 mA | 1.1914 to 1.2144 V |
+| shutdown_en_level | at most 2 uA | 0.149 uA | ff, 125 C, 1.95 V | 0.0007 to 0.149 uA |
+| en_level_vout | 1.164 to 1.236 V | 1.2189 V | fs, 125 C, 1.6 V, 0 mA | 1.1912 to 1.2189 V |
 | en_level_ripple | at most 5 mV | 0 | every point | 0 |
 
-A decay ratio of 0 means that no second extremum larger than 1 % of the
-first (and 20 uV) was found after the 200 uA step: the output returns without
-overshoot at every corner and load. A peak-to-peak of 0 means that VOUT's
-least and greatest value over the last 80 us agree to the printed digits.
+The phase margins are read by the loop bench's Tian probe between VOUT and
+SENSE, which with Cc on SENSE opens the Miller loop as well as the divider.
+The ringing rows read successive extrema of VOUT and of the gate after each
+200 uA step and after a 100 fC kick into the gate. Of the 19 points over 0.3,
+17 are the gate after the kick at no load (0.300 to 0.525, see Stability at
+the pass gate), one is VOUT after the kick at 50 uA (0.3227), and one, 1.0155,
+is a 0.09 mV reversal of the gate where the 100 ns load ramp ends, 5.7 mV
+from its final value, which the measure takes as a pair of extrema (a listed
+miss in its tests). Every step elsewhere reads at most 0.062. A peak-to-peak
+of 0 means that VOUT's least and greatest value over the last 80 us agree to
+the printed digits.
+
+The quiescent current rose from 34.4 uA with the driver tail at 32 um
+(1.6 times its old width) and the gate pull-up resistor, which draws its
+VSG/R at no load. The undershoot rose from 95.0 to 105.5 mV at the same
+point. Which of the three changes moved it has not been traced.
 
 The library's cells draw the matched devices as two-finger units with end
 dummies (the EA pair in fingers of 1.625 um, the bias mirror in fingers of
@@ -124,9 +142,14 @@ notes (sign-off run).
 
 | Row | Limit | Result | Where it misses |
 |---|---|---|---|
-| dropout | at most 200 mV | 249 to 510 mV (see below) | every corner and temperature; worst sf, -40 C |
-| line_regulation | at most 5 mV/V | 0.51 to 11.6 mV/V | fs, 125 C |
-| psrr_10k | at least 40 dB | 32.8 to 56.8 dB | fs, 125 C, 1.6 V |
+| dropout | at most 200 mV | 264 to 565 mV | every corner and temperature; worst ff, 125 C |
+| line_regulation | at most 5 mV/V | 0.96 to 12.4 mV/V | fs, 125 C |
+| psrr_10k | at least 40 dB | 31.9 to 56.1 dB | fs, 125 C, 1.6 V |
+
+These are the figures of the core damped at the pass gate. The paragraph
+below describes the run before that change (dropout 249 to 510 mV, line
+regulation 0.51 to 11.6 mV/V, PSRR 32.8 to 56.8 dB); the new worst dropout,
+565 mV at ff, 125 C, has not been checked for a false DC solution.
 
 Dropout is set by the array size, which the planted fault and the 25 to
 35 % rule hold at 55 um (L = 0.18 um), and by the driver's floor. The
@@ -287,42 +310,138 @@ samples under 1.164 V, the worst at 1.1506 V (tt, -40 C, 1.6 V, 2 mA, sample
 vout_mismatch caught it (61 of 480 samples). The margin of the plain rows is
 under a millivolt, so the Monte Carlo row is the one that holds this fault.
 
-## Inner loop at 2 mA
+## Stability at the pass gate
 
-Above a few hundred kilohertz ea follows VOUT through Cc, so the driver, the
-gate node, the pass device and the 100 pF load form an inner loop. Its
-crossover is A_driver gm_pass / (2 pi C_L), where A_driver is the low-frequency
-gain from ea to the gate. The study run measures A_driver and the driver's
--3 dB frequency (the gate and mirror poles together) from v(gate)/v(ea) in a
-closed-loop AC run at 2 mA.
+Cc closes a second loop besides the divider's: VOUT, Cc, ea, the driver, the
+gate node, the pass device and back to VOUT. With Cc's bottom plate on VOUT a
+Tian probe between VOUT and SENSE left that Miller loop closed and read the
+outer loop only (84.5 deg at ss, 27 C, 1.95 V, no load). Cc's bottom plate
+now hangs on SENSE, so the loop bench's probe opens both loops. Every loop
+also passes through the pass device's gate, so the stability study
+(`studies/stability/run.py`, "stability run" below) breaks the gate net
+between the driver side (MND, MPD, XRG, the pull-up, ME3, the probe's gate
+channel and a stand-in for wiring) and the pass array with its copy MSE, and
+injects voltage and current there. At each point it prints both breaks, both
+crossovers and the 100 fC kick's decay ratio on the gate and on VOUT, with
+the small-step bench's measure and kick.
 
-| Corner | gm_pass | A_driver | Inner crossover | Driver -3 dB | Ratio |
-|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 7.39 mS | 2.99 | 35.2 MHz | 58.9 MHz | 1.67 |
-| ss, -40 C, 1.6 V | 6.90 mS | 1.99 | 21.8 MHz | 43.4 MHz | 1.99 |
-| sf, -40 C, 1.6 V | 7.14 mS | 1.63 | 18.6 MHz | 42.4 MHz | 2.28 |
-| ff, 125 C, 1.95 V | 6.98 mS | 3.16 | 35.1 MHz | 56.4 MHz | 1.60 |
-| fs, 125 C, 1.95 V | 6.77 mS | 3.09 | 33.2 MHz | 45.8 MHz | 1.38 |
+The two breaks agree. On the committed core with the probe attached and no
+stand-in, at ss, 27 C, 1.95 V, no load, the SENSE break (the loop bench,
+`signoff sim`) and the gate break (stability run) read 66.4 and 66.4 deg,
+with crossovers of 1.32 and 1.33 MHz. Over the 180 points of the stability
+run with the stand-in, the SENSE break reads 0.1 deg below to 5.9 deg above
+the gate break, the most at 2 mA (ff, 125 C, 1.6 V), where the loop through
+the EA tail copy MSE stays closed at SENSE.
 
-The rule of the architecture note (driver poles well above the crossover) is
-only just met hot: the ratio is 1.38 at fs and 1.60 at ff, 125 C. The small-step
-bench nevertheless shows no second extremum at any corner, so the inner loop
-does not ring at the 100 ns edge. We keep this as a known weak point. The
-driver mirror was widened from 16 to 24 units and the driver tail from 14 to
-20 units to hold VOUT at 2 mA in the Monte Carlo at -40 C and 1.6 V, where
-single samples fell to 0.66, 1.05 and 1.11 V before, and that raised A_driver
-and the mirror's capacitance. A smaller MND unit or a larger MPD ratio are the
-next steps if the extracted layout loses margin here. The 45 um array at
-L = 0.15 um that stood before the shutdown row gave 1.35 (ff) and 1.49 (fs)
-at 125 C, and the flat core with the 55 um array 1.47 and 1.49; with the
-library's cells instanced fs fell to 1.38. Which cell moved it has not been
-traced.
+### The gate pole against the Miller crossover
+
+Above a few hundred kilohertz ea follows SENSE through Cc, so the Miller
+loop's gain is that of the driver and the pass device into the 100 pF load.
+By hand:
+
+- gate conductance G = gm(MPD) + 1/R(XRG) + the output conductances on the node;
+- driver gain A = 24 gm(pair) / G, with gm(pair) the two sides of the lvt pair
+  in series, because the pair's source is a current source;
+- Miller crossover fc = A gm(pass) / (2 pi C_L);
+- gate pole fg = G / (2 pi C_gate), where C_gate holds the devices on the
+  node, the probe's M1 and M1p, the 150 fF stand-in, and MND's gate-drain
+  overlap seen through the mirror (24 times its value, about 150 fF);
+- mirror pole fm = gm(MD1) / (2 pi C_db);
+- phase margin 90 deg - atan(fc / fg) - atan(fc / fm).
+
+`studies/stability/hand.py` reads the devices' parameters from one operating
+point and prints the hand figures beside the stability run's, on the
+committed core with the probe and the 150 fF stand-in:
+
+| Point | G | A | gm(pass) | C_gate | fg | fm | fc by hand | fc simulated | Margin by hand | Simulated |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V, no load | 14 uS | 11.8 | 0.073 mS | 419 fF | 5.3 MHz | 24 MHz | 1.38 MHz | 1.36 MHz | 72.1 deg | 63.5 deg |
+| tt, 27 C, 1.8 V, 2 mA | 329 uS | 2.8 | 7.39 mS | 419 fF | 125 MHz | 132 MHz | 32.6 MHz | 29.4 MHz | 61.6 deg | 63.2 deg |
+| ss, 125 C, 1.95 V, no load | 10.4 uS | 10.5 | 0.054 mS | 434 fF | 3.8 MHz | 14 MHz | 0.90 MHz | 1.01 MHz | 73.1 deg | 60.8 deg |
+| ff, 125 C, 1.95 V, 2 mA | 305 uS | 2.9 | 6.98 mS | 427 fF | 113 MHz | 126 MHz | 32.4 MHz | 28.8 MHz | 59.6 deg | 59.9 deg |
+
+The crossovers agree within 13 %, and at 2 mA the margins within 1.6 deg.
+At no load the hand figure is 9 to 12 deg high. It takes the gate as one pole;
+a second lag near the crossover at no load (the pass device's gate-drain
+capacitance into the weakly held VOUT, or the EA output's own pole) has not
+been traced. At no load the gate pole sits only four times above the
+crossover, where a tenth of the gate conductance (MPD's, a thirtieth of the
+divider's 5 uA) used to leave it at about the crossover itself: on the core
+before this change the stability run read 20.4 deg at ss, 125 C, 1.95 V, no
+load.
+
+### Sizing
+
+The damping was designed with the probe attached and 150 fF added to the
+gate for wiring, for at least 55 deg at the gate break at every corner,
+temperature, supply and load (0, 50 u, 200 u, 500 u, 1 m and 2 mA). Each
+line below is one stability run over the grid named.
+
+| Gate node | Grid | Least gate-break margin | Cost |
+|---|---|---|---|
+| MPD 1:45, pull-up only (before) | all 180 points | 20.4 deg (ss, 125 C, 1.95 V, no load) | |
+| adding XRG of 125 kOhm | -40 and 125 C; 0, 1 and 2 mA | 42.5 deg (ss, 125 C, 1.95 V, 1 mA) | |
+| MPD 1:22 alone | -40 and 125 C; 0, 1 and 2 mA | 28.4 deg (ss, 125 C, 1.95 V, no load) | |
+| MPD 1:22 and XRG 125 kOhm | all | 61.4 deg | out of regulation at sf, -40 C, 1.6 V, 2 mA (VOUT 1.152 V) |
+| MPD 1:30 and XRG 125 kOhm | all | 55.7 deg (ss, 125 C, 1.95 V, 50 uA) | regulates to 2.2 mA at sf, -40 C, 1.6 V |
+| MPD 1:30 and XRG 100 kOhm | all | 56.5 deg | 2.2 mA out of regulation at sf, -40 C, 1.6 V |
+| MPD 1:30, XRG 125 kOhm, driver tail 32 um (built) | all | 54.9 deg (ss, 125 C, 1.95 V, 1 mA) | regulates to 2.4 mA at sf and ss, -40 C, 1.6 V |
+| MPD 1:30, XRG 125 kOhm, pull-up moved into the driver tail | all | 55.1 deg | VOUT 1.2429 V at fs, 125 C, 1.6 V, no load |
+
+Moving the pull-up's 10 um output into the driver tail would have bought drive
+at no cost in quiescent current, but the larger tail makes the lvt MD1 leak
+more at 125 C, and without the standing pull-up the gate then sits low
+enough that the hot pass leakage lifts VOUT past row 1. A smaller resistor or
+a wider replica raises the margin but costs drive: the resistor draws VSG/R,
+about 12 uA at full load, and MPD a thirtieth of the pass current, and MND
+must sink both at the driver's floor. The core before this change regulated
+up to 2.4 mA at sf and ss, -40 C, 1.6 V, and with MPD 1:30 and XRG only to
+2.2 mA (VOUT 1.1912 and 1.1932 V), with 2.3 mA out of regulation at sf. The
+driver tail (XPB's output D) therefore grew from 20 to 32 um, so that MND
+can sink 1.6 times as much at the floor; both corners regulate at 2.4 mA
+again (VOUT 1.1923 and 1.1937 V, stability run at those points). The tail
+runs at every load, so it adds to the quiescent current (Results at
+schematic level). The larger tail raised the driver's gain at the middle
+loads, and the least margin fell from 55.7 to 54.9 deg, 0.1 deg under the
+aim. A 1:27 replica (MPD 2.0 um) gives 57.0 deg at the weakest points but
+leaves sf, -40 C, 1.6 V out of regulation at 2.4 mA, so we kept 1:30 and the
+drive.
+
+### Probe and kick
+
+Without the probe the least gate-break margin over the same grid is 55.9 deg,
+and the probe moves the margin by at most 2.4 deg (sf, -40 C, 1.95 V, no
+load, 62.1 against 64.5 deg), over the 2 deg that the design aimed at. Row 6
+judges the same difference at the SENSE break without the stand-in (Results
+at schematic level).
+
+With the stand-in the kick decay ratio is at most 0.33 at every loaded point,
+but at no load it reads up to 0.50 on the gate (sf, -40 C, 1.95 V). This is not a ring. The 1 ns kick moves the gate by about 0.5 V,
+where the pass device carries milliamperes for the 10 ns that the gate takes
+to recover, and VOUT rises by 16 mV. The loop then holds the gate up to 256 mV
+above its final value while Cc pulls VOUT back, and the next extremum is 5 mV
+(VOUT: +16.4, then -3.8 mV). The first pair of the gate's extrema is
+therefore a large-signal recovery, and its ratio barely moves with the gate's
+conductance: with XRG at 45 kOhm it still read 0.34 at sf, -40 C, 1.95 V, no
+load (small-step bench on a scratch copy of the tree). We have not found a
+lever that brings it under 0.3 within the quiescent current and the drive,
+so the ringing rows stand in signoff/pending with their figures.
+
+The kick on the running LDO is also what the probe gives the gate when P
+rises. With this core the gate comes within 1 mV of its value at the end of
+the decay 0.24 to 0.39 us after P rises at ss, 27 C, sf, -40 C and ff, 125 C,
+1.95 V, no load (probe_ldo through `signoff sim`), against 1.10 us before, so
+the 1 us blanking of probe_ldo is kept with a margin of 2.5.
 
 The plan's figure of 20 mS for gm_pass at 2 mA is too high for this kit:
 the 55 um array gives 6.8 to 7.4 mS, because at 2 mA it runs at gm/Id of
 about 3.4 to 3.7 /V.
 
 ## Pass array and the driver's floor
+
+The floors below are from the core before the gate was damped; the present
+core regulates up to 2.4 mA at sf and ss, -40 C, 1.6 V (Stability at the
+pass gate).
 
 The array is sized at the worst corners for drive, sf and ss at -40 C and
 VIN = 1.6 V, with VOUT held at 1.164 V (the bottom of row 1) and the
@@ -347,6 +466,10 @@ run), so the planted fault fails row 2. Its [[fault]] entry comes with the
 layout.
 
 ## No-load phase margin and quiescent current
+
+The figures of this section are from the core before it was damped at the
+pass gate (Cc on VOUT, MPD 1:45, no XRG, driver tail 20 um); see Results at
+schematic level and Stability at the pass gate for the present core.
 
 The lowest phase margin is at no load, where the pass device carries only the
 divider current. It is 76.2 deg at ff, -40 C, 1.6 V and at least 78.4 deg at
@@ -411,6 +534,9 @@ the NMOS load, the total by hand is about 7 mV. The sign-off Monte Carlo gives
 the plan's 7.5 mV.
 
 ## Quarter-size Cc
+
+This section was run with Cc on VOUT and the gate node before damping; the
+fault has not been rerun on the present core.
 
 The planted fault shrinks Cc to a quarter, one of mim_cap_cc's four 17.5 um
 units. Through the loop bench at no load (study run, quarter_loop):

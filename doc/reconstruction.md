@@ -473,7 +473,10 @@ load, the pass gate is still ringing when its decay ends. About its value before
 us, +14.4 mV at 0.49 us, -3.8 mV at 0.77 us and +1.5 mV at 1.04 us. The samples after the 1 us blank sit 0.2 to
 1.5 mV above the undisturbed node, and the node stays within 1 mV of its end value only from 1.10 us, 0.1 us
 before the decay ends. The blanking stays at 1 us until it is set from the core's kick ring. The error tables
-below come from the earlier 60-point run, which compared each reading with the node during the samples only.
+below come from the earlier 60-point run, which compared each reading with the node during the samples only. The two runs above had Cc on SENSE but the gate node as it stood before it was damped
+(LDO core design note, Stability at the pass gate). With the damped core the gate comes within 1 mV of its end
+value 0.24 to 0.39 us after P rises at ss, 27 C, sf, -40 C and ff, 125 C, 1.95 V, no load, and the sign-off run
+gives error_mv at most 9.7 mV and kick_mv at most 0.16 mV over the 60 points.
 
 ### Error figures on the running LDO
 
@@ -555,62 +558,33 @@ load, and 0.7 to 1.7 mV over it at 0.5 to 0.85 V.
 ### Invisibility
 
 xschem/benches/invisibility.sch holds ldo with P low and ldo_core alone under the same conditions, each with its
-own load, 100 pF and a voltage source between VOUT and SENSE, and no mismatch. One AC sweep excites both sources
-at once, and each block's loop gain is T = -v(VOUT) / v(SENSE), voltage injection alone. The post script
-(benches/invisibility.py) prints dvout_mv and dpm_deg as magnitudes, each block's VOUT and phase margin, and
-where the bench's step parameter is 1 both blocks' small-step decay ratios (the 200 uA step of the ringing rows).
+own load, 100 pF and a Tian probe between VOUT and SENSE, and no mismatch. Cc hangs on SENSE, so the probe opens
+the Miller loop as well as the divider, and SENSE no longer looks like megaohms: each block's loop gain is taken
+by voltage and then current injection (Middlebrook's method, as in the loop bench), both blocks excited in the
+same two sweeps. A 100 fC kick into each block's gate (100 uA for 1 ns) follows, read with the small-step
+bench's measure. The post script (benches/invisibility.py) prints dvout_mv and dpm_deg as magnitudes, each
+block's VOUT, phase margin, crossover and kick decay ratio.
 
 In the sign-off run ldo_core has a layout, so signoff hands the bench ldo_core's extracted netlist. It comes
 first in the cells file and ngspice keeps the first definition of a subcircuit, so ldo's own core is the
-extracted one too, and the two blocks still differ only by the probe. On that netlist the operating point is
-the run's cost: Newton's method from ngspice's start fails at about a third of the points and gmin stepping then
-takes 10 to 40 s, and the earlier form of the bench (a separate op and two AC sweeps for the loop bench's
-Middlebrook method) solved it three times, since each AC sweep solves its own. The bench now solves it once:
+extracted one too, and the two blocks still differ only by the probe. The operating point is solved once, by the
+first AC sweep with keepopinfo, with gmin at 3e-12 S and KLU, as before. With the full extraction a run took
+55 s at ss, 27 C, 1.95 V, no load, 31 s of it the kick (CI time note, Small-step bound).
 
-- the AC sweep's own operating point is kept (option keepopinfo) and gives VOUT and the rail check;
-- voltage injection alone needs one sweep instead of two;
-- gmin is 3e-12 S instead of 1e-12 S in both blocks, which lets Newton's method converge at 38 of the 60 points
-  instead of about 30. At tt, -40 C, 1.6 V and no load it moved VOUT by 1 uV and converged in 1.2 s against
-  22 s;
-- KLU solves the matrix, and the sweep runs from 1 kHz to 100 MHz at 20 points a decade. On the extracted
-  netlist at tt, 27 C, 1.6 V, 2 mA, KLU gave the same figures as the default solver to every printed digit,
-  and the shorter sweep moved dpm_deg from 0.3017 to 0.3016 deg against 10 Hz to 1 GHz at 40 points a decade.
-
-A run of all 60 points (`signoff sim -j 7 signoff/ldo.toml invisibility`, ldo_core extracted) took 20.2 min of
-user time, 20 s a run, against 49.4 min for the three-solution form with the same gmin.
-
-Voltage injection alone against Middlebrook's method: the three-solution run wrote both injections at all 60
-points, and the phase margin from the voltage injection alone differs from Middlebrook's by at most 0.25 deg
-(ldo) and the difference between the blocks by at most 0.006 deg (ff, 125 C, 1.95 V, no load). SENSE drives
-only the divider, whose input impedance is megaohms against the output's ohms, so the current injection
-corrects little. The worst dpm_deg was 0.4799 deg by Middlebrook's method and 0.4798 deg by voltage injection
-(sf, -40 C, 1.95 V, 2 mA), and 0.4798 deg in the run of the new form.
-
-| Row | Limit | Schematic, worst | Where | Range | ldo_core extracted, worst |
-|---|---|---|---|---|---|
-| probe_dvout | at most 2 mV | 0.000000 mV | every point | 0 | 0.00033 mV (tt, -40 C, 1.6 V, 2 mA) |
-| probe_dpm | at most 2 deg | 0.479 deg | sf, -40 C, 1.95 V, 2 mA | 0.172 to 0.479 deg | 0.480 deg (same point) |
-
-The schematic figures are from `signoff sim -j 6 signoff/ldo.toml invisibility --schematic` (60 runs, 78 s of
-user time), the extracted ones from the run above. With P low the probe touches the four nodes only with
-gates, and the models draw no DC gate current, so the two outputs agree to the printed nanovolt on the
-schematic and within 0.33 uV on the extracted core.
-The phase margin of ldo is below ldo_core's at every point in both runs, as the gate capacitance on the EA
-output and the pass gate would make it. The lowest margins on the schematic are 76.09 deg (ldo) and 76.40 deg
-(ldo_core), at ff, -40 C, 1.6 V and no load.
-
-Small-step decay ratio at 125 C, ldo / ldo_core, from `signoff sim signoff/ldo.toml invisibility --schematic
---corner ff --at temp=125 --at step=1` and the same at fs, run with the earlier form of the bench (two AC
-sweeps, 10 ns step bound; no row sets step, because a small step of both
-blocks on the extracted core takes many minutes, and ldo's own steps are judged by the ringing rows):
-
-| Corner | 1.6 V, 0 mA | 1.6 V, 2 mA | 1.95 V, 0 mA | 1.95 V, 2 mA |
+| Row | Limit | Worst, ldo_core extracted | Where | Range |
 |---|---|---|---|---|
-| ff | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| fs | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| probe_dvout | at most 2 mV | 0.0096 mV | ss, 27 C, 1.6 V, 2 mA | 0 to 0.0096 mV |
+| probe_dpm | at most 2 deg | 1.765 deg | ss, -40 C, 1.95 V, no load | 0.009 to 1.765 deg |
 
-Neither block shows a second extremum after the step at these corners, so the probe's gates leave the inner
-loop without ringing that the decay ratio can see.
+These come from the sign-off run of commit 15ebcca (LDO core design note, Results at schematic level). The
+lowest margins there are 48.2 deg (ldo) and 48.6 deg (ldo_core), both at sf, 125 C, 1.95 V, 2 mA, with the
+extracted core's 113 fF of gate wiring. At no load the probe moves the margin most, 1.5 to 1.8 deg at the cold
+points at 1.95 V, where the gate pole sits nearest the Miller loop's crossover. The kick's decay ratio reads
+up to 1.24 (ldo) and 1.13 (ldo_core) at sf, -40 C, 1.95 V, no load on the extracted core; no row holds it, and
+the ringing rows judge ldo's own kick on the schematic.
+
+Before Cc moved to SENSE the bench read only the outer loop, and its worst dpm_deg was 0.479 deg on the
+schematic and 0.480 deg with ldo_core extracted (sf, -40 C, 1.95 V, 2 mA), by voltage injection alone.
 
 ### Probe leakage
 
