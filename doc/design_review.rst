@@ -190,8 +190,8 @@ The third review ran short simulations on the schematic and on the extracted cor
      - Test or run
    * - 18
      - With Cc on VOUT the Tian probe read the outer loop only (84.5 deg) while the pass-gate break gave 38.5 deg, 33.5 deg with the probe and 24.9 deg with 150 fF more on the gate.
-     - Cc's bottom plate on SENSE, in the schematic and the layout. The gate node carries a 125 kOhm pull-up resistor to VIN and a 1:30 replica (was 1:45 and no resistor).
-     - Stability run with the probe and a 150 fF stand-in, 180 points: least gate-break margin 55.7 deg (was 20.4 deg). Without the stand-in the loop bench and the gate break agree within 0.1 deg at ss, 27 C, 1.95 V, no load (66.5 and 66.6 deg).
+     - Cc's bottom plate on SENSE, in the schematic and the layout. The gate node carries a 125 kOhm pull-up resistor to VIN and a 1:30 replica (was 1:45 and no resistor), and the driver tail grew from 20 to 32 um to keep the drive to 2.4 mA.
+     - Stability run with the probe and a 150 fF stand-in, 180 points: least gate-break margin 54.9 deg (was 20.4 deg), 0.1 deg under the 55 deg aimed at. Without the stand-in the loop bench and the gate break agree at ss, 27 C, 1.95 V, no load (66.4 deg both). Row 3 in the sign-off run: at least 65.4 deg.
    * - 19
      - The decay ratio counted only excursions past the final value, so 1.6 pF from the gate to VIN read 0.
      - Successive extrema of VOUT and of the gate, about their final values, after 200 uA steps away from and back to the load and after a 100 fC kick into the gate. The step bound is 40 ns with tightened tolerances, checked against 2 ns (CI time note, Small-step bound).
@@ -214,5 +214,5 @@ The third review ran short simulations on the schematic and on the extracted cor
      - invisibility rows, with ldo_core extracted in the sign-off run.
    * - 26
      - The gate node holds about 400 fF, so the first layout's wiring costs 10 deg or more.
-     - The damping is designed with the probe and 150 fF attached (above). The probe moves the gate-break margin by up to 2.4 deg there, over the 2 deg aimed at. The 100 fC kick reads up to 0.51 at no load: a 1 ns kick moves the gate by 0.5 V, and the first pair of extrema is a large-signal recovery, not a ring.
+     - The damping is designed with the probe and 150 fF attached (above). The probe moves the gate-break margin by up to 2.4 deg there, over the 2 deg aimed at; row 6 with ldo_core extracted reads at most 1.765 deg. The 100 fC kick reads up to 0.525 at no load: a 1 ns kick moves the gate by 0.5 V, and the first pair of extrema is a large-signal recovery, not a ring.
      - Stability run; ringing rows in signoff/pending with their figures.
