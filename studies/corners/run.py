@@ -66,7 +66,7 @@ def run(point):
     values = {"vdd": vdd, "iload": params.get("iload", "0"), "en_frac": params.get("en_frac", "0")}
     deck = [f"* {bench} at {fet}, res and cap {res}, {temp} C, {vdd} V", ".include corner.spice",
             ".param " + " ".join(f"{k}={v}" for k, v in values.items()),
-            f".include {ROOT}/build/schematic/ldo_core.spice", f".include {ROOT}/studies/core_as_ldo.spice"] + body
+            f".include {ROOT}/build/schematic/ldo.spice"] + body
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)

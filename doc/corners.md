@@ -13,21 +13,25 @@ has a load, on the schematic netlists:
 WORKERS=3 python3 studies/corners/run.py
 ```
 
-That is 112 runs. Every one met the limit of its row (run on the schematic
-netlists of the LDO core with the mended enable input, the 55 um pass array
-at L = 0.18 um and the library's cells instanced). The extremes:
+That is 112 runs, on the schematic netlist of ldo (the core with the probe
+idle, as the sign-off runs it), with the core damped at the pass gate and Cc
+on SENSE. Every run met the limit of its row except four small-step runs at
+no load, where the gate after the 100 fC kick reads over 0.3, as it does at
+17 of the locked points (LDO core design note, Stability at the pass gate).
+The extremes:
 
 | Figure | Least | Greatest | Limit |
 |---|---|---|---|
-| vout | 1.195 (ff, high, -40 C, 1.6 V, 2m) | 1.208 (ff, high, 125 C, 1.6 V, 0) | 1.164 to 1.236 V |
-| iq_ua | 16.63 (ff, high, -40 C, 1.6 V) | 34.89 (ss, low, 125 C, 1.95 V) | at most 60 uA |
-| pm_deg | 78.27 (ff, high, -40 C, 1.6 V, 0) | 87.39 (ff, high, 125 C, 1.6 V, 2m) | at least 45 deg |
-| decay_ratio | 0 (every run) | 0 (every run) | at most 0.3 |
-| undershoot_mv | 56.06 (ss, low, -40 C, 1.95 V) | 107.9 (ff, high, 125 C, 1.6 V) | at most 150 mV |
+| vout | 1.195 (ff, high, -40 C, 1.6 V, 2m) | 1.210 (ff, high, 125 C, 1.6 V, 0) | 1.164 to 1.236 V |
+| iq_ua | 26.09 (ff, high, -40 C, 1.6 V) | 49.00 (ss, low, 125 C, 1.95 V) | at most 60 uA |
+| pm_deg | 63.65 (ss, low, 125 C, 1.95 V, 0) | 92.48 (ff, high, 125 C, 1.6 V, 2m) | at least 45 deg |
+| decay_ratio | 0.0915 (ff, high, 125 C, 1.6 V, 2m) | 0.4936 (ss, low, -40 C, 1.95 V, 0) | at most 0.3 |
+| undershoot_mv | 47.95 (ss, low, -40 C, 1.95 V) | 116.0 (ff, high, 125 C, 1.6 V) | at most 150 mV |
 | vout_20us | 1.195 (ff, high, -40 C, 1.6 V) | 1.198 (ss, low, 125 C, 1.95 V) | 1.164 to 1.236 V |
-| ivin_ua (shutdown, EN at 0 and 0.3 VIN) | 0.00022 (ff, high, -40 C, 1.6 V, EN at 0) | 0.147 (ff, high, 125 C, 1.95 V, EN at 0.3 VIN) | at most 2 uA |
+| ivin_ua (shutdown, EN at 0 and 0.3 VIN) | 0.0001 (ff, high, -40 C, 1.6 V, EN at 0) | 0.148 (ff, high, 125 C, 1.95 V, EN at 0.3 VIN) | at most 2 uA |
 | vout_pp_mv (en_level, EN at 0.7 VIN) | 0 (every run) | 0 (every run) | at most 5 mV |
 
-No point stopped working or missed a row, so no corner or condition was added
-to signoff/ldo.toml. The full table is printed by the command above. The
+The four misses at no load (0.307 to 0.494, ff, high and ss, low, -40 C) lie
+inside the range of the locked points, so no corner or condition was added to
+signoff/ldo.toml. The full table is printed by the command above. The
 extracted core has not been run at these crossings.

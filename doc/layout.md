@@ -105,7 +105,7 @@ and the new line to VSS (29.1 to 63.1 fF). signoff's pex figure for the
 whole core is 1300.9 fF before and 1311.6 fF after (`signoff run
 signoff/ldo.toml --only drc,lvs,pex` on each layout), with the tile unchanged
 at 21,053 um2. The gate reads 111.4 fF in both, against the 91.6 fF of
-the extracted study below, which was taken before the gate track ran on to
+the first extracted study, which was taken before the gate track ran on to
 its pin at the left edge.
 
 The straps are 2 um of metal 4, which carries 13.6 mA at the kit's average
@@ -157,8 +157,10 @@ XRG/ptap_ring closed around its bar, with every other ring.
 | tile | 21,053 um2 | 21,053 um2 |
 
 The gate's coupling to dtail (26.3 fF) and to pb (17.4 fF) is unchanged.
-The extracted study, the spec rows and the ringing rows have not been run
-on this layout.
+The spec rows and the ringing rows have not been run on this layout. The
+extracted study (First extracted figures) was run after the driver's tail
+device in the bias mirror was widened from 20 to 32 um, which raises the
+gate's extracted wiring to 125.5 fF.
 
 ## Sign-off
 
@@ -175,23 +177,111 @@ ldo's rows still run on its schematic, because ldo holds the probe's ports
 and has no layout yet.
 
 The extracted netlist with Cc on SENSE (`signoff extract`) holds 40,258
-resistors and 1,177 capacitors, and the one with the gate pull-up 40,274
-and 1,177. VIN has 30,402 of the resistors and VSS 8,426 in the first, and
-28,954 and 9,870 in the second (counted by a resistor's first terminal),
-from the tap strips and rings, whose contacts cut the metal into short
-pieces.
+resistors and 1,177 capacitors, the one with the gate pull-up 40,274
+and 1,177, and the one with the 32 um driver tail 51,829 and 1,177. VIN
+has 30,402 of the resistors and VSS 8,426 in the first, 28,954 and 9,870
+in the second, and 40,397 and 9,870 in the third (counted by a resistor's
+first terminal), from the tap strips and rings, whose contacts cut the
+metal into short pieces.
 
 ## First extracted figures
 
-The rows' benches instantiate ldo, which is not laid out yet, so the first
-extracted figures come from a study run outside signoff:
-`studies/extracted/run.py` runs each bench on xschem's schematic netlist of
-ldo_core and on build/extracted/ldo_core.spice (`signoff extract
-signoff/ldo.toml ldo_core`, wire resistance and capacitance), each inside
-a wrapper that gives ldo_core the block's ports without the probe (now studies/core_as_ldo.spice), at tt, 27 C, 1.8 V and at the worst point of the row in
-the schematic-level sign-off run, one ngspice thread a run (extracted study
-run). The study was run with Cc's bottom plate on VOUT, in the schematic and
-the layout, and has not been rerun with it on SENSE.
+The rows' benches instantiate ldo, which is not laid out yet, so the
+extracted figures come from a study run outside signoff.
+`studies/extracted/run.py` runs the loop, small_step and probe_ldo benches
+on xschem's schematic netlist of ldo_core and on
+build/extracted/ldo_core.spice (`signoff extract signoff/ldo.toml
+ldo_core`, wire resistance and capacitance, not reduced), one ngspice
+thread a run. The loop and small_step decks see ldo_core alone under the
+block's ports (studies/core_as_ldo.spice), without the probe. probe_ldo
+needs the probe, so there ldo_core and the probe's schematic are wired as
+ldo wires them (studies/core_probe_as_ldo.spice, which the script checks
+against ldo's schematic netlist), and the bench's post script is run in
+the run folder as signoff runs it. Each bench runs at tt, 27 C, 1.8 V at 0
+and 2 mA, and at the worst points that the schematic gave with the probe
+attached, each at its own load.
+
+Every extracted run uses ngspice's KLU solver. On the previous extraction
+(40,274 resistors) it ran the loop and small_step at tt, 27 C, 1.8 V, no
+load in 15.3 and 35.5 s, against 79.3 and 201.6 s with the default sparse
+solver, and gave the same figures to four digits.
+
+### After the redamping
+
+The figures below come from one run of `python3 studies/extracted/run.py`
+with WORKERS=2 on this machine (extracted study run), on the redamped core
+with the driver's tail device at 32 um in the schematic and the layout.
+The schematic column is the core without the probe.
+
+| Bench | Load | Point | Figure | Schematic | Extracted | Limit |
+|---|---|---|---|---|---|---|
+| loop | 0 | tt, 27 C, 1.8 V | phase margin | 70.5 deg | 56.5 deg | at least 45 deg |
+| loop | 2 mA | tt, 27 C, 1.8 V | phase margin | 72.8 deg | 54.4 deg | at least 45 deg |
+| loop | 50 uA | ss, 125 C, 1.95 V | phase margin | 63.4 deg | 46.3 deg | at least 45 deg |
+| loop | 0 | ff, 125 C, 1.95 V | phase margin | 68.0 deg | 56.2 deg | at least 45 deg |
+| small_step | 0 | tt, 27 C, 1.8 V | decay ratio | 0.360 | 0.280 | at most 0.3 |
+| small_step | 2 mA | tt, 27 C, 1.8 V | decay ratio | 0.155 | 0.201 | at most 0.3 |
+| small_step | 0 | sf, -40 C, 1.95 V | decay ratio | 0.580 | 1.137 | at most 0.3 |
+| small_step | 50 uA | ss, 125 C, 1.95 V | decay ratio | 0.159 | 0.282 | at most 0.3 |
+| probe_ldo | 0 | tt, 27 C, 1.8 V | error | 7.53 mV | 7.53 mV | at most 30 mV |
+| probe_ldo | 2 mA | tt, 27 C, 1.8 V | error | 8.50 mV | 7.82 mV | at most 30 mV |
+| probe_ldo | 2 mA | sf, -40 C, 1.95 V | error | 9.69 mV | 9.16 mV | at most 30 mV |
+
+Every small_step decay ratio comes from the kick. After the steps away and
+back every signal reads 0, except the gate after the step back at ss,
+125 C on the extracted core (0.002).
+
+| Load | Point | Kick, VOUT, schematic | Kick, VOUT, extracted | Kick, gate, schematic | Kick, gate, extracted |
+|---|---|---|---|---|---|
+| 0 | tt, 27 C, 1.8 V | 0.220 | 0.211 | 0.360 | 0.280 |
+| 2 mA | tt, 27 C, 1.8 V | 0.048 | 0.201 | 0.155 | 0.198 |
+| 0 | sf, -40 C, 1.95 V | 0.252 | 1.137 | 0.580 | 0.437 |
+| 50 uA | ss, 125 C, 1.95 V | 0.102 | 0.282 | 0.159 | 0.205 |
+
+Extraction costs the loop 12 to 18 deg of phase margin at every point,
+while the crossover moves by at most 16 % (1.40 to 1.42 MHz at tt, no
+load, 29.6 to 24.8 MHz at 2 mA). At ss, 125 C, 1.95 V, 50 uA only 1.3 deg
+are left above the row. The cause is the gate net's coupling to the
+driver's tail and the bias line. In a hand check on the same decks (not
+part of the study script), the extracted capacitance between the gate,
+ea, FB or SENSE and every other net (443 fF over 96 pairs of nets), lumped
+into the schematic core, gives 60.9, 55.2, 48.1 and 61.8 deg at the four
+loop points, and the gate's share alone 59.7, 55.6, 47.4 and 60.9 deg.
+The gate's couplings to dtail (33.0 fF), pb (19.5 fF), db and tail cost 5
+to 16 deg on their own, whereas all 125.5 fF of the gate's wiring taken to
+ground costs 4 to 5 deg.
+
+The 1.137 at sf, -40 C, no load is not a growing ring. After the kick,
+VOUT's extrema about its final value are +11.8, -2.67, -1.38 and
+-1.57 mV, so the last two lie on the same side of the final value, as a
+shoulder in VOUT's recovery. The measure counts that pair because the
+earlier one is more than a tenth of the first extremum. The schematic core
+with the lumped capacitors of the hand check shows the same shoulder
+(1.140). The gate itself decays by 0.437 there.
+
+probe_ldo's error moves by at most 0.7 mV with extraction, and the kick
+that P gives the probed node stays under 0.05 mV at every point.
+
+The worst points were found with the probe attached, before the driver's
+tail was widened. On that schematic the same decks with the probe read a
+kick decay of 0.513 (sf, -40 C) and 0.339 (ss, 125 C), and on the current
+schematic 0.525 and 0.323, against 0.580 and 0.159 for the core alone. The
+probe alone moves the ss, 125 C point by more than extraction does, so the
+core's figures here do not stand in for the ringing rows, which need ldo
+extracted with the probe.
+
+With KLU, an extracted run took 23 to 31 s for the loop, 55 to 61 s for
+small_step and 360 to 771 s for probe_ldo, against 0.6 to 0.7 s, 1.9 to
+2.5 s and 18 to 31 s on the schematic. The whole study took 1,165 s on two
+workers.
+
+### Before the redamping
+
+These figures were made by the same study on the core with Cc's bottom
+plate on VOUT, before the gate was damped, in the schematic and the layout.
+The study no longer runs regulation, load_step or quiescent, and these rows
+have not been rerun. Its loop and small_step rows of that core are replaced
+by the tables above.
 
 | Bench | Load | Point | Figure | Schematic | Extracted | Limit |
 |---|---|---|---|---|---|---|
@@ -199,59 +289,51 @@ the layout, and has not been rerun with it on SENSE.
 | regulation | 0 | fs, 125 C, 1.6 V | vout | 1.2144 V | 1.2126 V | 1.164 to 1.236 V |
 | regulation | 2 mA | tt, 27 C, 1.8 V | vout | 1.1966 V | 1.1964 V | 1.164 to 1.236 V |
 | regulation | 2 mA | fs, 125 C, 1.6 V | vout | 1.1914 V | 1.1886 V | 1.164 to 1.236 V |
-| loop | 0 | tt, 27 C, 1.8 V | phase margin | 83.1 deg | 82.4 deg | at least 45 deg |
-| loop | 0 | ff, -40 C, 1.6 V | phase margin | 76.2 deg | 75.9 deg | at least 45 deg |
-| loop | 2 mA | tt, 27 C, 1.8 V | phase margin | 86.3 deg | 84.9 deg | at least 45 deg |
-| loop | 2 mA | ff, -40 C, 1.6 V | phase margin | 86.0 deg | 84.8 deg | at least 45 deg |
-| small_step | 0 | tt, 27 C, 1.8 V | decay ratio | 0 | 0 | at most 0.3 |
-| small_step | 0 | ff, 125 C, 1.95 V | decay ratio | 0 | 0 | at most 0.3 |
-| small_step | 2 mA | tt, 27 C, 1.8 V | decay ratio | 0 | 0 | at most 0.3 |
-| small_step | 2 mA | ff, 125 C, 1.95 V | decay ratio | 0 | 0 | at most 0.3 |
 | load_step | | tt, 27 C, 1.8 V | undershoot | 78.3 mV | 83.8 mV | at most 150 mV |
 | load_step | | fs, 125 C, 1.6 V | undershoot | 95.0 mV | 102.3 mV | at most 150 mV |
 | quiescent | | tt, 27 C, 1.8 V | VIN current | 23.12 uA | 23.11 uA | at most 60 uA |
 | quiescent | | ff, 125 C, 1.95 V | VIN current | 34.43 uA | 34.61 uA | at most 60 uA |
 
-small_step's worst point at schematic level reads 0 everywhere, so it is run
-at ff, 125 C, 1.95 V, where the inner loop has its least margin. No figure
-that was run moved past its limit. The largest moves are the undershoot
-(+5.5 to +7.2 mV) and VOUT at 2 mA, fs, 125 C (-2.8 mV).
+The largest moves were the undershoot (+5.5 to +7.2 mV) and VOUT at 2 mA,
+fs, 125 C (-2.8 mV).
 
 ### Gate node and inner loop
 
 The gate node's extracted wiring capacitance (every extracted capacitor on
-a piece of the gate net) is 91.6 fF, against 63.3 fF of gate capacitance of
-the pass array at the operating point on the schematic (tt, 27 C, 1.8 V,
-2 mA). The largest parts are coupling to dtail (26 fF) and to VIN (26 fF),
-most of it along the bias mirror's metal-2 tracks, where OUT3 (dtail) and
-OUT4 (gate) run side by side over its four rows. An earlier draft of the
-floorplan, with the gate devices at the far left of their row, gave
-108.9 fF.
+a piece of the gate net) is 125.5 fF with the 32 um driver tail (extracted
+study run), against 63.3 fF of gate capacitance of the pass array at the
+operating point on the schematic (tt, 27 C, 1.8 V, 2 mA). The largest
+parts are coupling to VIN (38.5 fF), to dtail (33.0 fF) and to pb
+(19.5 fF). The first core layout gave 91.6 fF, of it 26 fF to dtail, most
+of it along the bias mirror's metal-2 tracks, where OUT3 (dtail) and OUT4
+(gate) run side by side over its four rows. The coupling to dtail grew
+with the tail device (26.3 fF with the 20 um tail).
 
-The driver's -3 dB frequency, read from v(gate)/v(ea) in the closed loop at
-2 mA, falls with extraction, and the ratio of it to the inner loop's
+The driver's -3 dB frequency, read from v(gate)/v(ea) in the closed loop
+at 2 mA, halves with extraction, and its ratio to the inner loop's
 crossover (A_driver gm_pass / (2 pi C_L), gm_pass from the schematic's
-device at the same point) falls below 1:
+device at the same point) falls from above 2 to just above 1:
 
 | Point | Crossover, schematic | Driver -3 dB, schematic | Ratio | Crossover, extracted | Driver -3 dB, extracted | Ratio |
 |---|---|---|---|---|---|---|
-| ff, 125 C, 1.95 V | 35.1 MHz | 56.4 MHz | 1.60 | 37.4 MHz | 28.6 MHz | 0.76 |
-| fs, 125 C, 1.95 V | 33.3 MHz | 45.9 MHz | 1.38 | 33.1 MHz | 28.5 MHz | 0.86 |
-| tt, 27 C, 1.8 V | 35.2 MHz | 58.9 MHz | 1.68 | 36.8 MHz | 36.2 MHz | 0.99 |
+| ff, 125 C, 1.95 V | 31.6 MHz | 78.4 MHz | 2.48 | 33.3 MHz | 35.9 MHz | 1.08 |
+| fs, 125 C, 1.95 V | 29.0 MHz | 65.8 MHz | 2.27 | 28.4 MHz | 34.3 MHz | 1.21 |
+| tt, 27 C, 1.8 V | 32.2 MHz | 83.5 MHz | 2.59 | 33.4 MHz | 38.8 MHz | 1.16 |
 
-The small step nevertheless shows no second extremum on the extracted core
-at ff, 125 C, at 0 and 2 mA. The ratio is a rule of the architecture note,
-not a row; the ringing rows are the check, and they have been run extracted
-at the four points above only. The next steps are a gate net that does not
-run beside dtail in the bias mirror (a track order of the mirror generator)
-and a shorter gate track.
+The ratio is a design figure, not a row. The loop figures above point the
+same way as the first layout did: the next steps are a gate net that does
+not run beside dtail in the bias mirror (a track order of the mirror
+generator) and a shorter gate track.
 
 ### Strap drops
 
 With 2 mA at tt, 27 C, 1.8 V, the pass array's finger terminals on VIN sit
 20.5 mV below the VIN pin (37 mV at the lowest finger), and those on VOUT
 sit 20 mV above the VOUT pin (39 mV at the highest), read from the extracted
-netlist's node voltages (extracted study run). Measured that way, both
+netlist's node voltages (extracted study run on the first core layout).
+The run on the redamped core with the 32 um driver tail reads the same
+36.9 mV at the lowest finger and 39.3 mV at the highest, because the pass
+array and its straps did not change. Measured that way, both
 miss the 5 mV that the straps were meant to hold. Two hand reruns of the
 study's strap deck, printing every piece of VOUT and the pieces of VIN
 within four resistors of the fingers (not part of the study script), place
