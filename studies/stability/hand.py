@@ -50,12 +50,7 @@ PARAMETERS = ["gm", "gds", "cgg", "capbd", "cgdo", "id"]
 DECK = """\
 * operating point of the gate node
 xdut vin 0 vref en vout vout 0 0 0 0 tp 0 0 0 0 0 ldo
-vin vin 0 {vdd}
-vref vref 0 0.6
-ven en 0 {vdd}
-bload vout 0 i={iload}*tanh(max(v(vout),0)/50m)
-cload vout 0 100p
-bclamp 0 vout i=1m*max(-v(vout),0)
+""" + stability.SOURCES + """\
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6
 .control
 op

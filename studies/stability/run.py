@@ -34,15 +34,19 @@ LOADS = ["0", "50u", "200u", "500u", "1m", "2m"]
 KICK_START_S = 2e-6
 KICK_END_S = 12e-6
 
-BENCH = """\
-* loop gain at the pass gate and at SENSE, and a 100 fC kick into the gate
-xdut vin 0 vref en vout sense 0 0 0 0 tp 0 0 0 0 0 ldo
+SOURCES = """\
 vin vin 0 {vdd}
 vref vref 0 0.6
 ven en 0 {vdd}
 bload vout 0 i={iload}*tanh(max(v(vout),0)/50m)
 cload vout 0 100p
 bclamp 0 vout i=1m*max(-v(vout),0)
+"""
+
+BENCH = """\
+* loop gain at the pass gate and at SENSE, and a 100 fC kick into the gate
+xdut vin 0 vref en vout sense 0 0 0 0 tp 0 0 0 0 0 ldo
+""" + SOURCES + """\
 cwire xdut.gate 0 {cwire}
 
 * BREAKS
