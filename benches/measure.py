@@ -87,24 +87,6 @@ def loop_figures(path):
     return phase_margin(frequencies, gains)
 
 
-def voltage_loop_figures(path):
-    """Phase margin and crossing from a wrdata file of the driving node and the loop input.
-
-    The probe's voltage source is the only excitation, so the loop gain is
-    -v(driving node) / v(loop input).
-    """
-    frequencies, gains = [], []
-    for row in read_columns(path, 6):
-        if row[0] != row[3]:
-            raise MeasureError(f"{path}: the two vectors are not on one frequency grid")
-        drive, loop_input = complex(row[1], row[2]), complex(row[4], row[5])
-        if loop_input == 0:
-            raise MeasureError(f"{path}: the loop input is 0 at {row[0]:.6g} Hz")
-        frequencies.append(row[0])
-        gains.append(-drive / loop_input)
-    return phase_margin(frequencies, gains)
-
-
 # RINGING
 REVERSAL_FLOOR_V = 50e-6  # a smaller reversal makes no extremum
 LEAST_MOVE_V = 0.5e-3  # an event that moves a signal less has not reached it
