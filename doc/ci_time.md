@@ -287,3 +287,15 @@ extraction of 40,258 resistors) took 55 s, of which ngspice took 48 s: 11 s
 for the first AC sweep and its operating point, 7 s for the second sweep and
 31 s for the kick. That is about 2.7 times the 20.3 s a run measured before,
 about 3,300 core-seconds for the row's 60 points.
+
+## The core damped at the pass gate
+
+`.ci/run` on a clean clone of b06ea7f, started with an empty HOME and CI=true
+on all eight cores of this machine and nothing else running, exited 0 after
+1,785 s (29 min 45 s). pytest took 108 s (511 tests and one listed miss),
+`signoff run signoff/primitives.toml` 81 s and `signoff run signoff/ldo.toml`
+1,546 s, of which the spec 1,508 s; `make test` took 1,761 s. The ldo run
+grew from the 973 s of the last landing through the invisibility bench, which
+now runs both injections and the kick on the full extraction (51,829
+resistors with the 32 um driver tail), and the three-event small step. The
+run was not pinned to two cores.
