@@ -294,8 +294,9 @@ about 3,300 core-seconds for the row's 60 points.
 on all eight cores of this machine and nothing else running, exited 0 after
 1,785 s (29 min 45 s). pytest took 108 s (511 tests and one listed miss),
 `signoff run signoff/primitives.toml` 81 s and `signoff run signoff/ldo.toml`
-1,546 s, of which the spec 1,508 s; `make test` took 1,761 s. The ldo run
-grew from the 973 s of the last landing through the invisibility bench, which
-now runs both injections and the kick on the full extraction (51,829
-resistors with the 32 um driver tail), and the three-event small step. The
-run was not pinned to two cores.
+1,546 s, of which the spec 1,508 s; `make test` took 1,761 s, against 973 s
+for the whole CI run of the last landing. The share of each bench in that
+growth has not been measured. Since then the invisibility bench runs both
+injections and the kick on the full extraction (51,829 resistors with the
+32 um driver tail), and the small step runs three events. The run was not
+pinned to two cores.
