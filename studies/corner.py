@@ -1,7 +1,13 @@
 """Model include for one corner of the kit's combined library, as studies/corner.sh writes it."""
 
 import os
+import subprocess
 from pathlib import Path
+
+# res and cap of each locked corner
+LOCKED_RESCAP = {"tt": ("nom", "nom"), "ss": ("high", "high"), "ff": ("low", "low"), "sf": ("nom", "nom"),
+                 "fs": ("nom", "nom")}
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def corner_text(fet, res, cap, temp):
@@ -19,3 +25,14 @@ def corner_text(fet, res, cap, temp):
     lines += [f".include {path}" for path in includes]
     lines.append(f".temp {temp}")
     return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, deck, fet, res, cap, temp):
+    """ngspice on deck in folder, with the corner's models in corner.spice and one thread."""
+    folder = Path(folder)
+    (folder / "corner.spice").write_text(corner_text(fet, res, cap, temp))
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    return result

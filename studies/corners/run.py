@@ -7,7 +7,6 @@ build/schematic, and the script prints a Markdown table for doc/corners.md.
 import itertools
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +16,7 @@ BUILD = ROOT / "build" / "corners"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "studies"))
 import measure  # noqa: E402
-from corner import corner_text  # noqa: E402
+from corner import run_deck  # noqa: E402
 
 # Passives against transistors, which the locked corners pair the other way round
 CROSSINGS = [("ff", "high", "high"), ("ss", "low", "low")]
@@ -60,16 +59,13 @@ def run(point):
     tag = "_".join([bench, fet, res, str(temp), str(vdd)] + [f"{k}{v}" for k, v in params.items()])
     folder = BUILD / tag
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(corner_text(fet, res, cap, temp))
     source = (ROOT / "benches" / f"{bench}.spice").read_text().splitlines()
     body = [line for line in source[1:] if not line.startswith((".param iload=", ".param en_frac="))]
     values = {"vdd": vdd, "iload": params.get("iload", "0"), "en_frac": params.get("en_frac", "0")}
     deck = [f"* {bench} at {fet}, res and cap {res}, {temp} C, {vdd} V", ".include corner.spice",
             ".param " + " ".join(f"{k}={v}" for k, v in values.items()),
             f".include {ROOT}/build/schematic/ldo.spice"] + body
-    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    result = run_deck(folder, "\n".join(deck) + "\n", fet, res, cap, temp)
     try:
         value = figure(bench, folder, result.stdout, name)
     except measure.MeasureError as error:

@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "extracted_study"
 sys.path.insert(0, str(ROOT / "studies"))
-from corner import corner_text  # noqa: E402
+from corner import LOCKED_RESCAP, run_deck  # noqa: E402
 
 NETLISTS = {
     "schematic": ROOT / "build" / "schematic" / "ldo_core.spice",
@@ -30,8 +30,6 @@ CORE_WRAPPER = ROOT / "studies" / "core_as_ldo.spice"
 PROBE_WRAPPER = ROOT / "studies" / "core_probe_as_ldo.spice"
 PROBE_CELLS = BUILD / "probe_cells.spice"
 PYTHON = ROOT / "build" / "venv" / "bin" / "python"
-RESCAP = {"tt": ("nom", "nom"), "ss": ("high", "high"), "ff": ("low", "low"), "sf": ("nom", "nom"),
-          "fs": ("nom", "nom")}
 TYPICAL = ("tt", 27, 1.8)
 
 # KLU ran the extracted loop and small_step at tt, 27 C, 1.8 V, no load 5.2
@@ -181,10 +179,8 @@ def deck_body(bench):
     return source[0], [line for line in source[1:] if not line.startswith(".param iload=")]
 
 
-def write_deck(bench, load, point, netlist, folder):
+def deck_text(bench, load, point, netlist):
     fet, temp, vdd = point
-    res, cap = RESCAP[fet]
-    (folder / "corner.spice").write_text(corner_text(fet, res, cap, temp))
     title, body = deck_body(bench)
     deck = [title, ".include corner.spice", f".param vdd={vdd} iload={load}"]
     if netlist == "extracted":
@@ -194,8 +190,7 @@ def write_deck(bench, load, point, netlist, folder):
         deck += [f".include {PROBE_CELLS}", f".include {PROBE_WRAPPER}"]
     else:
         deck.append(f".include {CORE_WRAPPER}")
-    (folder / "deck.sp").write_text("\n".join(deck + body) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    return "\n".join(deck + body) + "\n"
 
 
 # RUNS
@@ -216,12 +211,10 @@ def run(job):
     for old in folder.iterdir():
         if old.is_file():
             old.unlink()
-    write_deck(bench, load, point, netlist, folder)
-
+    fet, temp, _ = point
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    result = run_deck(folder, deck_text(bench, load, point, netlist), fet, *LOCKED_RESCAP[fet], temp)
     spice_s = time.monotonic() - start
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     output, errors = result.stdout, []
     if result.returncode:
         errors.append(f"ngspice exit {result.returncode}, see {folder / 'ngspice.log'}")

@@ -18,14 +18,13 @@ studies/stability/run.py at the same point.
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "studies"))
 sys.path.insert(0, str(ROOT / "studies" / "stability"))
-from corner import corner_text  # noqa: E402
+from corner import LOCKED_RESCAP, run_deck  # noqa: E402
 import run as stability  # noqa: E402
 
 CLOAD_F = 100e-12
@@ -78,8 +77,6 @@ def operating_point(point, core):
     fet, temp, vdd, load = point
     folder = stability.BUILD / "_".join(["hand", fet, str(temp), str(vdd), load])
     folder.mkdir(parents=True, exist_ok=True)
-    res, cap = stability.RESCAP[fet]
-    (folder / "corner.spice").write_text(corner_text(fet, res, cap, temp))
     # The resistor's current is read through a zero-volt source in its VIN leg.
     text = stability.netlist(core, True).replace("XRG GATE VIN VSS", "XRG GATE vin_rg VSS")
     text = text.replace("XMPD GATE GATE VIN VIN", "vres VIN vin_rg 0\nXMPD GATE GATE VIN VIN", 1)
@@ -87,9 +84,7 @@ def operating_point(point, core):
     (folder / "ldo.spice").write_text(text)
     deck = DECK.replace("PRINTS", device_prints())
     deck = deck.replace("\n", f"\n.include corner.spice\n.param vdd={vdd} iload={load}\n.include ldo.spice\n", 1)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    result = run_deck(folder, deck, fet, *LOCKED_RESCAP[fet], temp)
     values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
     expected = 2 + len(DEVICES) * len(PARAMETERS)
     if len(values) != expected:

@@ -11,7 +11,6 @@ ngspice thread.
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,12 +20,10 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "studies"))
 import measure  # noqa: E402
-from corner import corner_text  # noqa: E402
+from corner import LOCKED_RESCAP, run_deck  # noqa: E402
 
 BUILD = ROOT / "build" / "stability"
 LDO = ROOT / "build" / "schematic" / "ldo.spice"
-RESCAP = {"tt": ("nom", "nom"), "ss": ("high", "high"), "ff": ("low", "low"), "sf": ("nom", "nom"),
-          "fs": ("nom", "nom")}
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPS = [-40, 27, 125]
 SUPPLIES = [1.6, 1.95]
@@ -149,18 +146,13 @@ def run(job):
     tag = "_".join([options["tag"], fet, str(temp), str(vdd), load])
     folder = BUILD / tag
     folder.mkdir(parents=True, exist_ok=True)
-    res, cap = RESCAP[fet]
-    (folder / "corner.spice").write_text(corner_text(fet, res, cap, temp))
     (folder / "ldo.spice").write_text(netlist(options["core"], options["probe"], options.get("edits", ())))
     deck = BENCH.replace("{step}", options["step"])
     deck = deck.replace("\n", f"\n.include corner.spice\n.param vdd={vdd} iload={load} cwire={options['cwire']}\n"
                         ".include ldo.spice\n", 1)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    result = run_deck(folder, deck, fet, *LOCKED_RESCAP[fet], temp)
     seconds = time.monotonic() - start
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     figures = {"seconds": seconds}
     try:
         figures["gate_pm"], figures["gate_ugf"] = measure.loop_figures(joined(folder, "gate"))
