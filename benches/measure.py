@@ -91,7 +91,7 @@ def loop_figures(path):
 REVERSAL_FLOOR_V = 50e-6  # a smaller reversal makes no extremum
 LEAST_MOVE_V = 0.5e-3  # an event that moves a signal less has not reached it
 TAIL_SHARE = 0.1  # of each window, held to the floor
-PAIR_SHARE = 0.1  # of the largest deviation, for a pair's earlier extremum
+PAIR_SHARE = 0.1  # of the largest deviation, for a pair's earlier extremum and for its swing
 WORD = re.compile(r"[a-z]\w*")
 
 
@@ -116,9 +116,17 @@ def turning_points(values, floor=REVERSAL_FLOOR_V):
 
 
 def extrema_ratio(extrema, largest):
-    """Largest ratio of successive extrema, over pairs whose earlier one is at least a tenth of largest."""
+    """Largest ratio of successive extrema, over pairs whose earlier one is at least a tenth of largest.
+
+    The swing from one extremum of a pair to the other must be a tenth of
+    largest too. Two extrema on opposite sides of the final value always
+    swing by more than the earlier one, so this leaves out only a reversal on
+    one side that is small against the event: a kink where a load ramp ends or
+    a shoulder on a slow approach, which is no cycle of a ring.
+    """
     least = PAIR_SHARE * largest
-    ratios = [abs(later) / abs(earlier) for earlier, later in zip(extrema, extrema[1:]) if abs(earlier) >= least]
+    ratios = [abs(later) / abs(earlier) for earlier, later in zip(extrema, extrema[1:])
+              if abs(earlier) >= least and abs(later - earlier) >= least]
     return max(ratios, default=0.0)
 
 

@@ -14,9 +14,11 @@ bload vout 0 i=({iload}+{istep}*(min(max((time-{t_step})/100n,0),1)-min(max((tim
 cload vout 0 100p
 
 * GATE KICK
-* 100 uA for 1 ns, short against the fastest ring seen (about 25 ns a period
-* at ff, 125 C, 2 mA), so the kick acts as a charge.
-ikick xdut.gate 0 pulse(0 100u {t_kick} 100p 100p 0.9n)
+* 100 fC into the gate: 100 uA for 1 ns, short against the fastest ring seen
+* (about 25 ns a period at ff, 125 C, 2 mA), so the kick acts as a charge.
+* ngspice drives a current source's current from its first node through the
+* source to its second, so ground comes first.
+ikick 0 xdut.gate pulse(0 100u {t_kick} 100p 100p 0.9n)
 
 * SOLVER
 * The clamp acts only below ground and the node sets are starting guesses. At

@@ -51,7 +51,7 @@ CELLS = {
 }
 # bar, length in um, port: net
 RB = ("XRB", 8, {"P": "rs", "M": "VSS", "SUB": "VSS"})
-RG = ("XRG", 17, {"P": "GATE", "M": "VIN", "SUB": "VSS"})
+RG = ("XRG", 8, {"P": "GATE", "M": "VIN", "SUB": "VSS"})
 
 # Tracks in the channel, bottom up; the supplies sit at the edges.
 CHANNEL_NETS = ["VSS", "EN", "eni", "enb", "su", "rs", "nb", "db", "da", "FB", "VREF", "EA",

@@ -50,8 +50,9 @@ CELLS = {
 }
 
 # In the pb mirror, D and E sit point-symmetric about the centre. The diode A holds
-# the middle of the two inner rows, with its 1:1 copies B and C beside it.
-PB_MIRROR_PATTERN = ["DDEDDEDDEDDD", "DDEDBACDEDDD", "DDDEDCABDEDD", "DDDEDDEDDEDD"]
+# the middle of the two inner rows, with its 1:1 copies B and C beside it and a
+# column of D through the middle.
+PB_MIRROR_PATTERN = ["DDEDDEDDDEDDD", "DDEDBADCDEDDD", "DDDEDCDABDEDD", "DDDEDDDEDDEDD"]
 
 # DIVIDERS
 # Per half (parallel strings, series units); L is the model's l of one unit.

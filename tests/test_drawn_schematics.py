@@ -41,10 +41,10 @@ def test_committed_divider_schematics_are_the_tools_drawings():
 
 
 def test_pb_mirror_devices_total_the_core_sizes():
-    # XMB3, XMB4, XMT, XMDT and XMGG: 2, 2, 2, 32 and 10 um at L = 2 um
+    # XMB3, XMB4, XMT, XMDT and XMGG: 2, 2, 2, 36 and 10 um at L = 2 um
     model, length, finger, rows, units = draw_matched_sch.MIRRORS["mirror_pfet_pb"]
     assert (model, length) == ("pfet_01v8", 2)
-    assert [2 * finger * count for count in units] == [2, 2, 2, 32, 10]
+    assert [2 * finger * count for count in units] == [2, 2, 2, 36, 10]
 
 
 # CELL SYMBOLS

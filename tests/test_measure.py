@@ -210,6 +210,37 @@ def test_pair_counts_only_from_a_tenth_of_the_largest(share, counted):
     assert measured == pytest.approx(3.0 if counted else share, rel=1e-6)
 
 
+def segments(levels, length=100, tail=450, count=1200):
+    """Values at 1.2 V plus each level in turn, reached along a quarter sine of length samples, then back to 1.2 V."""
+    values = [1.2] * count
+    k, here = 50, 0.0
+    for level in levels:
+        for step in range(length):
+            values[k + step] = 1.2 + here + (level - here) * math.sin(math.pi / 2 * step / length)
+        k, here = k + length, level
+    for step in range(tail):
+        values[k + step] = 1.2 + here * math.cos(math.pi / 2 * step / tail)
+    return [n * 1e-8 for n in range(count)], values
+
+
+@pytest.mark.parametrize("swing, counted", [(0.09, False), (0.11, True)])
+def test_one_sided_pair_counts_only_from_a_swing_of_a_tenth(swing, counted):
+    # -20 mV, back by swing times 20 mV while still below the final value, then down to -19.5 mV
+    low, high, last = -0.02, -0.02 + 0.02 * swing, -0.0195
+    times, values = segments([low, high, last])
+    measured, extrema = decay(times, values)
+    assert extrema == pytest.approx([low, high, last], abs=1e-9)
+    assert measured == pytest.approx(abs(high) / abs(low) if counted else 0, rel=1e-6)
+
+
+def test_shoulder_on_a_slow_approach_makes_no_pair():
+    # as VOUT of the extracted core after a step: -10 mV, back to -1.38 mV, a shoulder down to -1.57 mV, then settled
+    times, values = segments([-0.010, -0.00138, -0.00157])
+    measured, extrema = decay(times, values)
+    assert extrema == pytest.approx([-0.010, -0.00138, -0.00157], abs=1e-9)
+    assert measured == pytest.approx(0.138, rel=1e-6)
+
+
 def test_gate_step_wiggle_is_weighed_against_the_whole_move():
     # the gate starts 30 mV from its final value and wiggles by 0.2 mV where the edge ends
     times = [k * 1e-9 for k in range(4000)]
@@ -371,9 +402,7 @@ def test_signal_that_an_event_misses_fails(tmp_path):
         measure.ringing_figures(*paths)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a reversal of 0.09 mV where the load ramp ends, 5.7 mV from the "
-                                       "final value, is taken as a pair of extrema and reads near 1")
-def test_ramp_kink_on_a_slow_tail_makes_no_extremum():
+def test_ramp_kink_on_a_slow_tail_makes_no_pair():
     # as the gate after the step back at ss, 125 C, 1.6 V, 2 mA in the sign-off run: a 37 mV fall over
     # the load ramp, a bump where the ramp ends that reverses the fall by about 0.09 mV 5.7 mV from the
     # final value, then a 1 us tail

@@ -31,7 +31,7 @@ MIRRORS = {
     "mirror_nfet_driver": ("nfet_01v8", 0.5, 0.5, 1, (1, 24)),           # driver mirror XMNB, XMND
     "mirror_pfet_bias": ("pfet_01v8", 2, 0.5, 1, (2, 2)),                # bias mirror XMB3, XMB4
     "mirror_pfet_tail": ("pfet_01v8", 2, 0.5, 1, (2, 20)),               # XMB3 into the driver tail XMDT
-    "mirror_pfet_pb": ("pfet_01v8", 2, 0.5, 4, (2, 2, 2, 32, 10)),       # pb mirror XMB3, XMB4, XMT, XMDT, XMGG
+    "mirror_pfet_pb": ("pfet_01v8", 2, 0.5, 4, (2, 2, 2, 36, 10)),       # pb mirror XMB3, XMB4, XMT, XMDT, XMGG
 }
 
 

@@ -38,18 +38,26 @@ TYPICAL = ("tt", 27, 1.8)
 EXTRACTED_OPTIONS = [".options klu"]
 
 # BENCHES
-# Worst points of the schematic with the probe attached, each at its own load.
+# Worst points of the schematic with the probe attached, each at its own load:
+# those of the sign-off run of the core with the 58.8 kOhm pull-up and the
+# 36 um tail, then those of the core before it, which the layout note's
+# earlier table holds.
 RUNS = [
     ("loop", "0", TYPICAL),
     ("loop", "2m", TYPICAL),
+    ("loop", "2m", ("ss", 125, 1.95)),
+    ("loop", "500u", ("ss", 125, 1.95)),
     ("loop", "50u", ("ss", 125, 1.95)),
     ("loop", "0", ("ff", 125, 1.95)),
     ("small_step", "0", TYPICAL),
     ("small_step", "2m", TYPICAL),
+    ("small_step", "0", ("ff", 125, 1.95)),
+    ("small_step", "1m", ("ff", -40, 1.95)),
     ("small_step", "0", ("sf", -40, 1.95)),
     ("small_step", "50u", ("ss", 125, 1.95)),
     ("probe_ldo", "0", TYPICAL),
     ("probe_ldo", "2m", TYPICAL),
+    ("probe_ldo", "2m", ("ss", -40, 1.95)),
     ("probe_ldo", "2m", ("sf", -40, 1.95)),
 ]
 EVENTS = [f"decay_{event}_{signal}" for event in ("step", "back", "kick") for signal in ("vout", "gate")]

@@ -51,7 +51,7 @@ vsense vout sense dc 0 ac 0
 isense 0 sense dc 0 ac 0
 vgate xdut.gate xdut.xcore.gate_pass dc 0 ac 0
 igate 0 xdut.xcore.gate_pass dc 0 ac 0
-ikick xdut.gate 0 dc 0 pulse(0 100u 2u 100p 100p 0.9n 1)
+ikick 0 xdut.gate dc 0 pulse(0 100u 2u 100p 100p 0.9n 1)
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6
 
 .control
@@ -113,13 +113,14 @@ def broken(core):
 
 def netlist(core_path, with_probe, edits=()):
     text = LDO.read_text()
+    core = core_subckt(core_path or LDO)
+    text = text.replace(core_subckt(LDO), broken(core))
+    # after the break, so that an edit inside the core is kept
     for edit in edits:
         old, new = edit.split("=>")
         if old not in text:
             raise SystemExit(f"no {old!r} in the netlist")
         text = text.replace(old, new)
-    core = core_subckt(core_path or LDO)
-    text = text.replace(core_subckt(LDO), broken(core))
     if not with_probe:
         text = re.sub(r"^XPROBE .*$", "", text, flags=re.M)
     return text

@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 950 660 0 1 {name=l13 sig_type=std_logic lab=sense}
 C {devices/isource.sym} 700 600 0 0 {name=iprobe value="dc 0 ac 0"}
 C {devices/gnd.sym} 700 570 2 0 {name=l30 lab=0}
 C {devices/lab_pin.sym} 700 630 0 0 {name=l31 sig_type=std_logic lab=sense}
-C {devices/isource.sym} 700 900 0 0 {name=ikick value="pulse(0 100u \{t_kick\} 100p 100p 0.9n)"}
+C {devices/isource.sym} 700 900 2 0 {name=ikick value="pulse(0 100u \{t_kick\} 100p 100p 0.9n)"}
 C {devices/lab_pin.sym} 700 870 0 0 {name=l32 sig_type=std_logic lab=xdut.gate}
 C {devices/gnd.sym} 700 930 0 0 {name=l33 lab=0}
 N 990 50 970 50 {lab=0}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 2300 660 0 1 {name=l26 sig_type=std_logic lab=sense_core
 C {devices/isource.sym} 1700 600 0 0 {name=iprobe_core value="dc 0 ac 0"}
 C {devices/gnd.sym} 1700 570 2 0 {name=l34 lab=0}
 C {devices/lab_pin.sym} 1700 630 0 0 {name=l35 sig_type=std_logic lab=sense_core}
-C {devices/isource.sym} 1700 900 0 0 {name=ikick_core value="pulse(0 100u \{t_kick\} 100p 100p 0.9n)"}
+C {devices/isource.sym} 1700 900 2 0 {name=ikick_core value="pulse(0 100u \{t_kick\} 100p 100p 0.9n)"}
 C {devices/lab_pin.sym} 1700 870 0 0 {name=l36 sig_type=std_logic lab=gate_core}
 C {devices/gnd.sym} 1700 930 0 0 {name=l37 lab=0}
 N 2200 -10 2220 -10 {lab=fb_core}
@@ -129,6 +129,10 @@ C {devices/code_shown.sym} 1400 1080 0 0 {name=control only_toplevel=true value=
 * again by source stepping, as in the loop and small-step benches.
 * Each sweep's plot is taken by name as it is made, and the operating point
 * that keepopinfo keeps is the plot made just before it.
+* dvout_mv is the difference of two operating points, so they are solved to
+* a millionth: at the default thousandth one of them landed 0.38 mV off at
+* tt, -40 C, 1.6 V, 2 mA. The kick runs at the default again.
+option reltol=1e-6
 alter vprobe acmag=1
 alter vprobe_core acmag=1
 ac dec 20 1k 100meg
@@ -159,6 +163,7 @@ wrdata loop_core.txt v1_core i1_core v2_core i2_core
 
 * GATE KICK
 * Step bound and tolerances as in the small-step bench.
+option reltol=1e-3
 echo \\"kick $&t_kick $&t_end\\" > windows.txt
 option abstol=1e-15 chgtol=1e-18 trtol=1
 tran 40n $&t_end

@@ -115,7 +115,9 @@ array's rails are sized by the routing module for 2 mA.
 ### Gate pull-up
 
 The gate node is damped at schematic level by a pull-up resistor XRG from
-GATE to VIN (res_xhigh_po_0p35, l = 17 um, about 125 kOhm, body on VSS) and
+GATE to VIN (res_xhigh_po_0p35, l = 8 um, 58.8 kOhm at tt, 27 C, body on VSS;
+it was 17 um and 125 kOhm until row 6's probe shift called for more
+conductance, LDO core design note, Sizing) and
 a wider replica diode MPD (1.83 um instead of 1.22 um, L = 0.18 um). The
 resistor gives the gate a conductance that does not vanish at no load.
 The layout places them as follows.
@@ -210,8 +212,13 @@ solver, and gave the same figures to four digits.
 
 The figures below come from one run of `python3 studies/extracted/run.py`
 with WORKERS=2 on this machine (extracted study run), on the redamped core
-with the driver's tail device at 32 um in the schematic and the layout.
-The schematic column is the core without the probe.
+with the driver's tail device at 32 um and XRG at 125 kOhm in the schematic
+and the layout. The schematic column is the core without the probe. That
+run's kick drew its 100 fC out of the gate, the opposite sense to the one
+the benches now use (LDO core design note, Probe and kick), so its
+small_step column reads the large-signal recovery at no load. This study
+has not been rerun on the core with the 36 um tail and the 58.8 kOhm
+resistor.
 
 | Bench | Load | Point | Figure | Schematic | Extracted | Limit |
 |---|---|---|---|---|---|---|

@@ -37,9 +37,9 @@ core, kept as studies/enable/ldo_core_before.spice.
 | Enable switches | ME1 to ME3 | nfet 0.42/0.15; pfet 0.42/0.15; ME3 pfet 1/0.15 | enb clears nb; eni low lifts pb and pulls the pass gate to VIN |
 | EA | XPB (C); XEA; XLOAD | pfet 2/2; pfet_01v8_lvt 6.5/4 each; nfet_01v8 4/4 each | five-transistor OTA, FB on the diode side |
 | EA speed-up | MSE | pfet 0.42/0.5, gate at the pass gate | adds a copy of the pass current to the EA tail |
-| Driver | XPB (D); XDRV | pfet 32/2; pfet_01v8_lvt 8/1 and 32/1 | pair steered by ea against VREF |
+| Driver | XPB (D); XDRV | pfet 36/2; pfet_01v8_lvt 8/1 and 32/1 | pair steered by ea against VREF |
 | Driver mirror | XDMIR | nfet_01v8 units of 1/0.5, 1 and 24 | MD1's current, times 24, sunk from the gate node |
-| Gate node | MPD; XRG; XPB (E) | pfet 1.83/0.18 diode; xhigh_po 17 um, 125 kOhm; pfet 10/2 | 1:30 copy of the pass array; pull-up resistor to VIN; standing pull-up |
+| Gate node | MPD; XRG; XPB (E) | pfet 1.83/0.18 diode; xhigh_po 8 um, 58.8 kOhm at tt, 27 C; pfet 10/2 | 1:30 copy of the pass array; pull-up resistor to VIN; standing pull-up |
 | Pass | XPASS | pfet_01v8 55/0.18, 11 fingers of 5 um | pass array |
 | Compensation | XCC | four cap_mim_m3_1 units of 17.5 x 17.5 um, 2.49 pF | top plate on ea, bottom plate on SENSE |
 | Divider | XDIV | res_xhigh_po_0p35, 17 um units, 15 dummies | five strings of five units per half, 125 kOhm and 149 um2 of body per half |
@@ -56,9 +56,10 @@ to ea sees an inverting driver plus pass device.
 The gate node is loaded by MPD, a diode-connected pfet of the pass array's
 length and 1/30 of its width (1.83 um against 55 um), so part of the gate
 conductance is a 1:30 copy of the pass device's gm and follows the load.
-XRG, a 125 kOhm resistor from the gate to VIN, adds a conductance that does
+XRG, a 58.8 kOhm resistor from the gate to VIN, adds a conductance that does
 not vanish at no load, where MPD carries only a thirtieth of the divider's
-current (see Stability at the pass gate). The mirror's output E (XPB) adds a
+current. It is sized so that the probe's gate channel moves the loop by less
+than row 6's 2 deg (see Stability at the pass gate). The mirror's output E (XPB) adds a
 standing pull-up of about 5 uA. With XRG it keeps current in MND and MD1 at
 no load, and it lifts the gate to VIN when the driver is off, so hot leakage
 cannot build up at the output. MD2 is four times wider than MD1 to move the pair's switching
@@ -86,46 +87,57 @@ and shutdown).
 
 ## Results at schematic level
 
-All from the sign-off run (`signoff run signoff/ldo.toml` on commit 15ebcca
-with its pending list, the core damped at the pass gate and Cc on SENSE).
-Every binding and project row is met on the schematic at every corner and
-condition except the two ringing rows. Rows 6 (probe_dvout, probe_dpm) run
-with ldo_core extracted and are given in the reconstruction note.
+All from the sign-off run of the present core (`signoff run
+signoff/ldo.toml` with its pending list, Cc on SENSE, MPD 1:30, XRG at
+58.8 kOhm and the driver tail at 36 um; 21.5 min on eight cores). Every
+binding and project row is met on the schematic at every corner and
+condition. Rows 6 (probe_dvout, probe_dpm) run with ldo_core extracted and
+are given in the reconstruction note.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| vout | 1.164 to 1.236 V | 1.2189 V | fs, 125 C, 1.6 V, 0 mA | 1.1912 to 1.2189 V |
-| vout_mismatch | 1.164 to 1.236 V | 1.2274 V | tt, 125 C, 1.6 V, 0 mA, sample 27 | 1.1803 to 1.2274 V |
-| undershoot | at most 150 mV | 105.5 mV | fs, 125 C, 1.6 V | 57.2 to 105.5 mV |
-| phase_margin | at least 45 deg | 65.4 deg | ss, 125 C, 1.95 V, 2 mA | 65.4 to 93.7 deg |
-| phase_margin_midload | at least 45 deg | 61.3 deg | ss, 125 C, 1.95 V, 0.05 mA | 61.3 to 77.4 deg |
-| ringing | at most 0.3 | 1.0155 (missed at 18 points) | ss, 125 C, 1.6 V, 2 mA | 0.079 to 1.0155 |
-| ringing_midload | at most 0.3 | 0.3227 (missed at 1 point) | ss, 125 C, 1.95 V, 0.05 mA | 0.088 to 0.3227 |
-| quiescent | at most 60 uA | 47.5 uA | ff, 125 C, 1.95 V | 26.6 to 47.5 uA |
+| vout | 1.164 to 1.236 V | 1.2167 V | fs, 125 C, 1.6 V, 0 mA | 1.1912 to 1.2167 V |
+| vout_mismatch | 1.164 to 1.236 V | 1.2269 V | tt, 125 C, 1.6 V, 0 mA, sample 27 | 1.1803 to 1.2269 V |
+| undershoot | at most 150 mV | 99.6 mV | fs, 125 C, 1.6 V | 47.9 to 99.6 mV |
+| phase_margin | at least 45 deg | 65.5 deg | ss, 125 C, 1.95 V, 2 mA | 65.5 to 94.6 deg |
+| phase_margin_midload | at least 45 deg | 63.0 deg | ss, 125 C, 1.95 V, 0.5 mA | 63.0 to 78.1 deg |
+| ringing | at most 0.3 | 0.173 | ff, 125 C, 1.95 V, 0 mA | 0.052 to 0.173 |
+| ringing_midload | at most 0.3 | 0.100 | ff, -40 C, 1.95 V, 1 mA | 0.031 to 0.100 |
+| quiescent | at most 60 uA | 54.8 uA | ff, 125 C, 1.95 V | 34.9 to 54.8 uA |
 | startup | 1.164 to 1.236 V | 1.1912 V | fs, 125 C, 1.6 V | 1.1912 to 1.1985 V |
 | startup_en_late | 1.164 to 1.236 V | 1.1912 V | fs, 125 C, 1.6 V | 1.1912 to 1.1985 V |
 | startup_en_repeat | 1.164 to 1.236 V | 1.1912 V | fs, 125 C, 1.6 V | 1.1912 to 1.1985 V |
 | shutdown | at most 2 uA | 0.068 uA | fs, 125 C, 1.95 V | 0.0001 to 0.068 uA |
 | shutdown_en_level | at most 2 uA | 0.149 uA | ff, 125 C, 1.95 V | 0.0007 to 0.149 uA |
-| en_level_vout | 1.164 to 1.236 V | 1.2189 V | fs, 125 C, 1.6 V, 0 mA | 1.1912 to 1.2189 V |
+| en_level_vout | 1.164 to 1.236 V | 1.2167 V | fs, 125 C, 1.6 V, 0 mA | 1.1912 to 1.2167 V |
 | en_level_ripple | at most 5 mV | 0 | every point | 0 |
 
 The phase margins are read by the loop bench's Tian probe between VOUT and
 SENSE, which with Cc on SENSE opens the Miller loop as well as the divider.
 The ringing rows read successive extrema of VOUT and of the gate after each
-200 uA step and after a 100 fC kick into the gate. Of the 19 points over 0.3,
-17 are the gate after the kick at no load (0.300 to 0.525, see Stability at
-the pass gate), one is VOUT after the kick at 50 uA (0.3227), and one, 1.0155,
-is a 0.09 mV reversal of the gate where the 100 ns load ramp ends, 5.7 mV
-from its final value, which the measure takes as a pair of extrema (a listed
-miss in its tests). Every step elsewhere reads at most 0.062. A peak-to-peak
-of 0 means that VOUT's least and greatest value over the last 80 us agree to
-the printed digits.
+200 uA step and after a 100 fC kick into the gate; the worst reading of
+every point is the kick's. A peak-to-peak of 0 means that VOUT's least and
+greatest value over the last 80 us agree to the printed digits.
 
-The quiescent current rose from 34.4 uA with the driver tail at 32 um
-(1.6 times its old width) and the gate pull-up resistor, which draws its
-VSG/R at no load. The undershoot rose from 95.0 to 105.5 mV at the same
-point. Which of the three changes moved it has not been traced.
+Two changes to the ringing measure and its bench came with this run. The
+kick had drawn its charge out of the gate (Stability at the pass gate,
+Probe and kick), and the gate then read 0.300 to 0.525 at the no-load
+points, the core's large-signal recovery rather than a ring. And a kink of
+0.09 mV in the gate where the 100 ns load ramp ends, 5.7 mV from its final
+value, read 1.0155 as a pair of extrema at ss, 125 C, 1.6 V, 2 mA; a pair
+now counts only when the swing between its two extrema is a tenth of the
+event's largest deviation too, which a ring about the final value always
+has (tests/test_measure.py holds that case, a shoulder like the extracted
+core's and a one-sided pair just either side of the tenth). With 1.6 pF from
+the gate to VIN (the planted gate_cap_vin case) the ringing row misses at 44
+of its 60 points, up to 1.67 (ss, 125 C, 1.95 V, no load), so the faults
+check catches it.
+
+The quiescent current rose from 34.4 uA, before the gate was damped, to
+47.5 uA with the 32 um driver tail and the 125 kOhm pull-up resistor, and to
+54.8 uA with the 36 um tail and the 58.8 kOhm resistor, which draws its
+VSG/R at no load. The undershoot fell from 105.5 to 99.6 mV at the same
+point; which of the two changes moved it has not been traced.
 
 The library's cells draw the matched devices as two-finger units with end
 dummies (the EA pair in fingers of 1.625 um, the bias mirror in fingers of
@@ -142,14 +154,18 @@ notes (sign-off run).
 
 | Row | Limit | Result | Where it misses |
 |---|---|---|---|
-| dropout | at most 200 mV | 264 to 565 mV | every corner and temperature; worst ff, 125 C |
-| line_regulation | at most 5 mV/V | 0.96 to 12.4 mV/V | fs, 125 C |
-| psrr_10k | at least 40 dB | 31.9 to 56.1 dB | fs, 125 C, 1.6 V |
+| dropout | at most 200 mV | 258 to 566 mV | every corner and temperature; worst tt, -40 C |
+| line_regulation | at most 5 mV/V | 1.05 to 12.4 mV/V | fs, 125 C |
+| psrr_10k | at least 40 dB | 31.9 to 56.2 dB | fs, 125 C, 1.6 V |
 
-These are the figures of the core damped at the pass gate. The paragraph
-below describes the run before that change (dropout 249 to 510 mV, line
-regulation 0.51 to 11.6 mV/V, PSRR 32.8 to 56.8 dB); the new worst dropout,
-565 mV at ff, 125 C, has not been checked for a false DC solution.
+These are the figures of the present core (sign-off run of Results at
+schematic level). Two dropout points, 566 mV at tt, -40 C and 495 mV at ss,
+125 C, stand far above the other thirteen (258 to 362 mV) and have not been
+checked for a false DC solution. On the core with the 125 kOhm resistor and
+the 32 um tail the run gave 264 to 565 mV, 0.96 to 12.4 mV/V and 31.9 to
+56.1 dB. The paragraph below describes the run before the gate was damped
+(dropout 249 to 510 mV, line regulation 0.51 to 11.6 mV/V, PSRR 32.8 to
+56.8 dB).
 
 Dropout is set by the array size, which the planted fault and the 25 to
 35 % rule hold at 55 um (L = 0.18 um), and by the driver's floor. The
@@ -326,12 +342,12 @@ crossovers and the 100 fC kick's decay ratio on the gate and on VOUT, with
 the small-step bench's measure and kick.
 
 The two breaks agree. On the committed core with the probe attached and no
-stand-in, at ss, 27 C, 1.95 V, no load, the SENSE break (the loop bench,
-`signoff sim`) and the gate break (stability run) read 66.4 and 66.4 deg,
-with crossovers of 1.32 and 1.33 MHz. Over the 180 points of the stability
-run with the stand-in, the SENSE break reads 0.1 deg below to 5.9 deg above
-the gate break, the most at 2 mA (ff, 125 C, 1.6 V), where the loop through
-the EA tail copy MSE stays closed at SENSE.
+stand-in, at ss, 27 C, 1.95 V, no load, the SENSE break (the loop bench in
+the sign-off run) and the gate break (stability run) read 73.29 and
+73.42 deg, with crossovers of 1.162 and 1.166 MHz. Over the 180 points of
+the stability run with the stand-in, the SENSE break reads 0.2 deg below to
+6.0 deg above the gate break, the most at 2 mA (ff, 125 C, 1.6 V), where the
+loop through the EA tail copy MSE stays closed at SENSE.
 
 ### The gate pole against the Miller crossover
 
@@ -355,17 +371,17 @@ committed core with the probe and the 150 fF stand-in:
 
 | Point | G | A | gm(pass) | C_gate | fg | fm | fc by hand | fc simulated | Margin by hand | Simulated |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V, no load | 14 uS | 11.8 | 0.073 mS | 419 fF | 5.3 MHz | 24 MHz | 1.38 MHz | 1.36 MHz | 72.1 deg | 63.5 deg |
-| tt, 27 C, 1.8 V, 2 mA | 329 uS | 2.8 | 7.39 mS | 419 fF | 125 MHz | 132 MHz | 32.6 MHz | 29.4 MHz | 61.6 deg | 63.2 deg |
-| ss, 125 C, 1.95 V, no load | 10.4 uS | 10.5 | 0.054 mS | 434 fF | 3.8 MHz | 14 MHz | 0.90 MHz | 1.01 MHz | 73.1 deg | 60.8 deg |
-| ff, 125 C, 1.95 V, 2 mA | 305 uS | 2.9 | 6.98 mS | 427 fF | 113 MHz | 126 MHz | 32.4 MHz | 28.8 MHz | 59.6 deg | 59.9 deg |
+| tt, 27 C, 1.8 V, no load | 23.8 uS | 10.4 | 0.073 mS | 418 fF | 9.1 MHz | 35 MHz | 1.22 MHz | 1.23 MHz | 80.3 deg | 70.8 deg |
+| tt, 27 C, 1.8 V, 2 mA | 340 uS | 2.9 | 7.39 mS | 419 fF | 129 MHz | 141 MHz | 34.3 MHz | 30.9 MHz | 61.5 deg | 62.9 deg |
+| ss, 125 C, 1.95 V, no load | 18.7 uS | 8.1 | 0.054 mS | 432 fF | 6.9 MHz | 19 MHz | 0.69 MHz | 0.80 MHz | 82.2 deg | 68.4 deg |
+| ff, 125 C, 1.95 V, 2 mA | 316 uS | 3.0 | 6.98 mS | 428 fF | 118 MHz | 134 MHz | 33.6 MHz | 30.0 MHz | 59.9 deg | 60.0 deg |
 
-The crossovers agree within 13 %, and at 2 mA the margins within 1.6 deg.
-At no load the hand figure is 9 to 12 deg high. It takes the gate as one pole;
+The crossovers agree within 14 %, and at 2 mA the margins within 1.4 deg.
+At no load the hand figure is 9.5 to 14 deg high. It takes the gate as one pole;
 a second lag near the crossover at no load (the pass device's gate-drain
 capacitance into the weakly held VOUT, or the EA output's own pole) has not
-been traced. At no load the gate pole sits only four times above the
-crossover, where a tenth of the gate conductance (MPD's, a thirtieth of the
+been traced. At no load the gate pole sits seven to nine times above the
+crossover (four to five times with the 125 kOhm resistor), where a tenth of the gate conductance (MPD's, a thirtieth of the
 divider's 5 uA) used to leave it at about the crossover itself: on the core
 before this change the stability run read 20.4 deg at ss, 125 C, 1.95 V, no
 load.
@@ -385,53 +401,114 @@ line below is one stability run over the grid named.
 | MPD 1:22 and XRG 125 kOhm | all | 61.4 deg | out of regulation at sf, -40 C, 1.6 V, 2 mA (VOUT 1.152 V) |
 | MPD 1:30 and XRG 125 kOhm | all | 55.7 deg (ss, 125 C, 1.95 V, 50 uA) | regulates to 2.2 mA at sf, -40 C, 1.6 V |
 | MPD 1:30 and XRG 100 kOhm | all | 56.5 deg | 2.2 mA out of regulation at sf, -40 C, 1.6 V |
-| MPD 1:30, XRG 125 kOhm, driver tail 32 um (built) | all | 54.9 deg (ss, 125 C, 1.95 V, 1 mA) | regulates to 2.4 mA at sf and ss, -40 C, 1.6 V |
+| MPD 1:30, XRG 125 kOhm, driver tail 32 um | all | 54.9 deg (ss, 125 C, 1.95 V, 1 mA) | regulates to 2.4 mA at sf and ss, -40 C, 1.6 V; the probe moves the SENSE-break margin by 2.81 deg without the stand-in |
 | MPD 1:30, XRG 125 kOhm, pull-up moved into the driver tail | all | 55.1 deg | VOUT 1.2429 V at fs, 125 C, 1.6 V, no load |
+| MPD 1:30, XRG 58.8 kOhm (8 um), driver tail 36 um (built) | all | 54.99 deg (ss, 125 C, 1.95 V, 1 mA) | regulates to 2.4 mA at sf and ss, -40 C, 1.6 V; quiescent current 54.8 uA at ff, 125 C, 1.95 V |
 
 Moving the pull-up's 10 um output into the driver tail would have bought drive
 at no cost in quiescent current, but the larger tail makes the lvt MD1 leak
 more at 125 C, and without the standing pull-up the gate then sits low
 enough that the hot pass leakage lifts VOUT past row 1. A smaller resistor or
-a wider replica raises the margin but costs drive: the resistor draws VSG/R,
-about 12 uA at full load, and MPD a thirtieth of the pass current, and MND
-must sink both at the driver's floor. The core before this change regulated
-up to 2.4 mA at sf and ss, -40 C, 1.6 V, and with MPD 1:30 and XRG only to
-2.2 mA (VOUT 1.1912 and 1.1932 V), with 2.3 mA out of regulation at sf. The
-driver tail (XPB's output D) therefore grew from 20 to 32 um, so that MND
-can sink 1.6 times as much at the floor; both corners regulate at 2.4 mA
-again (VOUT 1.1923 and 1.1937 V, stability run at those points). The tail
-runs at every load, so it adds to the quiescent current (Results at
-schematic level). The larger tail raised the driver's gain at the middle
-loads, and the least margin fell from 55.7 to 54.9 deg, 0.1 deg under the
-aim. A 1:27 replica (MPD 2.0 um) gives 57.0 deg at the weakest points but
-leaves sf, -40 C, 1.6 V out of regulation at 2.4 mA, so we kept 1:30 and the
-drive.
+a wider replica raises the margin but costs drive: the resistor draws VSG/R
+at full load, and MPD a thirtieth of the pass current, and MND must sink both
+at the driver's floor. With MPD 1:30 and XRG at 125 kOhm the core regulated
+only to 2.2 mA at sf and ss, -40 C, 1.6 V (VOUT 1.1912 and 1.1932 V), with
+2.3 mA out of regulation at sf, so the driver tail (XPB's output D) grew
+from 20 to 32 um, so that MND can sink 1.6 times as much at the floor. The
+larger tail raised the driver's gain at the middle loads, and the least
+margin fell from 55.7 to 54.9 deg. A 1:27 replica (MPD 2.0 um) gives
+57.0 deg at the weakest points but leaves sf, -40 C, 1.6 V out of regulation
+at 2.4 mA, so we kept 1:30 and the drive.
+
+On the schematic that core still let the probe move the loop by more than
+row 6's 2 deg: 2.81 deg at the SENSE break without the stand-in (sf, -40 C,
+1.95 V, no load; `signoff sim signoff/ldo.toml invisibility --schematic`
+read 2.80 deg and 11 of 60 points over 2 deg) and 2.4 deg at the gate break
+with it. With ldo_core extracted in both blocks, as the sign-off run has it,
+row 6 read 1.765 deg; why the extracted pair moves less has not been
+traced. The probe's gate channel puts M1 and M1p, 4 um2 each,
+on the gate. At no load
+M1's channel is inverted (the gate sits near 1 V, M1's source at VSS), M1
+holds M1p's source and body at VSS, and M1p's gate is in accumulation, so
+the two add close to their full oxide capacitance. Tying M1's gate to VSS in
+the study's netlist took 2.4 deg of the 2.81 deg shift away, and tying M1p's
+1.5 deg (the two overlap, since M1 off also lets M1p's body float). Both are
+at the least area that the error budget allows (the plan, Probe), so the
+core must carry them.
+
+The shift falls as the gate's conductance rises, and the resistor is the
+only part of that conductance that does not follow the load. The lines below
+are stability runs with `--edit` on the XRG line and on the pb mirror's XMD
+line of the netlist of the 32 um core. "Shift" is the SENSE-break margin
+without the probe less that with it, without the stand-in, at sf, ss and tt,
+-40, 27 and 125 C, 1.95 V, no load. "Drive" is VOUT at sf, -40 C, 1.6 V,
+2.4 mA. "Margin" is the least gate-break margin with the stand-in at ss and
+ff, 125 C, 1.95 V, 50 uA to 2 mA. "Iq" is the VIN current at ff, 125 C,
+1.95 V, no load, from an operating point of the run's netlist. "Hot" is VOUT
+at fs, 125 C, 1.6 V, no load.
+
+| XRG | Tail | Shift | Drive | Margin | Iq | Hot |
+|---|---|---|---|---|---|---|
+| 125 kOhm (17 um) | 32 um | 2.81 deg | 1.1923 V | 54.9 deg (whole grid) | 47.5 uA | 1.2189 V |
+| 88 kOhm (12 um) | 32 um | 2.28 deg | out of regulation | 55.0 deg | | 1.2167 V |
+| 73 kOhm (10 um) | 32 um | 2.00 deg | out of regulation | 55.2 deg | | 1.2155 V |
+| 66 kOhm (9 um) | 32 um | 1.86 deg | out of regulation | | | 1.2148 V |
+| 66 kOhm, standing pull-up removed | 32 um | 1.60 deg | out of regulation | | | 1.2278 V |
+| 81 kOhm (11 um), standing pull-up removed | 32 um | 1.79 deg | 1.1913 V | | | 1.2330 V |
+| 73 kOhm | 36 um | 2.02 deg | 1.1927 V | 54.8 deg | 53.2 uA | |
+| 73 kOhm | 40 um | 2.03 deg | 1.1938 V | 54.5 deg | | 1.2219 V |
+| 66 kOhm | 36 um | 1.86 deg | 1.1922 V | 54.9 deg | 53.9 uA | 1.2177 V |
+| 66 kOhm | 40 um | 1.87 deg | 1.1936 V | 54.6 deg | 57.0 uA | 1.2208 V |
+| 58.8 kOhm (8 um, built) | 36 um | 1.71 deg | 1.1913 V | 54.99 deg | 54.8 uA | 1.2167 V |
+| 58.8 kOhm | 38 um | 1.71 deg | 1.1927 V | 54.8 deg | 56.3 uA | 1.2182 V |
+| 58.8 kOhm | 40 um | 1.71 deg | 1.1933 V | 54.7 deg | 57.9 uA | 1.2197 V |
+| 52 kOhm (7 um) | 36 um | 1.53 deg | out of regulation | 55.1 deg | 55.9 uA | 1.2156 V |
+| 66 kOhm, MPD 1:33 | 32 um | 1.86 deg | 1.1921 V | 52.1 deg | | 1.2148 V |
+
+The resistances are at tt, 27 C (58.8 and 125.2 kOhm by an operating point
+of the two lone resistors; the others scaled by length). Without the
+standing pull-up the hot VOUT climbs toward row 1's 1.236 V, and a wider
+tail buys drive at the cost of margin and quiescent current, so the built
+core takes 8 um and 36 um: the shift falls to 1.71 deg and the drive and
+the hot VOUT hold. The least gate-break margin over the whole grid is
+54.99 deg (ss, 125 C, 1.95 V, 1 mA), 0.01 deg under the 55 deg aim; the
+7 um resistor would reach 55.1 deg but loses the 2.4 mA drive at sf.
 
 ### Probe and kick
 
-Without the probe the least gate-break margin over the same grid is 55.9 deg,
-and the probe moves the margin by at most 2.4 deg (sf, -40 C, 1.95 V, no
-load, 62.1 against 64.5 deg), over the 2 deg that the design aimed at. Row 6
-judges the same difference at the SENSE break without the stand-in (Results
-at schematic level).
+On the built core the probe moves the gate-break margin with the stand-in by
+at most 1.80 deg (sf, -40 C, 1.95 V, 50 uA, 63.73 against 65.53 deg;
+stability runs with and without the probe), within the 2 deg aimed at.
+Without the stand-in, at the SENSE break, it moves it by at most 1.71 deg at
+the loads of row 6 (no load and 2 mA), but by 2.16 deg at 50 uA
+(sf, -40 C, 1.95 V, 70.06 against 72.23 deg), a load that row 6 does not
+run. That point is listed in signoff/pending with row 6.
 
-With the stand-in the kick decay ratio is at most 0.33 at every loaded point,
-but at no load it reads up to 0.50 on the gate (sf, -40 C, 1.95 V). This is not a ring. The 1 ns kick moves the gate by about 0.5 V,
-where the pass device carries milliamperes for the 10 ns that the gate takes
-to recover, and VOUT rises by 16 mV. The loop then holds the gate up to 256 mV
-above its final value while Cc pulls VOUT back, and the next extremum is 5 mV
-(VOUT: +16.4, then -3.8 mV). The first pair of the gate's extrema is
-therefore a large-signal recovery, and its ratio barely moves with the gate's
-conductance: with XRG at 45 kOhm it still read 0.34 at sf, -40 C, 1.95 V, no
-load (small-step bench on a scratch copy of the tree). We have not found a
-lever that brings it under 0.3 within the quiescent current and the drive,
-so the ringing rows stand in signoff/pending with their figures.
+The kick is 100 fC into the gate, the sense in which P's rising edge couples
+into the probed node through M1. Until this change the benches drew the
+charge out of the gate instead: ngspice drives a current source's current
+from its first node to its second through the source, and the kick's source
+had the gate first. Drawn out of the gate at no load, the 1 ns kick moved
+the gate down by about 0.5 V, the pass device carried milliamperes for the
+10 ns that the gate took to recover, and VOUT rose by 16 mV. With no sink at
+the output the loop then held the gate up to 261 mV above its final value
+while the divider discharged the load, so the gate read 0.21 to 0.53 (sf,
+-40 C, 1.95 V) on the core with the 125 kOhm resistor, a large-signal
+recovery rather than a ring. Into the gate at no load the kick turns the
+pass device off, and VOUT can lose at most the divider's current while the
+gate recovers; every point then reads at most 0.2 on the gate and on VOUT
+with the stand-in (stability runs). The large-signal recovery from a
+charge drawn out of the gate is what a fast load release looks like to this
+LDO, and no row judges it.
 
 The kick on the running LDO is also what the probe gives the gate when P
-rises. With this core the gate comes within 1 mV of its value at the end of
-the decay 0.24 to 0.39 us after P rises at ss, 27 C, sf, -40 C and ff, 125 C,
-1.95 V, no load (probe_ldo through `signoff sim`), against 1.10 us before, so
-the 1 us blanking of probe_ldo is kept with a margin of 2.5.
+rises. On the core with the 125 kOhm resistor the gate came within 1 mV of
+its value at the end of the decay 0.24 to 0.39 us after P rose at ss, 27 C,
+sf, -40 C and ff, 125 C, 1.95 V, no load (probe_ldo through `signoff sim`),
+so the 1 us blanking of probe_ldo was kept. That was not rerun on the built
+core, whose gate conductance at no load is higher; probe_ldo's row, which
+compares each reading with the node before P rises, holds on it (Results at
+schematic level).
 
 The plan's figure of 20 mS for gm_pass at 2 mA is too high for this kit:
 the 55 um array gives 6.8 to 7.4 mS, because at 2 mA it runs at gm/Id of

@@ -573,15 +573,26 @@ first AC sweep with keepopinfo, with gmin at 3e-12 S and KLU, as before. With th
 
 | Row | Limit | Worst, ldo_core extracted | Where | Range |
 |---|---|---|---|---|
-| probe_dvout | at most 2 mV | 0.0096 mV | ss, 27 C, 1.6 V, 2 mA | 0 to 0.0096 mV |
-| probe_dpm | at most 2 deg | 1.765 deg | ss, -40 C, 1.95 V, no load | 0.009 to 1.765 deg |
+| probe_dvout | at most 2 mV | 0.00011 mV | tt, 27 C, 1.6 V, no load | 0 to 0.00011 mV |
+| probe_dpm | at most 2 deg | 1.47 deg | ss, -40 C, 1.95 V, no load | 0.010 to 1.47 deg |
 
-These come from the sign-off run of commit 15ebcca (LDO core design note, Results at schematic level). The
-lowest margins there are 48.2 deg (ldo) and 48.6 deg (ldo_core), both at sf, 125 C, 1.95 V, 2 mA, with the
-extracted core's 113 fF of gate wiring. At no load the probe moves the margin most, 1.5 to 1.8 deg at the cold
-points at 1.95 V, where the gate pole sits nearest the Miller loop's crossover. The kick's decay ratio reads
-up to 1.24 (ldo) and 1.13 (ldo_core) at sf, -40 C, 1.95 V, no load on the extracted core; no row holds it, and
-the ringing rows judge ldo's own kick on the schematic.
+These come from `signoff sim -j 4 signoff/ldo.toml invisibility` on the core
+with the 58.8 kOhm gate pull-up and the 36 um driver tail, with the
+operating points solved to a relative tolerance of a millionth. At the
+default thousandth the sign-off run of the same core read 0.377 mV at tt,
+-40 C, 1.6 V, 2 mA, where one block's operating point landed 0.38 mV from
+the other's; with the tighter tolerance the two agree to 0.03 uV there. The
+lowest margins are 47.9 deg (ldo) and 48.2 deg (ldo_core), both at sf,
+125 C, 1.95 V, 2 mA, with the extracted core's gate wiring. The kick, now
+into the gate, reads at most 0.282 (ldo) and 0.264 (ldo_core) at sf, -40 C,
+1.95 V, no load on the extracted core; no row holds it, and the ringing rows
+judge ldo's own kick on the schematic. On the schematic of both blocks
+(`--schematic`) the probe moves the margin by up to 1.71 deg at these loads
+(LDO core design note, Probe and kick).
+
+On the core with the 125 kOhm pull-up and the 32 um tail, the sign-off run
+of commit 15ebcca read 0.0096 mV and 1.765 deg, and on the schematic of both
+blocks the probe moved the margin by 2.80 deg (sf, -40 C, 1.95 V, no load).
 
 Before Cc moved to SENSE the bench read only the outer loop, and its worst dpm_deg was 0.479 deg on the
 schematic and 0.480 deg with ldo_core extracted (sf, -40 C, 1.95 V, 2 mA), by voltage injection alone.
