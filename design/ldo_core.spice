@@ -26,7 +26,7 @@ XLOAD da EA VSS VSS mirror_nfet_ea_load
 * DRIVER: lvt pair steered by EA against VREF, EA side mirrored into the gate diode
 XDRV db VSS EA VREF dtail VIN diff_pair_pfet_lvt_driver
 XDMIR db GATE VSS VSS mirror_nfet_driver
-XMPD GATE GATE VIN VIN sky130_fd_pr__pfet_01v8 W=1.83 L=0.18 nf=1 m=1
+XMPD GATE GATE VIN VIN sky130_fd_pr__pfet_01v8 W=1.86 L=0.18 nf=1 m=1
 XRG GATE VIN VSS sky130_fd_pr__res_xhigh_po_0p35 L=8 mult=1 m=1
 * PASS
 XPASS VOUT GATE VIN pass_array_ldo_ring

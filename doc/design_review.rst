@@ -190,8 +190,8 @@ The third review ran short simulations on the schematic and on the extracted cor
      - Test or run
    * - 18
      - With Cc on VOUT the Tian probe read the outer loop only (84.5 deg) while the pass-gate break gave 38.5 deg, 33.5 deg with the probe and 24.9 deg with 150 fF more on the gate.
-     - Cc's bottom plate on SENSE, in the schematic and the layout. The gate node carries a 58.8 kOhm pull-up resistor to VIN and a 1:30 replica (was 1:45 and no resistor), and the driver tail grew from 20 to 36 um to keep the drive to 2.4 mA.
-     - Stability run with the probe and a 150 fF stand-in, 180 points: least gate-break margin 54.99 deg (was 20.4 deg), 0.01 deg under the 55 deg aimed at. Without the stand-in the loop bench and the gate break agree at ss, 27 C, 1.95 V, no load. Row 3 in the sign-off run: see the LDO core design note, Results at schematic level.
+     - Cc's bottom plate on SENSE, in the schematic and the layout. The gate node carries a 58.8 kOhm pull-up resistor to VIN and a 1:29.6 replica (was 1:45 and no resistor), and the driver tail grew from 20 to 36 um to keep the drive to 2.4 mA.
+     - Stability run with the probe and a 150 fF stand-in, 180 points: least gate-break margin 55.50 deg (was 20.4 deg) against the 55 deg aimed at. Without the stand-in the loop bench and the gate break agree at ss, 27 C, 1.95 V, no load. Row 3 in the sign-off run: see the LDO core design note, Results at schematic level.
    * - 19
      - The decay ratio counted only excursions past the final value, so 1.6 pF from the gate to VIN read 0.
      - Successive extrema of VOUT and of the gate, about their final values, after 200 uA steps away from and back to the load and after a 100 fC kick into the gate. The step bound is 40 ns with tightened tolerances, checked against 2 ns (CI time note, Small-step bound).
@@ -214,5 +214,5 @@ The third review ran short simulations on the schematic and on the extracted cor
      - invisibility rows, with ldo_core extracted in the sign-off run.
    * - 26
      - The gate node holds about 400 fF, so the first layout's wiring costs 10 deg or more.
-     - The damping is designed with the probe and 150 fF attached (above). With the 125 kOhm resistor the probe moved the gate-break margin by up to 2.4 deg there and the SENSE-break margin without the stand-in by 2.81 deg; with 58.8 kOhm and the 36 um tail, 1.80 and 1.71 deg at row 6's loads (2.16 deg at 50 uA, which row 6 does not run). Drawn out of the gate, the 100 fC kick read up to 0.525 at no load, a large-signal recovery rather than a ring; into the gate every point reads at most 0.201 with the stand-in.
+     - The damping is designed with the probe and 150 fF attached (above). With the 125 kOhm resistor the probe moved the gate-break margin by up to 2.4 deg there and the SENSE-break margin without the stand-in by 2.81 deg; with 58.8 kOhm, the 36 um tail and MPD at 1.86 um, 1.78 and 1.70 deg at row 6's loads (2.13 deg at 50 uA, which row 6 does not run). Drawn out of the gate, the 100 fC kick read up to 0.525 at no load, a large-signal recovery rather than a ring; into the gate every point reads at most 0.199 with the stand-in.
      - Stability runs with and without the probe (LDO core design note, Sizing and Probe and kick).

@@ -21,7 +21,7 @@ PMOS = [
     ("ME2", "pfet_01v8", 0.42, 0.15, 1, "pb", "eni", "VIN"),
     ("ME3", "pfet_01v8", 1, 0.15, 1, "GATE", "eni", "VIN"),
     ("MSE", "pfet_01v8", 0.42, 0.5, 1, "tail", "GATE", "VIN"),
-    ("MPD", "pfet_01v8", 1.83, 0.18, 1, "GATE", "GATE", "VIN"),
+    ("MPD", "pfet_01v8", 1.86, 0.18, 1, "GATE", "GATE", "VIN"),
 ]
 NMOS = [
     ("MB1", "nfet_01v8", 2, 2, 1, "nb", "nb", "VSS"),

@@ -138,7 +138,7 @@ alter vprobe_core acmag=1
 ac dec 20 1k 100meg
 set vplot = $curplot
 setplot previous
-if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(vin) + 0.1 | v(vout_core) < -0.1 | v(vout_core) > v(vin) + 0.1 | v(fb_core) < -0.1 | v(fb_core) > v(vin) + 0.1
+if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(vin) + 0.1 | v(vout_core) < -0.1 | v(vout_core) > v(vin) + 0.1 | v(fb_core) < -0.1 | v(fb_core) > v(vin) + 0.1 | v(xdut.gate) < -0.1 | v(xdut.gate) > v(vin) + 0.1 | v(gate_core) < -0.1 | v(gate_core) > v(vin) + 0.1
   option gminsteps=0
   ac dec 20 1k 100meg
   set vplot = $curplot

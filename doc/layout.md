@@ -13,7 +13,8 @@ writes build/gds/ldo_core.gds with the rest of the library.
 
 The picture is written in batch by `$PYTHON_EXE tools/layout_png.py
 build/gds/ldo_core.gds doc/img/ldo_core.png` with the kit's KLayout layer
-colours, from the GDS built with the gate pull-up XRG and MPD at 1.83 um.
+colours, from the GDS built with XRG at 8 um, MPD at 1.86 um and the
+driver tail at 36 um.
 
 ## Floorplan
 
@@ -118,7 +119,7 @@ The gate node is damped at schematic level by a pull-up resistor XRG from
 GATE to VIN (res_xhigh_po_0p35, l = 8 um, 58.8 kOhm at tt, 27 C, body on VSS;
 it was 17 um and 125 kOhm until row 6's probe shift called for more
 conductance, LDO core design note, Sizing) and
-a wider replica diode MPD (1.83 um instead of 1.22 um, L = 0.18 um). The
+a wider replica diode MPD (1.86 um instead of 1.22 um, L = 0.18 um). The
 resistor gives the gate a conductance that does not vanish at no load.
 The layout places them as follows.
 
@@ -133,6 +134,12 @@ The layout places them as follows.
 - The lower head P is the GATE end. Its spur drops 5.8 um straight to the
   GATE track, which already passed underneath on its way to the pass
   array's gate pad, so the track is no longer than before.
+
+The distances above were read on the layout with the 17 um bar. The 8 um
+bar keeps its lower head and its place right of the PMOS group and is
+shorter at the top; the pb mirror in that group is one column wider with
+the 36 um tail. The tile stays at 21,053 um2 (`signoff run signoff/ldo.toml
+--only drc,lvs,pex`).
 - The upper head M steps one pitch right on metal 2 and runs down beside
   the bar to the VIN track at the top of the channel.
 - The nearest switching line is EA's riser to Cc, 11.4 um right of the bar.
@@ -208,6 +215,49 @@ Every extracted run uses ngspice's KLU solver. On the previous extraction
 load in 15.3 and 35.5 s, against 79.3 and 201.6 s with the default sparse
 solver, and gave the same figures to four digits.
 
+### On the present core
+
+The figures below come from one run of `WORKERS=3 python3
+studies/extracted/run.py` (1,371 s wall time beside a sign-off run) on the
+core with the 58.8 kOhm gate pull-up, MPD at 1.86 um and the driver tail at
+36 um, in the schematic and the layout, with the 100 fC kick into the gate.
+The schematic column is the core without the probe; the points are the worst
+of the sign-off run of this core with the probe attached, then those of the
+core before it.
+
+| Bench | Load | Point | Figure | Schematic | Extracted | Limit |
+|---|---|---|---|---|---|---|
+| loop | 0 | tt, 27 C, 1.8 V | phase margin | 74.6 deg | 68.9 deg | at least 45 deg |
+| loop | 2 mA | tt, 27 C, 1.8 V | phase margin | 73.0 deg | 54.4 deg | at least 45 deg |
+| loop | 2 mA | ss, 125 C, 1.95 V | phase margin | 67.1 deg | 48.9 deg | at least 45 deg |
+| loop | 500 uA | ss, 125 C, 1.95 V | phase margin | 65.0 deg | 46.8 deg | at least 45 deg |
+| loop | 50 uA | ss, 125 C, 1.95 V | phase margin | 67.4 deg | 49.8 deg | at least 45 deg |
+| loop | 0 | ff, 125 C, 1.95 V | phase margin | 69.3 deg | 65.5 deg | at least 45 deg |
+| small_step | 0 | tt, 27 C, 1.8 V | decay ratio | 0.123 | 0.169 | at most 0.3 |
+| small_step | 2 mA | tt, 27 C, 1.8 V | decay ratio | 0.125 | 0.196 | at most 0.3 |
+| small_step | 0 | ff, 125 C, 1.95 V | decay ratio | 0.160 | 0.194 | at most 0.3 |
+| small_step | 1 mA | ff, -40 C, 1.95 V | decay ratio | 0.084 | 0.237 | at most 0.3 |
+| small_step | 0 | sf, -40 C, 1.95 V | decay ratio | 0.097 | 0.261 | at most 0.3 |
+| small_step | 50 uA | ss, 125 C, 1.95 V | decay ratio | 0.083 | 0.251 | at most 0.3 |
+| probe_ldo | 0 | tt, 27 C, 1.8 V | error | 7.53 mV | 7.53 mV | at most 30 mV |
+| probe_ldo | 2 mA | tt, 27 C, 1.8 V | error | 8.50 mV | 7.83 mV | at most 30 mV |
+| probe_ldo | 2 mA | ss, -40 C, 1.95 V | error | 9.79 mV | 10.21 mV | at most 30 mV |
+| probe_ldo | 2 mA | sf, -40 C, 1.95 V | error | 9.69 mV | 9.20 mV | at most 30 mV |
+
+Every small_step decay ratio comes from the kick; after the steps the
+largest reading is 0.079 (VOUT after the step back at ff, 125 C, no load).
+The loop holds 45 deg and the kick 0.3 at every point run, but extraction
+still costs the loop up to 18.7 deg (tt, 2 mA), and 46.8 deg at ss, 125 C,
+1.95 V, 500 uA leaves 1.8 deg above the row. The gate net carries 129.6 fF
+of extracted wiring, ea 186.5 fF, FB 69.2 fF and SENSE 176.1 fF. The strap
+drops are unchanged (36.9 mV to the lowest finger's source, 39.3 mV from
+the highest finger's drain at 2 mA, tt, 27 C, 1.8 V), and the driver's
+-3 dB frequency at 2 mA still falls to 1.11 to 1.26 times the inner loop's
+crossover on the extracted core (2.40 to 2.67 on the schematic). probe_ldo's
+error moves by at most 0.7 mV with extraction, and P's kick stays under
+0.04 mV. An extracted probe_ldo run took 462 to 1,099 s against 20 to 58 s
+on the schematic.
+
 ### After the redamping
 
 The figures below come from one run of `python3 studies/extracted/run.py`
@@ -216,9 +266,8 @@ with the driver's tail device at 32 um and XRG at 125 kOhm in the schematic
 and the layout. The schematic column is the core without the probe. That
 run's kick drew its 100 fC out of the gate, the opposite sense to the one
 the benches now use (LDO core design note, Probe and kick), so its
-small_step column reads the large-signal recovery at no load. This study
-has not been rerun on the core with the 36 um tail and the 58.8 kOhm
-resistor.
+small_step column reads the large-signal recovery at no load. The table
+of the present core above replaces it.
 
 | Bench | Load | Point | Figure | Schematic | Extracted | Limit |
 |---|---|---|---|---|---|---|

@@ -39,7 +39,7 @@ core, kept as studies/enable/ldo_core_before.spice.
 | EA speed-up | MSE | pfet 0.42/0.5, gate at the pass gate | adds a copy of the pass current to the EA tail |
 | Driver | XPB (D); XDRV | pfet 36/2; pfet_01v8_lvt 8/1 and 32/1 | pair steered by ea against VREF |
 | Driver mirror | XDMIR | nfet_01v8 units of 1/0.5, 1 and 24 | MD1's current, times 24, sunk from the gate node |
-| Gate node | MPD; XRG; XPB (E) | pfet 1.83/0.18 diode; xhigh_po 8 um, 58.8 kOhm at tt, 27 C; pfet 10/2 | 1:30 copy of the pass array; pull-up resistor to VIN; standing pull-up |
+| Gate node | MPD; XRG; XPB (E) | pfet 1.86/0.18 diode; xhigh_po 8 um, 58.8 kOhm at tt, 27 C; pfet 10/2 | 1:29.6 copy of the pass array; pull-up resistor to VIN; standing pull-up |
 | Pass | XPASS | pfet_01v8 55/0.18, 11 fingers of 5 um | pass array |
 | Compensation | XCC | four cap_mim_m3_1 units of 17.5 x 17.5 um, 2.49 pF | top plate on ea, bottom plate on SENSE |
 | Divider | XDIV | res_xhigh_po_0p35, 17 um units, 15 dummies | five strings of five units per half, 125 kOhm and 149 um2 of body per half |
@@ -54,8 +54,8 @@ gate rises, so the stage is non-inverting and the Miller capacitor from VOUT
 to ea sees an inverting driver plus pass device.
 
 The gate node is loaded by MPD, a diode-connected pfet of the pass array's
-length and 1/30 of its width (1.83 um against 55 um), so part of the gate
-conductance is a 1:30 copy of the pass device's gm and follows the load.
+length and 1/29.6 of its width (1.86 um against 55 um), so part of the gate
+conductance is a copy of the pass device's gm and follows the load.
 XRG, a 58.8 kOhm resistor from the gate to VIN, adds a conductance that does
 not vanish at no load, where MPD carries only a thirtieth of the divider's
 current. It is sized so that the probe's gate channel moves the loop by less
@@ -88,28 +88,34 @@ and shutdown).
 ## Results at schematic level
 
 All from the sign-off run of the present core (`signoff run
-signoff/ldo.toml` with its pending list, Cc on SENSE, MPD 1:30, XRG at
-58.8 kOhm and the driver tail at 36 um; 21.5 min on eight cores). Every
-binding and project row is met on the schematic at every corner and
-condition. Rows 6 (probe_dvout, probe_dpm) run with ldo_core extracted and
+signoff/ldo.toml` with its pending list, Cc on SENSE, MPD 1:29.6, XRG at
+58.8 kOhm and the driver tail at 36 um; 30.6 min on eight cores beside the
+extracted study), except vout_mismatch. In that run one Monte Carlo sample
+(36, tt, 125 C, 1.95 V, 2 mA) read 1.373 V: gmin stepping had ended with the
+pass gate at -16.7 V, a false solution that the benches' check of VOUT and
+FB did not see. Every bench with that check now also holds the gate inside
+the rails before it falls back to source stepping, and `signoff sim
+signoff/ldo.toml regulation --schematic` then gives the row below (sample 36
+at 1.2153 V by source stepping in a hand rerun of its deck). Every binding
+and project row is met on the schematic at every corner and condition. Rows 6 (probe_dvout, probe_dpm) run with ldo_core extracted and
 are given in the reconstruction note.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| vout | 1.164 to 1.236 V | 1.2167 V | fs, 125 C, 1.6 V, 0 mA | 1.1912 to 1.2167 V |
-| vout_mismatch | 1.164 to 1.236 V | 1.2269 V | tt, 125 C, 1.6 V, 0 mA, sample 27 | 1.1803 to 1.2269 V |
-| undershoot | at most 150 mV | 99.6 mV | fs, 125 C, 1.6 V | 47.9 to 99.6 mV |
-| phase_margin | at least 45 deg | 65.5 deg | ss, 125 C, 1.95 V, 2 mA | 65.5 to 94.6 deg |
-| phase_margin_midload | at least 45 deg | 63.0 deg | ss, 125 C, 1.95 V, 0.5 mA | 63.0 to 78.1 deg |
-| ringing | at most 0.3 | 0.173 | ff, 125 C, 1.95 V, 0 mA | 0.052 to 0.173 |
-| ringing_midload | at most 0.3 | 0.100 | ff, -40 C, 1.95 V, 1 mA | 0.031 to 0.100 |
+| vout | 1.164 to 1.236 V | 1.2167 V | fs, 125 C, 1.6 V, 0 mA | 1.1911 to 1.2167 V |
+| vout_mismatch | 1.164 to 1.236 V | 1.2269 V | tt, 125 C, 1.6 V, 0 mA, sample 27 | 1.1802 to 1.2269 V |
+| undershoot | at most 150 mV | 100.2 mV | fs, 125 C, 1.6 V | 48.3 to 100.2 mV |
+| phase_margin | at least 45 deg | 66.0 deg | ss, 125 C, 1.95 V, 2 mA | 66.0 to 95.1 deg |
+| phase_margin_midload | at least 45 deg | 63.4 deg | ss, 125 C, 1.95 V, 0.5 mA | 63.4 to 78.2 deg |
+| ringing | at most 0.3 | 0.173 | ff, 125 C, 1.95 V, 0 mA | 0.051 to 0.173 |
+| ringing_midload | at most 0.3 | 0.099 | ff, -40 C, 1.95 V, 1 mA | 0.031 to 0.099 |
 | quiescent | at most 60 uA | 54.8 uA | ff, 125 C, 1.95 V | 34.9 to 54.8 uA |
-| startup | 1.164 to 1.236 V | 1.1912 V | fs, 125 C, 1.6 V | 1.1912 to 1.1985 V |
-| startup_en_late | 1.164 to 1.236 V | 1.1912 V | fs, 125 C, 1.6 V | 1.1912 to 1.1985 V |
-| startup_en_repeat | 1.164 to 1.236 V | 1.1912 V | fs, 125 C, 1.6 V | 1.1912 to 1.1985 V |
+| startup | 1.164 to 1.236 V | 1.1911 V | fs, 125 C, 1.6 V | 1.1911 to 1.1985 V |
+| startup_en_late | 1.164 to 1.236 V | 1.1911 V | fs, 125 C, 1.6 V | 1.1911 to 1.1984 V |
+| startup_en_repeat | 1.164 to 1.236 V | 1.1911 V | fs, 125 C, 1.6 V | 1.1911 to 1.1984 V |
 | shutdown | at most 2 uA | 0.068 uA | fs, 125 C, 1.95 V | 0.0001 to 0.068 uA |
 | shutdown_en_level | at most 2 uA | 0.149 uA | ff, 125 C, 1.95 V | 0.0007 to 0.149 uA |
-| en_level_vout | 1.164 to 1.236 V | 1.2167 V | fs, 125 C, 1.6 V, 0 mA | 1.1912 to 1.2167 V |
+| en_level_vout | 1.164 to 1.236 V | 1.2167 V | fs, 125 C, 1.6 V, 0 mA | 1.1911 to 1.2167 V |
 | en_level_ripple | at most 5 mV | 0 | every point | 0 |
 
 The phase margins are read by the loop bench's Tian probe between VOUT and
@@ -130,14 +136,14 @@ event's largest deviation too, which a ring about the final value always
 has (tests/test_measure.py holds that case, a shoulder like the extracted
 core's and a one-sided pair just either side of the tenth). With 1.6 pF from
 the gate to VIN (the planted gate_cap_vin case) the ringing row misses at 44
-of its 60 points, up to 1.67 (ss, 125 C, 1.95 V, no load), so the faults
+of its 60 points, up to 1.63 (ss, 125 C, 1.95 V, no load), so the faults
 check catches it.
 
 The quiescent current rose from 34.4 uA, before the gate was damped, to
 47.5 uA with the 32 um driver tail and the 125 kOhm pull-up resistor, and to
 54.8 uA with the 36 um tail and the 58.8 kOhm resistor, which draws its
-VSG/R at no load. The undershoot fell from 105.5 to 99.6 mV at the same
-point; which of the two changes moved it has not been traced.
+VSG/R at no load. The undershoot fell from 105.5 to 100.2 mV at the same
+point; which of the changes moved it has not been traced.
 
 The library's cells draw the matched devices as two-finger units with end
 dummies (the EA pair in fingers of 1.625 um, the bias mirror in fingers of
@@ -154,14 +160,15 @@ notes (sign-off run).
 
 | Row | Limit | Result | Where it misses |
 |---|---|---|---|
-| dropout | at most 200 mV | 258 to 566 mV | every corner and temperature; worst tt, -40 C |
-| line_regulation | at most 5 mV/V | 1.05 to 12.4 mV/V | fs, 125 C |
-| psrr_10k | at least 40 dB | 31.9 to 56.2 dB | fs, 125 C, 1.6 V |
+| dropout | at most 200 mV | 258 to 500 mV | every corner and temperature; worst sf, -40 C |
+| line_regulation | at most 5 mV/V | 1.08 to 12.5 mV/V | fs, 125 C |
+| psrr_10k | at least 40 dB | 31.8 to 56.1 dB | fs, 125 C, 1.6 V |
 
 These are the figures of the present core (sign-off run of Results at
-schematic level). Two dropout points, 566 mV at tt, -40 C and 495 mV at ss,
-125 C, stand far above the other thirteen (258 to 362 mV) and have not been
-checked for a false DC solution. On the core with the 125 kOhm resistor and
+schematic level). The dropout's worst points wander: 500 mV at sf, -40 C in
+that run, while the run of the same core with MPD at 1.83 um gave 566 mV at
+tt, -40 C and 495 mV at ss, 125 C, far above its other thirteen points (258
+to 362 mV). None of them has been checked for a false DC solution. On the core with the 125 kOhm resistor and
 the 32 um tail the run gave 264 to 565 mV, 0.96 to 12.4 mV/V and 31.9 to
 56.1 dB. The paragraph below describes the run before the gate was damped
 (dropout 249 to 510 mV, line regulation 0.51 to 11.6 mV/V, PSRR 32.8 to
@@ -343,8 +350,8 @@ the small-step bench's measure and kick.
 
 The two breaks agree. On the committed core with the probe attached and no
 stand-in, at ss, 27 C, 1.95 V, no load, the SENSE break (the loop bench in
-the sign-off run) and the gate break (stability run) read 73.29 and
-73.42 deg, with crossovers of 1.162 and 1.166 MHz. Over the 180 points of
+the sign-off run) and the gate break (stability run) read 73.30 and
+73.43 deg, with crossovers of 1.160 and 1.165 MHz. Over the 180 points of
 the stability run with the stand-in, the SENSE break reads 0.2 deg below to
 6.0 deg above the gate break, the most at 2 mA (ff, 125 C, 1.6 V), where the
 loop through the EA tail copy MSE stays closed at SENSE.
@@ -371,12 +378,12 @@ committed core with the probe and the 150 fF stand-in:
 
 | Point | G | A | gm(pass) | C_gate | fg | fm | fc by hand | fc simulated | Margin by hand | Simulated |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V, no load | 23.8 uS | 10.4 | 0.073 mS | 418 fF | 9.1 MHz | 35 MHz | 1.22 MHz | 1.23 MHz | 80.3 deg | 70.8 deg |
-| tt, 27 C, 1.8 V, 2 mA | 340 uS | 2.9 | 7.39 mS | 419 fF | 129 MHz | 141 MHz | 34.3 MHz | 30.9 MHz | 61.5 deg | 62.9 deg |
-| ss, 125 C, 1.95 V, no load | 18.7 uS | 8.1 | 0.054 mS | 432 fF | 6.9 MHz | 19 MHz | 0.69 MHz | 0.80 MHz | 82.2 deg | 68.4 deg |
-| ff, 125 C, 1.95 V, 2 mA | 316 uS | 3.0 | 6.98 mS | 428 fF | 118 MHz | 134 MHz | 33.6 MHz | 30.0 MHz | 59.9 deg | 60.0 deg |
+| tt, 27 C, 1.8 V, no load | 23.8 uS | 10.4 | 0.073 mS | 418 fF | 9.1 MHz | 35 MHz | 1.22 MHz | 1.23 MHz | 80.4 deg | 70.8 deg |
+| tt, 27 C, 1.8 V, 2 mA | 346 uS | 2.9 | 7.39 mS | 419 fF | 131 MHz | 142 MHz | 34.0 MHz | 30.6 MHz | 62.1 deg | 63.4 deg |
+| ss, 125 C, 1.95 V, no load | 18.7 uS | 8.1 | 0.054 mS | 432 fF | 6.9 MHz | 19 MHz | 0.69 MHz | 0.81 MHz | 82.2 deg | 68.5 deg |
+| ff, 125 C, 1.95 V, 2 mA | 321 uS | 3.0 | 6.98 mS | 428 fF | 119 MHz | 135 MHz | 33.3 MHz | 29.8 MHz | 60.5 deg | 60.5 deg |
 
-The crossovers agree within 14 %, and at 2 mA the margins within 1.4 deg.
+The crossovers agree within 15 %, and at 2 mA the margins within 1.3 deg.
 At no load the hand figure is 9.5 to 14 deg high. It takes the gate as one pole;
 a second lag near the crossover at no load (the pass device's gate-drain
 capacitance into the weakly held VOUT, or the EA output's own pole) has not
@@ -403,7 +410,8 @@ line below is one stability run over the grid named.
 | MPD 1:30 and XRG 100 kOhm | all | 56.5 deg | 2.2 mA out of regulation at sf, -40 C, 1.6 V |
 | MPD 1:30, XRG 125 kOhm, driver tail 32 um | all | 54.9 deg (ss, 125 C, 1.95 V, 1 mA) | regulates to 2.4 mA at sf and ss, -40 C, 1.6 V; the probe moves the SENSE-break margin by 2.81 deg without the stand-in |
 | MPD 1:30, XRG 125 kOhm, pull-up moved into the driver tail | all | 55.1 deg | VOUT 1.2429 V at fs, 125 C, 1.6 V, no load |
-| MPD 1:30, XRG 58.8 kOhm (8 um), driver tail 36 um (built) | all | 54.99 deg (ss, 125 C, 1.95 V, 1 mA) | regulates to 2.4 mA at sf and ss, -40 C, 1.6 V; quiescent current 54.8 uA at ff, 125 C, 1.95 V |
+| MPD 1:30, XRG 58.8 kOhm (8 um), driver tail 36 um | all | 54.99 deg (ss, 125 C, 1.95 V, 1 mA) | regulates to 2.4 mA at sf and ss, -40 C, 1.6 V; quiescent current 54.8 uA at ff, 125 C, 1.95 V |
+| MPD 1.86 um (1:29.6), XRG 58.8 kOhm, driver tail 36 um (built) | all | 55.50 deg (ss, 125 C, 1.95 V, 1 mA) | regulates to 2.4 mA at sf and ss, -40 C, 1.6 V (VOUT 1.1904 and 1.1934 V) |
 
 Moving the pull-up's 10 um output into the driver tail would have bought drive
 at no cost in quiescent current, but the larger tail makes the lvt MD1 leak
@@ -468,21 +476,28 @@ at fs, 125 C, 1.6 V, no load.
 The resistances are at tt, 27 C (58.8 and 125.2 kOhm by an operating point
 of the two lone resistors; the others scaled by length). Without the
 standing pull-up the hot VOUT climbs toward row 1's 1.236 V, and a wider
-tail buys drive at the cost of margin and quiescent current, so the built
-core takes 8 um and 36 um: the shift falls to 1.71 deg and the drive and
-the hot VOUT hold. The least gate-break margin over the whole grid is
+tail buys drive at the cost of margin and quiescent current, so the core
+takes 8 um and 36 um: the shift falls to 1.71 deg and the drive and the hot
+VOUT hold. The least gate-break margin over the whole grid was then
 54.99 deg (ss, 125 C, 1.95 V, 1 mA), 0.01 deg under the 55 deg aim; the
-7 um resistor would reach 55.1 deg but loses the 2.4 mA drive at sf.
+7 um resistor would reach 55.1 deg but loses the 2.4 mA drive at sf. The
+middle loads' margin rests on MPD's share of the gate conductance, and MPD
+at 1.86 um instead of 1.83 um (1:29.6) raised the least margin over the
+whole grid to 55.50 deg, with VOUT at 1.1904 and 1.1934 V at sf and ss,
+-40 C, 1.6 V, 2.4 mA (against 1.1913 and 1.1935 V), a shift of 1.70 deg in
+the table's terms and the same hot VOUT (stability runs with `--edit` on
+the XMPD line). The built core has MPD at 1.86 um.
 
 ### Probe and kick
 
 On the built core the probe moves the gate-break margin with the stand-in by
-at most 1.80 deg (sf, -40 C, 1.95 V, 50 uA, 63.73 against 65.53 deg;
+at most 1.78 deg (sf, -40 C, 1.95 V, 50 uA, 64.03 against 65.81 deg;
 stability runs with and without the probe), within the 2 deg aimed at.
-Without the stand-in, at the SENSE break, it moves it by at most 1.71 deg at
-the loads of row 6 (no load and 2 mA), but by 2.16 deg at 50 uA
-(sf, -40 C, 1.95 V, 70.06 against 72.23 deg), a load that row 6 does not
-run. That point is listed in signoff/pending with row 6.
+Without the stand-in, at the SENSE break, it moves it by at most 1.70 deg at
+the loads of row 6 (no load and 2 mA), but by 2.13 deg at 50 uA (sf, -40 C,
+1.95 V, 70.29 against 72.42 deg) and 2.09 deg at sf, 27 C, 1.95 V, 50 uA,
+loads that row 6 does not run. Those points are listed in signoff/pending
+with row 6.
 
 The kick is 100 fC into the gate, the sense in which P's rising edge couples
 into the probed node through M1. Until this change the benches drew the
@@ -496,10 +511,11 @@ while the divider discharged the load, so the gate read 0.21 to 0.53 (sf,
 -40 C, 1.95 V) on the core with the 125 kOhm resistor, a large-signal
 recovery rather than a ring. Into the gate at no load the kick turns the
 pass device off, and VOUT can lose at most the divider's current while the
-gate recovers; every point then reads at most 0.2 on the gate and on VOUT
+gate recovers; every point then reads at most 0.199 on the gate and on VOUT
 with the stand-in (stability runs). The large-signal recovery from a
-charge drawn out of the gate is what a fast load release looks like to this
-LDO, and no row judges it.
+charge drawn out of the gate is not judged by any row; it resembles the
+recovery from a fast load release, which no row of the specification runs
+either.
 
 The kick on the running LDO is also what the probe gives the gate when P
 rises. On the core with the 125 kOhm resistor the gate came within 1 mV of

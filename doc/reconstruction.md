@@ -573,22 +573,23 @@ first AC sweep with keepopinfo, with gmin at 3e-12 S and KLU, as before. With th
 
 | Row | Limit | Worst, ldo_core extracted | Where | Range |
 |---|---|---|---|---|
-| probe_dvout | at most 2 mV | 0.00011 mV | tt, 27 C, 1.6 V, no load | 0 to 0.00011 mV |
-| probe_dpm | at most 2 deg | 1.47 deg | ss, -40 C, 1.95 V, no load | 0.010 to 1.47 deg |
+| probe_dvout | at most 2 mV | 0.00007 mV | ss, 27 C, 1.95 V, no load | 0 to 0.00007 mV |
+| probe_dpm | at most 2 deg | 1.47 deg | ss, -40 C, 1.95 V, no load | 0.013 to 1.47 deg |
 
-These come from `signoff sim -j 4 signoff/ldo.toml invisibility` on the core
-with the 58.8 kOhm gate pull-up and the 36 um driver tail, with the
-operating points solved to a relative tolerance of a millionth. At the
-default thousandth the sign-off run of the same core read 0.377 mV at tt,
--40 C, 1.6 V, 2 mA, where one block's operating point landed 0.38 mV from
-the other's; with the tighter tolerance the two agree to 0.03 uV there. The
-lowest margins are 47.9 deg (ldo) and 48.2 deg (ldo_core), both at sf,
-125 C, 1.95 V, 2 mA, with the extracted core's gate wiring. The kick, now
-into the gate, reads at most 0.282 (ldo) and 0.264 (ldo_core) at sf, -40 C,
-1.95 V, no load on the extracted core; no row holds it, and the ringing rows
-judge ldo's own kick on the schematic. On the schematic of both blocks
-(`--schematic`) the probe moves the margin by up to 1.71 deg at these loads
-(LDO core design note, Probe and kick).
+These come from the sign-off run of the present core (58.8 kOhm gate
+pull-up, 36 um driver tail, MPD at 1.86 um; LDO core design note, Results
+at schematic level), with the operating points solved to a relative
+tolerance of a millionth. At the default thousandth a run of the core with
+MPD at 1.83 um read 0.377 mV at tt, -40 C, 1.6 V, 2 mA, where one block's
+operating point landed 0.38 mV from the other's; with the tighter tolerance
+the two agree to 0.03 uV there (`signoff sim signoff/ldo.toml invisibility`,
+0.00011 mV at worst, dpm 1.47 deg). The lowest margins are 48.4 deg (ldo)
+and 48.7 deg (ldo_core), both at sf, 125 C, 1.95 V, 2 mA, with the extracted
+core's gate wiring. The kick, now into the gate, reads at most 0.280 (ldo)
+and 0.263 (ldo_core) at sf, -40 C, 1.95 V, no load on the extracted core;
+no row holds it, and the ringing rows judge ldo's own kick on the schematic.
+On the schematic of both blocks (`--schematic`) the probe moves the margin
+by up to 1.70 deg at these loads (LDO core design note, Probe and kick).
 
 On the core with the 125 kOhm pull-up and the 32 um tail, the sign-off run
 of commit 15ebcca read 0.0096 mV and 1.765 deg, and on the schematic of both
