@@ -300,3 +300,16 @@ growth has not been measured. Since then the invisibility bench runs both
 injections and the kick on the full extraction (51,829 resistors with the
 32 um driver tail), and the small step runs three events. The run was not
 pinned to two cores.
+
+## The core with the 58.8 kOhm pull-up
+
+`.ci/run` on a clean clone of c4bf3f7 (the kick into the gate, XRG at 8 um,
+the 36 um driver tail, MPD at 1.86 um, the gate in the benches' rails
+check), started with an empty HOME and CI=true on all eight cores with
+nothing else running, exited 0 after 1,748 s (29 min 8 s). pytest took 93 s
+(515 tests), `make test` 1,728 s, and the ldo spec 1,517 s. In a sign-off
+run beside other work the invisibility bench, whose operating points are now
+solved to a relative tolerance of 1e-6, took 5,225 core-seconds over its 60
+points against 4,787 before that change; the two runs shared the machine
+differently, so the difference is not a measurement of the tolerance alone.
+The run was not pinned to two cores.
