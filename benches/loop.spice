@@ -14,9 +14,10 @@ iprobe 0 sense dc 0 ac 0
 * SOLVER
 * The clamp acts only below ground and the node sets are starting guesses. At
 * some corners and samples gmin stepping still ends far outside the rails (VOUT
-* at -4 to -11 V, or the pass gate at -16.7 V with VOUT at 1.373 V in sample 36
-* at tt, 125 C, 1.95 V, 2 mA), so such a point is solved again by source
-* stepping, which alone fails at others (125 C, no load).
+* at -4 to -11 V, or in the regulation bench's sample 36 at tt, 125 C, 1.95 V,
+* 2 mA the pass gate at -16.7 V with VOUT at 1.373 V), so such a point is
+* solved again by source stepping, which alone fails at others (125 C, no
+* load).
 bclamp 0 vout i=1m*max(-v(vout),0)
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6
 
