@@ -129,10 +129,6 @@ C {devices/code_shown.sym} 1400 1080 0 0 {name=control only_toplevel=true value=
 * again by source stepping, as in the loop and small-step benches.
 * Each sweep's plot is taken by name as it is made, and the operating point
 * that keepopinfo keeps is the plot made just before it.
-* dvout_mv is the difference of two operating points, so they are solved to
-* a millionth: at the default thousandth one of them landed 0.38 mV off at
-* tt, -40 C, 1.6 V, 2 mA. The kick runs at the default again.
-option reltol=1e-6
 alter vprobe acmag=1
 alter vprobe_core acmag=1
 ac dec 20 1k 100meg
@@ -144,7 +140,6 @@ if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(
   set vplot = $curplot
   setplot previous
 end
-wrdata op.txt v(vin) v(vout) v(vout_core)
 alter vprobe acmag=0
 alter vprobe_core acmag=0
 alter iprobe acmag=1
@@ -161,9 +156,25 @@ let v2_core = v(vout_core)
 let i2_core = i(vprobe_core)
 wrdata loop_core.txt v1_core i1_core v2_core i2_core
 
+* OUTPUTS FOR DVOUT
+* dvout_mv is the difference of two operating points, so they are solved
+* again to a relative tolerance of a millionth once the sweeps are done: at
+* the default thousandth one of them landed 0.38 mV off at tt, -40 C, 1.6 V,
+* 2 mA. Solving the sweeps' own operating point that tightly sent gmin
+* stepping at fs, 27 C, 1.6 V, 2 mA into source stepping, which ended on a
+* false solution (VOUT at 1.136 V, no loop gain) with one extraction of the
+* core, so the sweeps keep the default.
+option reltol=1e-6
+op
+if v(vout) < -0.1 | v(vout) > v(vin) + 0.1 | v(xdut.fb) < -0.1 | v(xdut.fb) > v(vin) + 0.1 | v(vout_core) < -0.1 | v(vout_core) > v(vin) + 0.1 | v(fb_core) < -0.1 | v(fb_core) > v(vin) + 0.1 | v(xdut.gate) < -0.1 | v(xdut.gate) > v(vin) + 0.1 | v(gate_core) < -0.1 | v(gate_core) > v(vin) + 0.1
+  option gminsteps=0
+  op
+end
+wrdata op.txt v(vin) v(vout) v(vout_core)
+option reltol=1e-3
+
 * GATE KICK
 * Step bound and tolerances as in the small-step bench.
-option reltol=1e-3
 echo \\"kick $&t_kick $&t_end\\" > windows.txt
 option abstol=1e-15 chgtol=1e-18 trtol=1
 tran 40n $&t_end
