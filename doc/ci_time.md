@@ -308,8 +308,17 @@ the 36 um driver tail, MPD at 1.86 um, the gate in the benches' rails
 check), started with an empty HOME and CI=true on all eight cores with
 nothing else running, exited 0 after 1,748 s (29 min 8 s). pytest took 93 s
 (515 tests), `make test` 1,728 s, and the ldo spec 1,517 s. In a sign-off
-run beside other work the invisibility bench, whose operating points are now
+run beside other work the invisibility bench, with its operating points
 solved to a relative tolerance of 1e-6, took 5,225 core-seconds over its 60
 points against 4,787 before that change; the two runs shared the machine
 differently, so the difference is not a measurement of the tolerance alone.
-The run was not pinned to two cores.
+The run was not pinned to two cores. Since 0a809bf the sweeps run at the
+default tolerance again and one more operating point, at 1e-6, gives
+dvout; its cost has not been measured apart from the whole run.
+
+`.ci/run` on a clean clone of 0a809bf (the second operating point for
+dvout) exited 0 after 1,866 s (31 min 6 s): pytest 89 s (515 tests), the
+ldo spec 1,634 s, `make test` 1,848 s, on all eight cores with nothing else
+running and not pinned to two cores. The clone of 95f3d49 before it ended
+SIGNOFF FAIL at 1,738 s on rows 6 at fs, 27 C, 1.6 V, 2 mA (Reconstruction
+note, Row 6).

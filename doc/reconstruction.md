@@ -579,11 +579,18 @@ first AC sweep with keepopinfo, with gmin at 3e-12 S and KLU, as before. With th
 These come from the sign-off run of the present core (58.8 kOhm gate
 pull-up, 36 um driver tail, MPD at 1.86 um; LDO core design note, Results
 at schematic level), with the operating points solved to a relative
-tolerance of a millionth. At the default thousandth a run of the core with
+tolerance of a millionth, sweeps included. At the default thousandth a run of the core with
 MPD at 1.83 um read 0.377 mV at tt, -40 C, 1.6 V, 2 mA, where one block's
 operating point landed 0.38 mV from the other's; with the tighter tolerance
 the two agree to 0.03 uV there (`signoff sim signoff/ldo.toml invisibility`,
-0.00011 mV at worst, dpm 1.47 deg). The lowest margins are 48.4 deg (ldo)
+0.00011 mV at worst, dpm 1.47 deg). Solving the sweeps' own operating
+point that tightly later failed once: in the clean-clone CI run of 95f3d49,
+whose extraction of ldo_core names its nets differently, gmin stepping at
+fs, 27 C, 1.6 V, 2 mA fell into source stepping and ended at VOUT 1.136 V
+with no loop gain, so rows 6 gave no value there. The sweeps now keep the
+default tolerance, and a second operating point solved to a millionth
+after them writes the two outputs; on that run's netlist it reads 1.1931 V
+in both blocks and dpm 0.041 deg. The lowest margins are 48.4 deg (ldo)
 and 48.7 deg (ldo_core), both at sf, 125 C, 1.95 V, 2 mA, with the extracted
 core's gate wiring. The kick, now into the gate, reads at most 0.280 (ldo)
 and 0.263 (ldo_core) at sf, -40 C, 1.95 V, no load on the extracted core;
