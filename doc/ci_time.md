@@ -321,4 +321,4 @@ dvout) exited 0 after 1,866 s (31 min 6 s): pytest 89 s (515 tests), the
 ldo spec 1,634 s, `make test` 1,848 s, on all eight cores with nothing else
 running and not pinned to two cores. The clone of 95f3d49 before it ended
 SIGNOFF FAIL at 1,738 s on rows 6 at fs, 27 C, 1.6 V, 2 mA (Reconstruction
-note, Row 6).
+note, Invisibility).
