@@ -27,9 +27,9 @@ RING_CHECKS := guard_ring_nwell_small:nwell_ring guard_ring_nwell_large:nwell_ri
   sense_cell_small:vss_ptap_ring sense_cell_small:vin_nwell_ring \
   low_range_branch:vss_ptap_ring low_range_branch:vin_nwell_ring low_range_branch:s_nwell_ring
 
-.PHONY: all schematics netlists layouts picture signoff device-free rings test pytest lock clean
+.PHONY: all schematics netlists layouts extracted picture signoff device-free rings test pytest lock clean
 
-all: netlists layouts
+all: netlists layouts extracted
 	signoff run signoff/ldo.toml
 
 # SCHEMATICS
@@ -66,6 +66,16 @@ netlists: $(NETLISTS) $(BENCH_NETLISTS)
 layouts:
 	$(PYTHON) -m sickle_probe layout --build build
 
+# REDUCED EXTRACTION
+# Magic's network of ldo_core is mostly the supply rings' tap strips. The
+# reduced netlist, which ldo_core's extracted key names, keeps every other
+# net whole. With that key set, signoff extract hands back the reduced
+# netlist, so Magic's own is asked for with the key emptied.
+extracted: netlists layouts
+	signoff extract -D core_netlist= --to build/extracted/magic signoff/ldo.toml ldo_core
+	$(PYTHON) -m sickle_probe.reduce build/extracted/magic/ldo_core.spice build/extracted/ldo_core_reduced.spice \
+	  --supply VIN --supply VSS --path VOUT --drop 0.1
+
 # PICTURE
 # A view of the built core for the layout note, written by KLayout in batch.
 picture: layouts
@@ -75,7 +85,7 @@ picture: layouts
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layouts
+signoff: netlists layouts extracted
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config; status=$$?; \

@@ -1,9 +1,9 @@
 """The LDO core's loop, ringing and probe benches on its extracted layout beside its schematic.
 
-Needs `make netlists layouts` and `signoff extract signoff/ldo.toml ldo_core`
-first, which leaves build/extracted/ldo_core.spice (wire resistance and
-capacitance). Each run has its own folder under build/extracted_study and one
-ngspice thread, and its wall time is printed.
+Needs `make extracted` first, which leaves Magic's netlist of ldo_core (wire
+resistance and capacitance) in build/extracted/magic/ldo_core.spice. Each run
+has its own folder under build/extracted_study and one ngspice thread, and
+its wall time is printed.
 """
 
 import math
@@ -22,7 +22,7 @@ from corner import LOCKED_RESCAP, run_deck  # noqa: E402
 
 NETLISTS = {
     "schematic": ROOT / "build" / "schematic" / "ldo_core.spice",
-    "extracted": ROOT / "build" / "extracted" / "ldo_core.spice",
+    "extracted": ROOT / "build" / "extracted" / "magic" / "ldo_core.spice",
 }
 LDO = ROOT / "build" / "schematic" / "ldo.spice"
 PROBE_BENCH = ROOT / "build" / "benches" / "probe_ldo.spice"
@@ -212,13 +212,17 @@ def printed(text, name):
     return value if math.isfinite(value) else None
 
 
-def run(job):
-    bench, load, point, netlist, names = job
-    folder = BUILD / "_".join([bench, netlist, *map(str, point), load])
+def empty_folder(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.iterdir():
         if old.is_file():
             old.unlink()
+    return folder
+
+
+def run(job):
+    bench, load, point, netlist, names = job
+    folder = empty_folder(BUILD / "_".join([bench, netlist, *map(str, point), load]))
     fet, temp, _ = point
     start = time.monotonic()
     result = run_deck(folder, deck_text(bench, load, point, netlist), fet, *LOCKED_RESCAP[fet], temp)

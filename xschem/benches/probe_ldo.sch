@@ -122,7 +122,9 @@ N 790 550 790 630 {lab=0}
 C {devices/gnd.sym} 790 630 0 0 {name=l_pin_mon lab=0}
 C {devices/code_shown.sym} 60 -260 0 0 {name=title only_toplevel=true place=header value="* probe reconstruction on the four nodes of the running LDO"}
 C {devices/code_shown.sym} 60 800 0 0 {name=cards only_toplevel=true value=".param iload=0
-.nodeset v(vout)=1.2 v(xdut.fb)=0.6"}
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6
+* The probe's P-low state, where DP is held only by leakage
+.nodeset v(xdut.xprobe.w)=0 v(xdut.xprobe.x0)=0 v(xdut.xprobe.x1)=0 v(xdut.xprobe.d0)=0 v(xdut.xprobe.d1)=0 v(xdut.xprobe.d2)=0 v(xdut.xprobe.d3)=0 v(xdut.xprobe.d3n)=0 v(xdut.xprobe.xlb.dp)=0.1"}
 C {devices/code_shown.sym} 1500 -200 0 0 {name=control only_toplevel=true value=".control
 set noaskquit
 let drop = 0.03

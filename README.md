@@ -31,7 +31,7 @@ OPEN means that everything which failed is listed in signoff/pending.
 ## Commands
 
 ```
-make        # netlists every schematic, builds every layout, runs signoff on the LDO
+make        # netlists every schematic, builds every layout, reduces ldo_core's extraction, runs signoff on the LDO
 make test   # pytest, then signoff on signoff/primitives.toml and signoff/ldo.toml
 ```
 

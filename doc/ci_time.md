@@ -322,3 +322,50 @@ ldo spec 1,634 s, `make test` 1,848 s, on all eight cores with nothing else
 running and not pinned to two cores. The clone of 95f3d49 before it ended
 SIGNOFF FAIL at 1,738 s on rows 6 at fs, 27 C, 1.6 V, 2 mA (Reconstruction
 note, Invisibility).
+
+## KLU and the reduced core
+
+Every bench now runs with ngspice's KLU solver (signoff's [spice] options).
+We ran each bench at tt, 27 C with and without it (`signoff sim -j 1 …
+--corner tt --at temp=27 --samples 0`, one run at a time on each of two
+cores, with signoff/ldo.toml and a copy of it without the [spice] table):
+
+| Bench | Points | Figures compared | Largest difference | KLU | Sparse |
+|---|---|---|---|---|---|
+| regulation | 4 | 4 | none | 4 s | 3 s |
+| quiescent | 2 | 4 | 1 pA of probe leakage (0.041363 against 0.041362 nA) | 2 s | 3 s |
+| loop | 12 | 24 | none | 13 s | 12 s |
+| small_step | 12 | 84 | 0.0001 in a decay ratio (0.0486 against 0.0487, 50 uA, 1.95 V) | 41 s | 39 s |
+| load_step | 2 | 8 | none | 14 s | 15 s |
+| psrr | 2 | 2 | none | 2 s | 2 s |
+| startup | 2 | 2 | none | 11 s | 14 s |
+| startup_en | 2 | 12 | 1e-12 V | 17 s | 13 s |
+| shutdown | 4 | 16 | none | 19 s | 20 s |
+| en_level | 4 | 16 | none | 11 s | 12 s |
+| probe_sweep | 4 | 20 | none | 42 s | 39 s |
+| probe_ldo | 4 | 52 | none | 94 s | 91 s |
+| invisibility | 4 | 40 | 4 nV in dvout | 261 s | 266 s |
+| line_regulation | 1 | 4 | none | 2 s | 1 s |
+| dropout | 1 | 5 | none | 6 s | 6 s |
+
+"None" means equal to every printed digit. The invisibility deck sets KLU
+itself, so its two runs differ only in the order of their options. On the
+schematic KLU saves nothing; it is for the extracted netlists.
+
+On the extracted core at tt, 27 C, 1.8 V, 2 mA, both with KLU, the reduced
+netlist (layout note, Reduced extraction) ran small_step in 25.0 s against
+43.5 s for Magic's full netlist, load_step (from no load) in 70.3 s against
+114.5 s, the loop in 11.3 s against 23.5 s and regulation in 3.5 s against
+4.6 s (`studies/extracted/reduce_compare.py`, two runs at a time). On the
+schematic the same points take about 3.4, 7.5, 1.1 and 0.8 s, so the reduced
+core is still 5 to 10 times slower than the schematic.
+
+The other benches were not timed on the reduced core. Scaling the schematic
+sign-off's 6,447 core-seconds (the bench table of the probe on the running
+LDO, less invisibility, which is already extracted) by 7 gives about 37,000
+core-seconds for the ldo sign-off with every row extracted, about twice the
+eight-core budget of 19,000 and five times the two-core goal. The cause is
+the reduction's size, not the solver: the supplies keep 15,396 resistors (11,782 on VIN, 3,614 on VSS)
+within the 10 % rule, and sharing each eliminated node's capacitance among
+its neighbours turned 1,177 capacitors into 10,017. The probe's extraction
+will add to it.

@@ -193,6 +193,48 @@ in the second, and 40,397 and 9,870 in the third (counted by a resistor's
 first terminal), from the tap strips and rings, whose contacts cut the
 metal into short pieces.
 
+## Reduced extraction
+
+ldo_core signs off on a reduction of Magic's netlist (`make extracted`,
+`sickle_probe.reduce`), which its `extracted` key names. Magic's netlist of
+the present core holds 48,868 resistors, 38,483 of them on VIN and 8,769 on
+VSS, on only 838 and 422 nodes. The reduction works on VIN and VSS alone:
+
+- Every supply node that holds no device terminal is eliminated exactly
+  (star to mesh), least degree first, and its capacitors are shared among its
+  neighbours in proportion to their conductance.
+- Links are then dropped weakest first, for as long as every node's
+  resistance to its pin stays within 10 % of its exact value. A link at a
+  pass device's source is never dropped.
+- A bulk on a supply net is tied to its device's own source on that net, or
+  to the pin where the device has none.
+- Every resistor of the other nets, VOUT and the gate among them, is kept.
+
+Two rules of the plan were tried first and dropped. Dropping a link below a
+tenth of the smaller end's conductance cut VIN and VSS into islands, because a
+source node's conductance is dominated by its link to a dead end. With a
+spanning tree kept, that left 3,272 resistors, but a node's resistance to its
+pin was off by up to 211 times. Tying every bulk to the pin moved the phase
+margin at 2 mA by +0.35 deg.
+
+The reduced netlist holds 17,012 resistors and 10,017 capacitors, with all
+1,399.9 fF of Magic's capacitance. signoff's drc, lvs and pex pass with it.
+`studies/extracted/reduce_compare.py` runs both netlists at tt, 27 C, 1.8 V
+with KLU:
+
+| Figure | Full | Reduced | Difference | Allowed |
+|---|---|---|---|---|
+| undershoot, load_step from no load | 70.824 mV | 70.851 mV | +0.027 mV | 0.5 mV |
+| VOUT at 2 mA | 1.19622 V | 1.19632 V | +0.10 mV | 0.2 mV |
+| phase margin at 2 mA | 54.368 deg | 54.343 deg | -0.025 deg | 0.3 deg |
+| kick decay ratio at 2 mA, VOUT | 0.1955 | 0.1939 | -0.0016 | 0.02 |
+| kick decay ratio at 2 mA, gate | 0.1907 | 0.1935 | +0.0028 | 0.02 |
+| VIN pin to the lowest finger source, 2 mA | 36.93 mV | 37.26 mV | +0.33 mV | 2 mV |
+| highest finger drain to the VOUT pin, 2 mA | 39.27 mV | 39.24 mV | -0.03 mV | 2 mV |
+
+The loop and small_step were compared at 2 mA only. The gain in run time is
+small (CI time note, Extracted benches).
+
 ## First extracted figures
 
 The rows' benches instantiate ldo, which is not laid out yet, so the

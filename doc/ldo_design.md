@@ -681,3 +681,47 @@ add a clamp that acts only below ground, set starting guesses for VOUT and the
 feedback tap, and solve again with source stepping when a first solution lies
 outside the rails. Source stepping alone failed at 125 C and no load, and
 gmin stepping alone at some cold full-load samples.
+
+### Gmin stepping and the probe
+
+With P and C low, the probe's sense nodes (W, X0, X1, D0 to D3 and D3N)
+sit at ground through the M1 devices, and DP in the low-range branch is held
+only by the leakage of M1P and of the switch that grounds it when C is high.
+DP floats by design, because M1P must carry no current while the high range
+reads D3. We reran the regulation bench's 60 points without mismatch from the
+sign-off run of the present core (copies of its run folders, one ngspice run
+each) and counted the runs that ngspice put into gmin stepping:
+
+| Variant | Runs in gmin stepping |
+|---|---|
+| ldo as signed off | 30 of 60 |
+| ldo_core alone | 8 of 60 |
+| ldo without the low-range branch | 13 of 60 |
+| ldo with a node set of the probe's P-low state | 7 of 60 |
+| ldo with itl1 = 400 | 18 of 60 |
+
+Every bench with ldo now starts from that P-low state (DP at 0.1 V, the
+sense nodes at 0 V). The remaining runs are the core's own. At ff, -40 C,
+1.6 V, 2 mA, the core alone converges directly from a node set of the gate at
+0.5 V but not from its exact solution (0.243 V), so Newton's method is not
+held up by a floating node there.
+
+DC sweeps are different. At sf, -40 C, nearly every point of dropout's
+sweep (97 of 101) went into gmin stepping, with or without the bench's clamp
+and load sources, and at itl2 = 200, rshunt = 1e12 or KLU. With ldo_core
+alone 52 did. With `ngbehavior=a` in place of the `hsa` that signoff's
+.spiceinit sets, 3 did, but VOUT moved by 1.6 mV, so the compatibility mode
+changes the models' reading. We have not found which card causes it.
+
+One sweep point landed on a false solution (VIN = 1.68 V, VOUT at 0 V and
+the gate at 17.08 V), and the measure read the 1 % edge there, so dropout
+printed 500.3 mV. Dropout and line_regulation now test every point of their
+sweeps against the rails (VOUT, the feedback tap and the gate within -0.1 V
+and VIN + 0.1 V). A sweep with a point outside is run again with source
+stepping, and each point is taken from a sweep that holds it inside. If
+neither sweep does, the bench prints no figure and the run fails. At sf,
+-40 C the first sweep had one point outside and the second another (VIN =
+1.65 V, gate at -14.0 V), and dropout reads 362.6 mV (`signoff sim
+signoff/ldo.toml dropout --corner sf --at temp=-40`). Line regulation at
+fs, 125 C reads 12.36 mV/V with every point inside the rails and VOUT rising
+smoothly from 1.1911 to 1.1955 V, so that figure is the circuit's.
