@@ -68,9 +68,9 @@ layouts:
 
 # REDUCED EXTRACTION
 # Magic's network of ldo_core is mostly the supply rings' tap strips. The
-# reduced netlist, which ldo_core's extracted key names, keeps every other
-# net whole. With that key set, signoff extract hands back the reduced
-# netlist, so Magic's own is asked for with the key emptied.
+# reduced netlist keeps every other net whole. Where ldo_core's extracted key
+# names a netlist, signoff extract hands that back, so Magic's own is asked
+# for with the key emptied.
 extracted: netlists layouts
 	signoff extract -D core_netlist= --to build/extracted/magic signoff/ldo.toml ldo_core
 	$(PYTHON) -m sickle_probe.reduce build/extracted/magic/ldo_core.spice build/extracted/ldo_core_reduced.spice \

@@ -118,9 +118,7 @@ C {devices/code_shown.sym} 60 1080 0 0 {name=cards only_toplevel=true value=".pa
 * keepopinfo keeps the first AC sweep's operating point for the rails check,
 * so no separate op is run.
 .options klu itl1=500 gmin=3e-12 keepopinfo
-.nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(vout_core)=1.2 v(fb_core)=0.6
-* The probe's P-low state, where DP is held only by leakage
-.nodeset v(xdut.xprobe.w)=0 v(xdut.xprobe.x0)=0 v(xdut.xprobe.x1)=0 v(xdut.xprobe.d0)=0 v(xdut.xprobe.d1)=0 v(xdut.xprobe.d2)=0 v(xdut.xprobe.d3)=0 v(xdut.xprobe.d3n)=0 v(xdut.xprobe.xlb.dp)=0.1"}
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(vout_core)=1.2 v(fb_core)=0.6"}
 C {devices/code_shown.sym} 1400 1080 0 0 {name=control only_toplevel=true value=".control
 * LOOP GAIN
 * Voltage injection, then current injection, as in the loop bench. Cc hangs

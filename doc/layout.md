@@ -195,8 +195,8 @@ metal into short pieces.
 
 ## Reduced extraction
 
-ldo_core signs off on a reduction of Magic's netlist (`make extracted`,
-`sickle_probe.reduce`), which its `extracted` key names. Magic's netlist of
+`make extracted` writes a reduction of Magic's netlist of ldo_core
+(`sickle_probe.reduce`) for the benches to run on. Magic's netlist of
 the present core holds 48,868 resistors, 38,483 of them on VIN and 8,769 on
 VSS, on only 838 and 422 nodes. The reduction works on VIN and VSS alone:
 
@@ -218,7 +218,21 @@ pin was off by up to 211 times. Tying every bulk to the pin moved the phase
 margin at 2 mA by +0.35 deg.
 
 The reduced netlist holds 17,012 resistors and 10,017 capacitors, with all
-1,399.9 fF of Magic's capacitance. signoff's drc, lvs and pex pass with it.
+1,399.9 fF of Magic's capacitance. With ldo_core's `extracted` key naming
+it, signoff's drc, lvs and pex passed, but in that sign-off run the
+invisibility bench, which holds the extracted core, ended 3 of its 60 runs
+with ngspice errors (at -40 C and 2 mA at tt, 1.6 V, fs, 1.95 V and ss,
+1.6 V). The runs went on through gmin stepping and their post script read
+figures, but ngspice printed "out of range for ^" during Newton's
+iterations, with "singular matrix" warnings at a VIN node and at divider
+nodes of the reduced core. Rerun without the probe's P-low node set, tt,
+1.6 V printed no error and ss, 1.6 V still did (fs, 1.95 V was cut short).
+Elimination joins each removed node's neighbours, so the VIN nodes that
+remain carry dense links (one tap node holds 153, from 115 Ohm to 150 MOhm
+with a median of 166 kOhm), and we suspect that the matrix's conditioning
+suffers. ldo_core therefore still signs off on Magic's netlist, and the
+invisibility bench keeps its own node set without the probe's.
+
 `studies/extracted/reduce_compare.py` runs both netlists at tt, 27 C, 1.8 V
 with KLU:
 
@@ -233,7 +247,7 @@ with KLU:
 | highest finger drain to the VOUT pin, 2 mA | 39.27 mV | 39.24 mV | -0.03 mV | 2 mV |
 
 The loop and small_step were compared at 2 mA only. The gain in run time is
-small (CI time note, Extracted benches).
+small (CI time note, KLU and the reduced core).
 
 ## First extracted figures
 

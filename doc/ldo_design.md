@@ -700,8 +700,11 @@ each) and counted the runs that ngspice put into gmin stepping:
 | ldo with a node set of the probe's P-low state | 7 of 60 |
 | ldo with itl1 = 400 | 18 of 60 |
 
-Every bench with ldo now starts from that P-low state (DP at 0.1 V, the
-sense nodes at 0 V). The remaining runs are the core's own. At ff, -40 C,
+Every bench with ldo except invisibility now starts from that P-low state
+(DP at 0.1 V, the sense nodes at 0 V). In the sign-off run of this change,
+202 of the 540 regulation runs reached gmin stepping (346 before), 24 of the
+60 probe_ldo runs (43), 9 of the 180 loop runs (78) and 9 of the 180
+small_step runs (83). The remaining runs are the core's own. At ff, -40 C,
 1.6 V, 2 mA, the core alone converges directly from a node set of the gate at
 0.5 V but not from its exact solution (0.243 V), so Newton's method is not
 held up by a floating node there.
