@@ -160,15 +160,15 @@ notes (sign-off run).
 
 | Row | Limit | Result | Where it misses |
 |---|---|---|---|
-| dropout | at most 200 mV | 258 to 500 mV | every corner and temperature; worst sf, -40 C |
-| line_regulation | at most 5 mV/V | 1.08 to 12.5 mV/V | fs, 125 C |
+| dropout | at most 200 mV | 258 to 363 mV | every corner and temperature; worst sf, -40 C |
+| line_regulation | at most 5 mV/V | 1.08 to 12.4 mV/V | fs, 125 C |
 | psrr_10k | at least 40 dB | 31.8 to 56.1 dB | fs, 125 C, 1.6 V |
 
-These are the figures of the present core (sign-off run of Results at
-schematic level). The dropout's worst points wander: 500 mV at sf, -40 C in
-that run, while the run of the same core with MPD at 1.83 um gave 566 mV at
-tt, -40 C and 495 mV at ss, 125 C, far above its other thirteen points (258
-to 362 mV). None of them has been checked for a false DC solution. On the core with the 125 kOhm resistor and
+These are the figures of the present core in the sign-off run of the sweeps
+held inside the rails (Gmin stepping and the probe). Before it, the
+dropout's worst points wandered: 500 mV at sf, -40 C, and in the run of the
+same core with MPD at 1.83 um 566 mV at tt, -40 C and 495 mV at ss, 125 C.
+The one at sf, -40 C was a false solution at VIN = 1.68 V. On the core with the 125 kOhm resistor and
 the 32 um tail the run gave 264 to 565 mV, 0.96 to 12.4 mV/V and 31.9 to
 56.1 dB. The paragraph below describes the run before the gate was damped
 (dropout 249 to 510 mV, line regulation 0.51 to 11.6 mV/V, PSRR 32.8 to
@@ -181,9 +181,9 @@ worse when the library cells were instanced (the flat core gave 351 mV,
 7.3 mV/V and 36.5 dB). The 510 mV at sf, -40 C is not the circuit's: a
 hand rerun of that deck with ngspice showed the DC sweep jumping to a false
 solution (VOUT at -9.02 V) from VIN = 1.69 V down, and with any one cell put
-back as its flat devices the same deck gives 350 to 355 mV. The dropout
-bench's solver must be mended before that figure means anything; the other
-14 corners moved by less than 6 mV. The line-regulation and PSRR losses are
+back as its flat devices the same deck gives 350 to 355 mV. The other 14
+corners moved by less than 6 mV. The dropout bench now holds its sweep inside
+the rails (Gmin stepping and the probe). The line-regulation and PSRR losses are
 real; reverting one cell at a time at fs, 125 C points mostly at the EA pair
 and the EA load in their split fingers (hand reruns, not kept). None of the
 three rows has been worked on yet.
