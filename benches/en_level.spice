@@ -14,7 +14,7 @@ bclamp 0 vout i=1m*max(-v(vout),0)
 * With P and C low the probe's sense nodes sit at ground through the M1
 * devices and DP in the low-range branch is held only by leakage. Starting
 * there, 7 of the regulation bench's 60 points without mismatch needed gmin
-* stepping at tt to ff, against 30 without.
+* stepping, against 30 without.
 .nodeset v(xdut.xprobe.w)=0 v(xdut.xprobe.x0)=0 v(xdut.xprobe.x1)=0 v(xdut.xprobe.d0)=0 v(xdut.xprobe.d1)=0 v(xdut.xprobe.d2)=0 v(xdut.xprobe.d3)=0 v(xdut.xprobe.d3n)=0 v(xdut.xprobe.xlb.dp)=0.1
 
 * Both the least and the greatest VOUT of the window are printed as vout, so
