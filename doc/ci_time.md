@@ -369,3 +369,12 @@ the reduction's size, not the solver: the supplies keep 15,396 resistors (11,782
 within the 10 % rule, and sharing each eliminated node's capacitance among
 its neighbours turned 1,177 capacitors into 10,017. The probe's extraction
 will add to it.
+
+`.ci/run` on a clean clone of 848285f (KLU, the probe's P-low node set,
+sweeps held inside the rails, `make extracted`), started with an empty HOME
+and CI=true on eight cores, exited 0 after 3,243 s (54 min 3 s): pytest 95 s
+(548 tests), primitives 86 s, the ldo sign-off 3,005 s and `make test`
+3,223 s. For its first 41 minutes a second `.ci/run` of the commit before
+shared the machine, with 16 ngspice runs on eight cores, so this time is not
+a measure of the change. The ldo sign-off of c10e307, run alone with ldo_core
+on its reduced extraction, took 1,153 s.
