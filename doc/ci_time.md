@@ -374,7 +374,7 @@ will add to it.
 sweeps held inside the rails, `make extracted`), started with an empty HOME
 and CI=true on eight cores, exited 0 after 3,243 s (54 min 3 s): pytest 95 s
 (548 tests), primitives 86 s, the ldo sign-off 3,005 s and `make test`
-3,223 s. For its first 41 minutes a second `.ci/run` of the commit before
+3,223 s. For its first 41 minutes a second `.ci/run`, of 93c6e93,
 shared the machine, with 16 ngspice runs on eight cores, so this time is not
 a measure of the change. The ldo sign-off of c10e307, run beside a pytest run and two ngspice runs, with ldo_core
 on its reduced extraction, took 1,153 s.
