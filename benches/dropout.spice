@@ -38,6 +38,7 @@ if vecmax(first_outside) > 0
   let second_outside = (v(vout) lt -0.1) or (v(vout) gt v(vin) + 0.1) or (v(xdut.fb) lt -0.1) or (v(xdut.fb) gt v(vin) + 0.1) or (v(xdut.gate) lt -0.1) or (v(xdut.gate) gt v(vin) + 0.1)
   let vout_true = (1 - dc1.first_outside) * dc1.vout_true + dc1.first_outside * v(vout)
   let outside_both = vecmax(dc1.first_outside and second_outside)
+* the second sweep is a new plot, so the flag is set again there
   let figure_valid = 1
   let first_count = mean(dc1.first_outside) * length(dc1.first_outside)
   let second_count = mean(second_outside) * length(second_outside)

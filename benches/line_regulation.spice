@@ -9,8 +9,8 @@ bload vout 0 i=2m*tanh(max(v(vout),0)/50m)
 * The operating point is solved at the corner's supply, then VIN is swept.
 * The same clamp, starting guesses and source-stepping fallback as the
 * regulation bench. Most sweep points need gmin stepping, and at some corners
-* one lands on a false solution (at sf, -40 C, VIN = 1.68 V, VOUT at 0 V with
-* the gate at 17 V), so a sweep with a point outside the rails is run again by
+* one lands on a false solution (in the dropout bench at sf, -40 C, VIN =
+* 1.68 V, VOUT at 0 V with the gate at 17 V), so a sweep with a point outside the rails is run again by
 * source stepping and each point is taken from a sweep that holds it inside.
 * Where neither does, no figure is printed.
 bclamp 0 vout i=1m*max(-v(vout),0)
@@ -38,6 +38,7 @@ if vecmax(first_outside) > 0
   let second_outside = (v(vout) lt -0.1) or (v(vout) gt v(vin) + 0.1) or (v(xdut.fb) lt -0.1) or (v(xdut.fb) gt v(vin) + 0.1) or (v(xdut.gate) lt -0.1) or (v(xdut.gate) gt v(vin) + 0.1)
   let vout_true = (1 - dc1.first_outside) * dc1.vout_true + dc1.first_outside * v(vout)
   let outside_both = vecmax(dc1.first_outside and second_outside)
+* the second sweep is a new plot, so the flag is set again there
   let figure_valid = 1
   let first_count = mean(dc1.first_outside) * length(dc1.first_outside)
   let second_count = mean(second_outside) * length(second_outside)
