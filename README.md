@@ -41,11 +41,16 @@ The probe's decays are turned back into node voltages by
 sickle-probe reconstruct DECAY.csv --mon-n F --mon-p F --mon-vt F --mon-vs F --vin V --pin-pf C [--plot PNG]
 ```
 
-which reads a tester's CSV files (see doc/reconstruction.md); for the pass gate,
-`--m1p-decay F --mon-pl F` add its decay through the low-range branch, and
-`--blank-us T` leaves out the samples of the first T microseconds after P rises
-(1 us on the running LDO). `--plot` needs
+which reads a tester's CSV files (reconstruction note, Reconstruction as
+built); for the pass gate, `--m1p-decay F --mon-pl F` add its decay through the
+low-range branch, and `--blank-us T` leaves out the samples of the first T
+microseconds after P rises (1 us on the running LDO). `--plot` needs
 matplotlib, which the `test` and `plot` extras install.
+
+Each decay file must hold TP sampled at most 5 ns apart and not filtered, from
+P's rise until TP has fallen 30 mV (counted after the blanking time on the
+running LDO) or until 25 us have passed. A record that runs past the 30 mV
+fall reads the node low, and the command gives no warning.
 
 After editing a source in design/ or benches/, `make schematics` redraws the
 xschem views; pytest fails while they differ.

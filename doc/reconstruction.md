@@ -117,6 +117,12 @@ sickle-probe reconstruct decay.csv --mon-n mon_n.csv --mon-p mon_p.csv --mon-vt 
 For the pass gate, the decay with C low is given as the positional file and the one with C high as
 `--m1p-decay`, with `--mon-pl`; the command then prints which branch it read.
 
+The decay file must hold TP sampled at most 5 ns apart and not filtered, from P's rise until TP has fallen 30 mV
+(counted after the blanking time on the running LDO) or until 25 us have passed. A record that runs past the
+30 mV fall reads the node low, and the command gives no warning. Once M1 has left saturation, the saturation
+test judges each late sample against the gate voltage that the same sample gives, so the low readings pass it
+too and pull the median down.
+
 Each CSV has a header that names the unit of every column, such as `time [s],tp [V]` and `v [V],i [A]`. A file
 that is missing, short (fewer than 8 decay samples or 10 sweep points), garbled, unit-less or not rising in its
 first column is refused with a message, and nothing is written.
